@@ -1,0 +1,87 @@
+# ---------------------------------------------------------------------------
+# corners.py   Corners of the specification and kit paths
+# ---------------------------------------------------------------------------
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import ScanError
+
+ROOT = Path(os.environ.get("IMPACT_SCAN_ROOT", Path(__file__).resolve().parents[2]))
+LIMITS = ROOT / "signoff" / "impact_scan.limits.toml"
+KIT_DATA = ROOT / "data" / "kit.toml"
+LIBRARY_DATA = ROOT / "data" / "library.toml"
+BUILD = ROOT / "build"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    section: str
+    shipped: bool
+
+
+def read_toml(path: Path) -> dict:
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except FileNotFoundError:
+        raise ScanError(100, f"missing file {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ScanError(100, f"cannot read {path}: {error}") from None
+
+
+def kit_data() -> dict:
+    return read_toml(KIT_DATA)
+
+
+def library_data() -> dict:
+    return read_toml(LIBRARY_DATA)
+
+
+def kit_root(kit: str | None = None) -> Path:
+    data = kit_data()
+    kit = kit or data["kit"]
+    if kit != data["kit"]:
+        raise ScanError(101, f"kit '{kit}' is not served; impact-scan reads {data['kit']} only")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise ScanError(102, "PDK_ROOT is not set")
+    root = Path(pdk_root) / kit
+    if not root.is_dir():
+        raise ScanError(103, f"kit folder {root} is missing")
+    return root
+
+
+def kit_file(key: str, kit: str | None = None, **fields) -> Path:
+    return kit_root(kit) / kit_data()[key].format(**fields)
+
+
+def corners(limits: Path = LIMITS) -> dict[str, Corner]:
+    data = read_toml(limits)
+    sections = kit_data()["sections"]
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            found[entry["name"]] = Corner(
+                name=entry["name"],
+                process=entry["process"],
+                vdd=float(entry["vdd"]),
+                temp=float(entry["temp"]),
+                section=sections[entry["process"]],
+                shipped="unlike_kit" not in entry,
+            )
+        except KeyError as error:
+            raise ScanError(104, f"corner entry in {limits} lacks {error}") from None
+    return found
+
+
+def corner(name: str, limits: Path = LIMITS) -> Corner:
+    known = corners(limits)
+    if name not in known:
+        raise ScanError(105, f"unknown corner '{name}' (known: {', '.join(known)})")
+    return known[name]

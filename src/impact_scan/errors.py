@@ -1,0 +1,19 @@
+# ---------------------------------------------------------------------------
+# errors.py   Numbered errors of the tool
+# ---------------------------------------------------------------------------
+
+
+class ScanError(Exception):
+    """An error that stops a stage, printed with its number."""
+
+    def __init__(self, number: int, message: str):
+        super().__init__(f"IS-{number:03d} {message}")
+        self.number = number
+
+
+# Numbers in use
+#   1xx  kit and corners
+#   2xx  functions and arcs
+#   3xx  decks, runs and cache
+#   4xx  characterisation and tables
+#   5xx  Liberty writer

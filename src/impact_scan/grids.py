@@ -1,0 +1,191 @@
+# ---------------------------------------------------------------------------
+# grids.py   Index refinement against direct midpoint runs
+# ---------------------------------------------------------------------------
+import json
+from pathlib import Path
+
+from . import __version__
+from .characterise import arc_deck, cell_grid, cell_result, slowest, units
+from .corners import LIMITS, ROOT, Corner, read_toml
+from .errors import ScanError
+from .kit import TABLES
+from .runner import run_all
+
+GRIDS = ROOT / "grids"
+TARGET = 0.75       # refine until interpolation is within three quarters of the arc bound
+MAX_ADDED = 12      # added points per axis
+
+
+def arc_bound(limits: Path = LIMITS) -> tuple[float, float]:
+    values = read_toml(limits).get("limits", {})
+    try:
+        return float(values["arc_error_pct"]), float(values["arc_error_ps"])
+    except KeyError as error:
+        raise ScanError(420, f"{limits} has no limit {error}") from None
+
+
+# ---------------------------------------------------------------------------
+# Interpolation
+# ---------------------------------------------------------------------------
+def interpolate(slews: list, loads: list, values: list, slew: float, load: float) -> float:
+    """Bilinear interpolation, extrapolating linearly past the last interval."""
+    def bracket(axis, value):
+        if len(axis) < 2:
+            raise ScanError(421, "an axis needs two points to interpolate")
+        index = 0
+        while index < len(axis) - 2 and value > axis[index + 1]:
+            index += 1
+        return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+    i, x = bracket(slews, slew)
+    j, y = bracket(loads, load)
+    low = values[i][j] + (values[i][j + 1] - values[i][j]) * y
+    high = values[i + 1][j] + (values[i + 1][j + 1] - values[i + 1][j]) * y
+    return low + (high - low) * x
+
+
+def midpoints(axis: list) -> list:
+    return [(axis[index] + axis[index + 1]) / 2 for index in range(len(axis) - 1)]
+
+
+def miss(interpolated: float, direct: float, bound: tuple[float, float], time_scale_ps: float) -> float:
+    """Interpolation error as a share of the arc bound (more than 1 misses)."""
+    pct, ps = bound
+    allowed = max(abs(direct) * pct / 100, ps / time_scale_ps)
+    return abs(interpolated - direct) / allowed
+
+
+def tables_of(result: dict) -> list[tuple[str, dict, dict | None]]:
+    """Every state table and default table, the latter with its chosen state per point."""
+    found = []
+    for arc in result["arcs"]:
+        for index, tables in enumerate(arc["state_tables"]):
+            found.append((f"{arc['related_pin']}#{index}", tables, None))
+        chosen = {edge: slowest(arc["state_tables"], edge)[2] for edge in ("rise", "fall")}
+        found.append((f"{arc['related_pin']}#default", arc["default"], chosen))
+    return found
+
+
+def neighbours(axis: list, value: float) -> list[int]:
+    if value in axis:
+        return [axis.index(value)]
+    upper = next(index for index, point in enumerate(axis) if point > value)
+    return [upper - 1, upper]
+
+
+# ---------------------------------------------------------------------------
+# Refinement
+# ---------------------------------------------------------------------------
+def interval_misses(base: dict, probe: dict, bound, time_scale_ps: float) -> tuple[dict, dict]:
+    """Worst miss of each (slew, load) probe point against the base tables.
+    A default transition whose slowest state changes around the point is a
+    step that no added point can smooth, so it is returned apart as a jump."""
+    worst, jumps = {}, {}
+    for (label, base_tables, base_chosen), (_, probe_tables, probe_chosen) in \
+            zip(tables_of(base), tables_of(probe)):
+        for kind in TABLES:
+            edge = "rise" if "rise" in kind else "fall"
+            for i, slew in enumerate(probe["slews"]):
+                for j, load in enumerate(probe["loads"]):
+                    value = interpolate(base["slews"], base["loads"], base_tables[kind], slew, load)
+                    share = miss(value, probe_tables[kind][i][j], bound, time_scale_ps)
+                    target = worst
+                    if base_chosen and kind.endswith("_transition"):
+                        states = {base_chosen[edge][row][column]
+                                  for row in neighbours(base["slews"], slew)
+                                  for column in neighbours(base["loads"], load)}
+                        states.add(probe_chosen[edge][i][j])
+                        if len(states) > 1:
+                            target = jumps
+                    if share > target.get((slew, load), (0, ""))[0]:
+                        target[(slew, load)] = (share, f"{label} {kind}")
+    return worst, jumps
+
+
+def split_intervals(slew_misses: dict, load_misses: dict, centre_misses: dict) -> tuple[set, set]:
+    """Midpoints to add on each axis. A miss at an interval's edge midpoint names
+    its axis. A miss at a centre whose edges pass names both axes."""
+    split_slews = {slew for (slew, _), (share, _) in slew_misses.items() if share > TARGET}
+    split_loads = {load for (_, load), (share, _) in load_misses.items() if share > TARGET}
+    for (slew, load), (share, _) in centre_misses.items():
+        if share > TARGET and slew not in split_slews and load not in split_loads:
+            split_slews.add(slew)
+            split_loads.add(load)
+    return split_slews, split_loads
+
+
+def refine_cell(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,
+                workers: int | None = None) -> dict:
+    output = cell_arcs["arcs"][0]["output"]
+    kit_slews, kit_loads = cell_grid(name, cell, output)
+    slews, loads = list(kit_slews), list(kit_loads)
+    bound = arc_bound()
+    time_scale_ps = units(header)[0] * 1e12
+    history = []
+    while True:
+        grids = [(slews, loads), (midpoints(slews), loads), (slews, midpoints(loads)),
+                 (midpoints(slews), midpoints(loads))]
+        decks = [arc_deck(name, cell, cell_arcs, corner, header, grid) for grid in grids]
+        sessions = run_all(decks, workers=workers)
+        base, slew_probe, load_probe, centre_probe = [cell_result(cell_arcs, session) for session in sessions]
+        slew_misses, slew_jumps = interval_misses(base, slew_probe, bound, time_scale_ps)
+        load_misses, load_jumps = interval_misses(base, load_probe, bound, time_scale_ps)
+        centre_misses, centre_jumps = interval_misses(base, centre_probe, bound, time_scale_ps)
+        split_slews, split_loads = split_intervals(slew_misses, load_misses, centre_misses)
+        worst_share, worst_label = max({**slew_misses, **load_misses, **centre_misses}.values())
+        jumps = {**slew_jumps, **load_jumps, **centre_jumps}
+        history.append({"slews": len(slews), "loads": len(loads),
+                        "worst_share_of_bound": round(worst_share, 3), "worst_table": worst_label,
+                        "state_steps": [{"slew": round(slew, 6), "load": round(load, 6),
+                                         "share_of_bound": round(share, 3), "table": label}
+                                        for (slew, load), (share, label) in sorted(jumps.items())
+                                        if share > TARGET]})
+        added_slews = len(slews) - len(kit_slews)
+        added_loads = len(loads) - len(kit_loads)
+        if not split_slews and not split_loads:
+            break
+        if added_slews + len(split_slews) > MAX_ADDED or added_loads + len(split_loads) > MAX_ADDED:
+            history[-1]["stopped"] = f"more than {MAX_ADDED} added points per axis"
+            break
+        slews = sorted(set(slews) | split_slews)
+        loads = sorted(set(loads) | split_loads)
+    return {"cell": name, "corner": corner.name, "output": output,
+            "kit_index_1": kit_slews, "kit_index_2": kit_loads,
+            "index_1": [round(value, 6) for value in slews],
+            "index_2": [round(value, 6) for value in loads],
+            "target_share_of_bound": TARGET, "passes": history}
+
+
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+def grid_path(cell: str, corner_name: str) -> Path:
+    return GRIDS / f"{cell}.{corner_name}.json"
+
+
+def write_grid(grid: dict) -> Path:
+    path = grid_path(grid["cell"], grid["corner"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    note = (f"Generated by impact-scan {__version__} (impact-scan grids --corner {grid['corner']} "
+            f"--cells {grid['cell']}) from midpoint runs against bilinear interpolation. Do not edit.")
+    path.write_text(json.dumps({"generated": note, **grid}, indent=1) + "\n")
+    return path
+
+
+def load_grid(cell: str, cell_data: dict, corner_name: str) -> tuple[list, list] | None:
+    path = grid_path(cell, corner_name)
+    if not path.is_file():
+        return None
+    try:
+        grid = json.loads(path.read_text())
+        slews, loads = grid["index_1"], grid["index_2"]
+        kit_slews, kit_loads = grid["kit_index_1"], grid["kit_index_2"]
+    except (json.JSONDecodeError, KeyError) as error:
+        raise ScanError(422, f"cannot read {path}: {error}") from None
+    output = next(pin for pin, data in cell_data["pins"].items() if data["direction"] == "output")
+    if (kit_slews, kit_loads) != tuple(cell_grid(cell, cell_data, output)):
+        raise ScanError(423, f"{path} was refined from another kit grid; rerun impact-scan grids")
+    if not set(kit_slews) <= set(slews) or not set(kit_loads) <= set(loads) \
+            or slews != sorted(slews) or loads != sorted(loads):
+        raise ScanError(424, f"{path} does not hold the kit grid in order")
+    return slews, loads

@@ -1,0 +1,82 @@
+# ---------------------------------------------------------------------------
+# pending.py   Guard on the list of unmet items
+# ---------------------------------------------------------------------------
+import fnmatch
+import glob
+from dataclasses import dataclass
+from pathlib import Path
+
+from .corners import ROOT, corners, read_toml
+from .errors import ScanError
+
+PENDING = ROOT / "signoff" / "pending"
+
+# Accuracy gates never stand on the list. The spec rows are those of the
+# release 2 figures (timed path and held-out fit).
+GATE_CHECKS = ("arcs", "reference")
+GATE_SPEC_ROWS = ("timed_path*", "fit_heldout*")
+
+
+@dataclass(frozen=True)
+class Row:
+    key: str
+    reason: str
+    line: int
+
+
+def read_rows(path: Path = PENDING) -> list[Row]:
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ScanError(700, f"missing pending list {path}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        parts = stripped.split(None, 1)
+        if len(parts) < 2 or parts[0].count(":") < 1:
+            raise ScanError(701, f"{path}:{number}: a row needs a key and a reason")
+        rows.append(Row(parts[0], parts[1], number))
+    return rows
+
+
+def built_corners(config: Path) -> set[str]:
+    """Corners whose Liberty the configuration names and the build holds."""
+    data = read_toml(config)
+    built = set()
+    for entry in data.get("corner", []):
+        patterns = entry.get("lib", [])
+        if patterns and all(glob.glob(str(ROOT / pattern)) for pattern in patterns):
+            built.add(entry["name"])
+    return built
+
+
+def violations(rows: list[Row], name: str, built: set[str], shipped: set[str]) -> list[str]:
+    found = []
+    for row in rows:
+        parts = row.key.split(":")
+        if parts[0] != name and not fnmatch.fnmatch(name, parts[0]):
+            continue
+        check = parts[1] if len(parts) > 1 else ""
+        item = parts[2] if len(parts) > 2 else "*"
+        at_built = "*" in item or any(corner in item for corner in built)
+        if check in GATE_CHECKS and at_built:
+            found.append(f"line {row.line}: {row.key} names the accuracy gate '{check}' at a built corner")
+        if check == "spec" and any(fnmatch.fnmatch(item, pattern) for pattern in GATE_SPEC_ROWS):
+            found.append(f"line {row.line}: {row.key} names an accuracy gate of the specification")
+        if check == "liberty" and item.endswith("/present"):
+            target = item[: -len("/present")]
+            if target in shipped and target in built:
+                found.append(f"line {row.line}: {row.key} lists shipped corner {target}, whose Liberty is built")
+    return found
+
+
+def check(config: Path, path: Path = PENDING) -> list[Row]:
+    rows = read_rows(path)
+    name = read_toml(config).get("name", config.stem)
+    shipped = {corner.name for corner in corners().values() if corner.shipped}
+    found = violations(rows, name, built_corners(config), shipped)
+    if found:
+        raise ScanError(702, f"{path} holds rows that may not stand there:\n  " + "\n  ".join(found))
+    return rows

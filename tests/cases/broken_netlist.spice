@@ -1,0 +1,5 @@
+* An inverter whose pull-down names a model that no kit file defines
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos_missing w=740.00n l=130.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends

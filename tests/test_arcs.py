@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# test_arcs.py   Side states, senses and the default group
+# ---------------------------------------------------------------------------
+import pytest
+
+from impact_scan.arcs import cell_arcs
+from impact_scan.characterise import default_tables, slowest
+from impact_scan.errors import ScanError
+
+
+def cell(function, inputs, output="Y"):
+    pins = {output: {"direction": "output", "function": function}}
+    pins.update({pin: {"direction": "input"} for pin in inputs})
+    return {"ports": [output, *inputs, "VDD", "VSS"], "pins": pins}
+
+
+def test_a21oi_has_one_state_on_a_and_three_on_b():
+    arcs = {arc["related_pin"]: arc for arc in cell_arcs("a21oi", cell("!((A1*A2)+B1)", ["A1", "A2", "B1"]))}
+    assert [state["side"] for state in arcs["A1"]["states"]] == [{"A2": 1, "B1": 0}]
+    assert [state["when"] for state in arcs["B1"]["states"]] == ["(!A1 * !A2)", "(!A1 * A2)", "(A1 * !A2)"]
+    assert arcs["B1"]["states"][2]["sdf_cond"] == "(A1 == 1'b1 && A2 == 1'b0)"
+    assert {arc["timing_sense"] for arc in arcs.values()} == {"negative_unate"}
+
+
+def test_inverter_has_one_state_without_condition():
+    (arc,) = cell_arcs("inv", cell("!(A)", ["A"]))
+    assert arc["states"] == [{"side": {}, "sense": "negative_unate", "when": "", "sdf_cond": ""}]
+
+
+def test_mux_select_is_non_unate_and_data_pins_have_two_states():
+    arcs = {arc["related_pin"]: arc for arc in cell_arcs("mux2", cell("(!S*A0)+(S*A1)", ["A0", "A1", "S"], "X"))}
+    assert arcs["S"]["timing_sense"] == "non_unate"
+    assert sorted(state["sense"] for state in arcs["S"]["states"]) == ["negative_unate", "positive_unate"]
+    assert len(arcs["A0"]["states"]) == len(arcs["A1"]["states"]) == 2
+    assert arcs["A0"]["timing_sense"] == "positive_unate"
+
+
+def test_function_naming_an_unknown_pin_is_an_error():
+    with pytest.raises(ScanError, match="not inputs"):
+        cell_arcs("bad", cell("!(A*Q)", ["A"]))
+
+
+def test_cell_without_arcs_is_an_error():
+    with pytest.raises(ScanError, match="no timing arc"):
+        cell_arcs("tie", cell("1", ["A"]))
+
+
+def tables(rise, fall):
+    return {"cell_rise": [[rise]], "rise_transition": [[rise / 10]],
+            "cell_fall": [[fall]], "fall_transition": [[fall / 10]]}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_default_group_takes_the_slowest_state_and_its_transition(order):
+    states = [tables(0.30, 0.20), tables(0.10, 0.50)]
+    states = [states[index] for index in order]
+    default = default_tables(states)
+    assert default["cell_rise"] == [[0.30]] and default["rise_transition"] == [[0.030]]
+    assert default["cell_fall"] == [[0.50]] and default["fall_transition"] == [[0.050]]
+
+
+def test_default_group_picks_per_point():
+    first = {"cell_rise": [[1.0, 2.0]], "rise_transition": [[0.1, 0.2]]}
+    second = {"cell_rise": [[1.5, 1.8]], "rise_transition": [[0.15, 0.18]]}
+    delay, transition, chosen = slowest([first, second], "rise")
+    assert delay == [[1.5, 2.0]] and transition == [[0.15, 0.2]] and chosen == [[1, 0]]

@@ -1,0 +1,154 @@
+# ---------------------------------------------------------------------------
+# test_measure.py   Delay, slew and capacitance of one point
+# ---------------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import CASES
+from impact_scan.characterise import SETTLE_TOLERANCE, point_edges, reduce_session, shares
+from impact_scan.corners import kit_file
+from impact_scan.errors import ScanError
+from impact_scan.spice import DeckTemplate, run_deck
+
+PS = 1e-12
+VDD = 1.2
+
+
+@pytest.fixture
+def context(kit_typ, typ):
+    return {"share": shares(kit_typ["header"]["thresholds"]), "derate": 1.0, "corner": typ}
+
+
+def falling_output(**changes):
+    """Each input edge starts at 100 ps with a 50 ps ramp, so the input crosses
+    50 % at 125 ps. On the rising input the output falls 40 ps later with a
+    30 ps 20-80 % time; on the falling input it rises 70 ps later with 55 ps."""
+    values = {"t1_1": 100 * PS, "tstop_1": 900 * PS, "ramp_1": 50 * PS,
+              "cross_mid_1": 165 * PS, "cross_hi_1": 150 * PS, "cross_lo_1": 180 * PS,
+              "initial_1": VDD, "final_1": 0.0, "charge_1": -3e-15 * VDD,
+              "t1_2": 100 * PS, "tstop_2": 900 * PS, "ramp_2": 50 * PS,
+              "cross_mid_2": 195 * PS, "cross_lo_2": 170 * PS, "cross_hi_2": 225 * PS,
+              "initial_2": 0.0, "final_2": VDD, "charge_2": 2.5e-15 * VDD}
+    values.update(changes)
+    return values
+
+
+def test_delay_and_slew_against_a_hand_calculation(context):
+    edges = point_edges(falling_output(), False, VDD, context, "hand")
+    assert edges["fall"]["delay"] == pytest.approx(40 * PS)
+    assert edges["fall"]["slew"] == pytest.approx(30 * PS)
+    assert edges["rise"]["delay"] == pytest.approx(70 * PS)
+    assert edges["rise"]["slew"] == pytest.approx(55 * PS)
+    assert edges["capacitance"] == {"rise": pytest.approx(3e-15), "fall": pytest.approx(2.5e-15)}
+
+
+def test_each_edge_key_holds_its_own_edge(context):
+    """A positive-unate state rises on the first edge; the same crossings then
+    give the rise key the first edge's numbers."""
+    values = falling_output(initial_1=0.0, final_1=VDD, initial_2=VDD, final_2=0.0)
+    edges = point_edges(values, True, VDD, context, "hand")
+    assert edges["rise"]["delay"] == pytest.approx(40 * PS)
+    assert edges["fall"]["delay"] == pytest.approx(70 * PS)
+
+
+def test_slew_is_divided_by_the_derate(context):
+    context = {**context, "derate": 0.5}
+    assert point_edges(falling_output(), False, VDD, context, "hand")["fall"]["slew"] == pytest.approx(60 * PS)
+
+
+def test_negative_delay_of_a_complete_edge_is_kept(context):
+    values = falling_output(cross_mid_1=110 * PS, cross_hi_1=105 * PS, cross_lo_1=118 * PS)
+    assert point_edges(values, False, VDD, context, "hand")["fall"]["delay"] == pytest.approx(-15 * PS)
+
+
+@pytest.mark.parametrize("level", ["initial_1", "final_1", "initial_2", "final_2"])
+def test_output_just_past_the_settle_limit_fails(context, level):
+    rail = falling_output()[level]
+    step = SETTLE_TOLERANCE * VDD
+    inside = rail - 0.99 * step if rail else 0.99 * step
+    outside = rail - 1.01 * step if rail else 1.01 * step
+    point_edges(falling_output(**{level: inside}), False, VDD, context, "hand")
+    with pytest.raises(ScanError, match="hand: "):
+        point_edges(falling_output(**{level: outside}), False, VDD, context, "hand")
+
+
+@pytest.mark.parametrize("name, value", [("cross_mid_1", 99 * PS), ("cross_lo_2", 901 * PS)])
+def test_crossing_outside_its_window_fails(context, name, value):
+    with pytest.raises(ScanError, match="outside its window"):
+        point_edges(falling_output(**{name: value}), False, VDD, context, "hand")
+
+
+def session_context(context, arcs_typ):
+    arcs = arcs_typ["sg13g2_inv_1"]["arcs"]
+    return {**context, "cell": "sg13g2_inv_1", "arcs": arcs, "states": [(0, 0, arcs[0]["states"][0])],
+            "slews": [0.1], "loads": [0.01], "time_scale": 1e-9, "load_scale": 1e-12}
+
+
+def measured(**changes):
+    values = {f"point/0/0/0/{name}": value for name, value in falling_output(**changes).items()}
+    values["session/complete"] = 1.0
+    return values
+
+
+def test_session_tables_are_in_library_units(context, arcs_typ):
+    result = reduce_session(measured(), session_context(context, arcs_typ))
+    tables = result["states"][0]["tables"]
+    assert tables["cell_fall"] == [[pytest.approx(0.040)]]
+    assert tables["rise_transition"] == [[pytest.approx(0.055)]]
+    assert result["states"][0]["capacitance"]["rise"] == [[pytest.approx(0.003)]]
+
+
+def test_missing_measurement_names_cell_arc_and_point(context, arcs_typ):
+    values = measured()
+    del values["point/0/0/0/cross_lo_2"]
+    with pytest.raises(ScanError, match="sg13g2_inv_1 at typ_1p20V_25C, arc A .*slew 0.1 load 0.01: "
+                                        "missing measurement cross_lo_2"):
+        reduce_session(values, session_context(context, arcs_typ))
+
+
+def test_non_positive_input_charge_fails(context, arcs_typ):
+    with pytest.raises(ScanError, match="input charge of the rise edge"):
+        reduce_session(measured(charge_1=1e-18), session_context(context, arcs_typ))
+
+
+# ---------------------------------------------------------------------------
+# Against ngspice
+# ---------------------------------------------------------------------------
+def inv_delays(one_point, corner, own_cache, **changes):
+    result = run_deck(one_point(corner, **changes))
+    return result["states"][0]["tables"]
+
+
+def test_cold_and_hot_decks_differ(one_point, typ, own_cache):
+    """At 1.2 V the supply lies close to the temperature-inversion point, so the
+    decks run at 0.8 V, where the cold inverter is clearly the slower one."""
+    cold = inv_delays(one_point, typ, own_cache, temp=-40.0, vdd=0.8)
+    hot = inv_delays(one_point, typ, own_cache, temp=125.0, vdd=0.8)
+    for kind in ("cell_rise", "cell_fall"):
+        assert hot[kind][0][0] / cold[kind][0][0] < 0.9
+
+
+def ac_capacitance(tmp_path):
+    text = DeckTemplate((CASES / "inv_input_ac.sp").read_text()).substitute(
+        models=kit_file("models"), netlist=kit_file("netlist"))
+    (tmp_path / "deck.sp").write_text(text)
+    shutil.copy(kit_file("spiceinit"), tmp_path / ".spiceinit")
+    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}).stdout
+    values = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("ac/")]
+    assert len(values) == 2, output[-2000:]
+    return sum(values) / 2
+
+
+def test_inverter_input_capacitance_against_ac_small_signal(one_point, typ, own_cache, tmp_path):
+    """The full-swing charge also holds the Miller charge of the gate-drain
+    overlap, which the AC value at a static rail lacks, so it lies above the
+    AC value, by well under a factor of 2."""
+    result = run_deck(one_point(typ, slew=0.0186, load=0.001))
+    capacitance = result["states"][0]["capacitance"]
+    ac = ac_capacitance(tmp_path) / 1e-12
+    for edge in ("rise", "fall"):
+        assert 1.0 < capacitance[edge][0][0] / ac < 1.6

@@ -1,0 +1,126 @@
+# impact-scan
+
+impact-scan characterises sg13g2 standard cells of the ihp-sg13g2 kit with ngspice and writes
+Liberty (NLDM) files that OpenSTA and Yosys read, one per corner. It is the measurement base of a
+study that sets the variation methods of the chapter *Sources of Variation* side by side on the
+same cells: kit corners, supply and temperature sweeps, and global against local Monte Carlo.
+Every number in its output comes from its own ngspice runs on the kit's transistor netlists. No
+table is copied from a shipped library.
+
+## 1. Set-up
+
+On a fresh machine the whole set-up is these two commands, run from the project's root:
+
+    $ make lib
+    $ make test
+
+`make lib` builds the default corner (typ_1p20V_25C) for every cell built so far and writes
+`build/lib/typ_1p20V_25C/impact_scan_typ_1p20V_25C.lib`. `make test` runs the unit tests. Both
+create the virtual environment `.venv` from `requirements.lock` on first use.
+
+The tools below must be on the path. The project installs none of them.
+
+| Tool | Use |
+|---|---|
+| ngspice (45) | every simulation |
+| OpenSTA (`sta`) | reads the written Liberty during sign-off |
+| Yosys | reads the written Liberty during sign-off |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/impact_scan.toml` is the project's sign-off. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
+`signoff/pending`, which is the one list of unmet items.
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2` (`/opt/pdk` on this machine). Every
+ngspice run sets `PDK=ihp-sg13g2` itself, because the machine's default `PDK` names another kit.
+
+## 2. Stages
+
+Each stage reads the output of the one before it and can be rerun alone. The `Makefile` chains
+them for one corner (`CORNER=...`, default typ_1p20V_25C).
+
+| Stage | Command | Writes |
+|---|---|---|
+| kit | `impact-scan kit --corner C` | `build/kit/C.json`: header, thresholds, units, templates, pins, functions, areas and index grids |
+| arcs | `impact-scan arcs` | `build/arcs.json`: arcs, side states, senses, `when` and `sdf_cond` |
+| grids | `impact-scan grids --corner C` | `grids/CELL.C.json`: refined index grids (committed) |
+| lib | `impact-scan lib --corner C` | `build/lib/C/impact_scan_C.lib`, `build/tables/C.json` |
+| bench | `impact-scan bench --corner C --cell CELL` | seconds of one core per grid point |
+| pending | `impact-scan pending` | prints `signoff/pending` and refuses rows that may not stand there |
+
+The kit stage reads the shipped Liberty of the corner for its header and for each cell's index
+grids, pins, directions and functions, and the kit's LEF for each cell's area. No table value of
+the kit is read into the output.
+
+## 3. Arcs
+
+Arcs are derived from each cell's Liberty function. For every input pin, each assignment of the
+other inputs under which the output follows that pin is a side state, and it fixes the arc's
+sense. Each side state is measured. A pin with several side states gets one `timing` group per
+state, with its `when` and `sdf_cond`, and one default group without `when`. A pin with one side
+state gets the default group alone, as in the kit. The default group takes, at each table point,
+the side state with the greatest delay and that state's transition. A pin whose side states differ
+in sense is `non_unate` in its default group.
+
+## 4. Measurements
+
+Thresholds, slew derate and units come from the shipped Liberty header of the corner (50 % for
+delay, 20 % and 80 % for slew, derate 1, ns and pF at every kit corner).
+
+| Quantity | Definition |
+|---|---|
+| input stimulus | straight ramp from rail to rail whose 20 to 80 % time is the table's input slew times the derate |
+| delay | input crossing its threshold to output crossing its threshold |
+| slew | output 20 to 80 % time divided by the derate |
+| load | ideal capacitor on the output equal to the table's `total_output_net_capacitance` |
+| pin capacitance | charge drawn from the switching input's source over the edge's window, over the supply, per edge, at the first grid point, averaged over the pin's side states |
+
+Each table point is one transient with both edges of the switching input. The input rises at
+`t1` and falls at `t2`, and each window lasts `2 ramp + 100 ps + 36 ns V/pF * load / VDD`. A point
+counts only when the output starts within 1 % of one rail, settles within 1 % of the other rail at
+the end of each window, and crosses each threshold inside its window. A delay that is negative
+for such a complete edge (a slow input on a light load) is kept, because it is the cell's real
+response.
+
+One ngspice session (`decks/arc.sp`) serves every arc of one cell at one corner. It runs in batch
+mode in a run folder of its own, with the kit's `.spiceinit` beside the deck, `PDK=ihp-sg13g2`,
+`set num_threads=1` and `OMP_NUM_THREADS=1`. Its control block loops over side states, slews and
+loads with `alterparam` and prints each measurement as a `point/STATE/SLEW/LOAD/NAME = value`
+line. A session fails as a whole, and nothing is written for its cell, on an `Error` line, a
+non-zero exit, an unparsed or missing result line, or a point that misses the rules above. The
+message names the cell, the arc and the point.
+
+## 5. Index grids
+
+Each cell starts from the kit's own grid of that cell. `impact-scan grids` runs every side state
+at the midpoint of each interval on each axis and at each cell centre, compares the direct value
+with bilinear interpolation of the grid, and adds the midpoint where the difference passes three
+quarters of the arc bound (5 % or 2 ps). It repeats until nothing is added or an axis has 12 added
+points. The midpoint runs are costly, so they run only in the full build. The refined grids are
+committed under `grids/` with their generator named in each file, and `impact-scan lib`
+characterises on them.
+
+## 6. Cache and runs
+
+Results are cached by deck under `build/cache`. The key is the SHA-256 of the deck text, the text
+of every model and netlist file it includes (followed through their own includes), the kit's
+`.spiceinit` and the OSDI files it loads, and the ngspice version. Corner, temperature and section
+are part of the deck text, so a result is never replayed at another corner. Only a complete,
+error-free run is stored. Decks run on a `concurrent.futures` executor, one worker per core by
+default, each deck in a run folder of its own under `build/runs`.
+
+## 7. Sign-off
+
+`signoff/impact_scan.toml` includes the locked `signoff/impact_scan.limits.toml`, lists the CI
+sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1 and sg13g2_ebufn_2) and names the built
+typ_1p20V_25C library. The locked files are copied from the shared lock with
+`rsync -rl --exclude pending ../shared/lock/ .`. `.ci/run` checks that ngspice, sta and yosys are
+on the path, runs the test command above, builds the CI sample, runs `signoff run` and prints the
+pending list. It fails when signoff fails, or when a pending row names an accuracy gate (arcs or
+reference at a built corner, the held-out fit, the timed path) or a shipped corner whose Liberty
+is built.
+
+## 8. Packages
+
+The Python packages are pinned in `requirements.lock` and come from PyPI. Liberty is read and
+written with liberty-parser 0.0.29.
