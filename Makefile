@@ -7,7 +7,9 @@ VENV    := .venv
 SCAN    := $(VENV)/bin/impact-scan
 STAMP   := $(VENV)/installed
 
-.PHONY: lib kit arcs grids test benchmark signoff signoff-pending clean
+SAMPLE  := liberty/impact_scan_typ_1p20V_25C.lib
+
+.PHONY: lib kit arcs grids sample test benchmark signoff clean
 
 lib: arcs
 	$(SCAN) lib --corner $(CORNER)
@@ -22,6 +24,11 @@ arcs: kit
 # and its results are committed under grids/.
 grids: arcs
 	$(SCAN) grids --corner $(CORNER)
+
+# The committed Liberty sample is a copy of the typ_1p20V_25C build.
+sample:
+	$(MAKE) lib CORNER=typ_1p20V_25C
+	cp build/lib/typ_1p20V_25C/impact_scan_typ_1p20V_25C.lib $(SAMPLE)
 
 test: $(STAMP)
 	$(VENV)/bin/pytest -q

@@ -1,0 +1,256 @@
+=============
+Design review
+=============
+
+The findings below are kept with their failing case, severity, the fix or the reason for none,
+and the test or run that covers them. Findings O, L, B and P come from the review of the plan.
+Findings S come from a second review of the plan, and findings D were found while building
+release 1. A part that is not built yet is named, and it stands on ``signoff/pending``.
+
+1. Ordinary operation
+=====================
+
+The first table holds the findings on normal operation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - O1
+     - 400 Monte Carlo decks at 0.34 s a point push CI past 60 minutes on 2 cores.
+     - high
+     - A Monte Carlo sample holds the CI arcs and chains in one transient. Not built yet
+       (Monte Carlo stage).
+     - ``study:mc:global-local``; the timed CI run of each release
+   * - O2
+     - A 1 ps second-seed check at the middle grid point passes only by chance (same fault as
+       L2, B3).
+     - high
+     - The Monte Carlo point is the lightest grid point. Not built yet.
+     - ``study:mc:second-seed``
+   * - O3
+     - ebufn_2 tables count the Z capacitance twice, and header grids cut off buf_8 (2.4 pF) and
+       nor3_2 (0.6 pF).
+     - high
+     - Grids are read per cell from the kit's own tables. The three-state load rule waits for
+       ebufn_2.
+     - ``test_cell_pins_area_and_grid``; ``impact_scan:liberty:sg13g2_ebufn_2/...``
+   * - O4
+     - The timed path compares worst-state STA with an arbitrary side-input vector.
+     - medium
+     - The slowest sensitising vector is kept, with a second report under
+       ``set_case_analysis``. Not built yet.
+     - ``study:path:timed-path``
+   * - O5
+     - A one-edge gate sigma on an inverting chain puts the ratios 21 to 58 % off sqrt(n).
+     - medium
+     - Gate sigma on both edges, even chains. Not built yet.
+     - ``study:mc:square-root-law``
+
+2. Limits, errors and mode changes
+==================================
+
+The second table holds the findings on limits, failures and changes of mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - Identical Monte Carlo samples give a zero sigma that passes.
+     - high
+     - Seed ``1000 S + k`` per chunk, ``mc_source`` between samples, no ``reset`` in a sample.
+       The chain probe found that ngspice 45 repeats draws only when the seed is given with
+       ``setseed`` before the first ``mc_source``; ``set rndseed`` gave new draws on every
+       rerun. Not built yet.
+     - ``study:mc:global-local``
+   * - L2
+     - The 1 ps seed check is decided by chance (same fault as O2, B3).
+     - high
+     - Lightest grid point, worst per-arc difference per class. Not built yet.
+     - ``study:mc:second-seed``
+   * - L3
+     - ss and ff are placed on a distribution taken at another supply and temperature.
+     - high
+     - ss and ff are simulated at 1.20 V and 25 C for this comparison. Not built yet.
+     - ``study:mc:corner-spread``
+   * - L4
+     - Dropping a shipped corner hides a missed kit median.
+     - high
+     - ``impact-scan pending`` refuses arcs or reference rows at a built corner and a row for a
+       shipped corner whose Liberty is built, and ``.ci/run`` fails on it.
+     - ``test_accuracy_gate_rows_are_refused``, ``test_built_shipped_corner_row_is_refused``
+   * - L5
+     - CI passes 60 minutes (same fault as O1).
+     - high
+     - As O1.
+     - as O1
+   * - L6
+     - The inversion bisection range ends just above the crossing.
+     - medium
+     - Range to 1.50 V, no sign change reported with no number. Not built yet.
+     - ``study:inversion:supply``
+
+3. Budgets
+==========
+
+The third table holds the findings on run time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - Grid refinement adds 3,456 to 8,064 runs to CI.
+     - high
+     - Refinement runs in ``make grids`` only. The refined grids are committed under
+       ``grids/``, and ``make lib`` characterises on them.
+     - ``test_grid_file_from_another_kit_grid_is_refused``; the passes recorded in each grid file
+   * - B2
+     - The Monte Carlo line is short by 2.3 times (same fault as O1).
+     - high
+     - As O1, with the full arc set only in ``make all``. Not built yet.
+     - as O1
+   * - B3
+     - Seed agreement cannot reach 1 ps at the middle point (same fault as O2).
+     - high
+     - As O2.
+     - as O2
+   * - B4
+     - Chains driven by the reference ramp break the square-root law.
+     - medium
+     - Each chain is driven through one unmeasured stage and loaded by one more. Not built yet.
+     - ``study:mc:square-root-law``
+   * - B5
+     - Fit error of 3.1 % could move the inversion supply by 72 mV.
+     - medium
+     - Per-temperature fits with parameters quadratic in temperature, and an error budget per
+       arc beside the 50 mV bound. Not built yet.
+     - ``study:inversion:supply``
+
+4. Probes
+=========
+
+The fourth table holds the two probes that were run before the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Slew coupling between inv_1 chain stages (rho about 0.3) puts the 16-stage ratio at
+       1.35 sqrt(n) against a 1.25 bound.
+     - medium
+     - See S1. Not built yet.
+     - ``study:mc:square-root-law``
+   * - P2
+     - Seed check at the lightest point.
+     - low
+     - None needed. It confirms the fix of O2.
+     - ``study:mc:second-seed``
+
+5. Second review
+================
+
+The fifth table holds the cases of the second review, each with the shortest simulation run
+for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - 16 inv_1 stages with rho 0.3 sit exactly on the 25 % bound of the square-root law.
+     - high
+     - Chains are built from sg13g2_buf_8, whose two inverters hold most of the slew coupling
+       inside the cell. Gate sigma and the bound are kept. The probe (100 local samples per
+       cell) gave 1.27 sqrt(n) at 16 stages for inv_1 (90 % band 1.13 to 1.43, rho 0.32),
+       1.14 for buf_1 and 1.10 for buf_8 (band 0.96 to 1.26, rho 0.11). Not built yet.
+     - ``probes/chain_sigma``; ``study:mc:square-root-law``
+   * - S2
+     - A planted fault run reads figures built before the fault, so it looks caught without a
+       wrong figure.
+     - high
+     - ``impact-scan figures`` must rerun the stages behind its figures through the deck cache
+       before it prints, and a fault counts as caught only when its named figure is printed and
+       out of bounds. Not built yet.
+     - ``study:figures:rerun-before-print``
+   * - S3
+     - A valid negative delay (slow input, light load) fails the whole cell.
+     - medium
+     - A finite negative delay of a complete edge is kept. A run fails on an error line, a
+       non-zero exit, a missing or unparsed result, a crossing outside its window, or an output
+       that does not start and settle within 1 % of its rails. nor3_2 at typ_1p20V_25C with
+       1.0 and 2.5 ns inputs on 1 fF gave 89 to 224 ps, so the case's example does not occur
+       at this corner.
+     - ``test_negative_delay_of_a_complete_edge_is_kept``, ``test_output_just_past_the_settle_limit_fails``
+
+6. Release 1 build
+==================
+
+The last table holds the findings made while release 1 was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - On the kit grid, a21oi_1 B1 rise between the first two slews and loads missed ngspice by
+       6.7 and 6.9 % in the first ``signoff run``.
+     - high
+     - Midpoint refinement of each cell's grid (``make grids``).
+     - ``signoff run``, arcs check; the passes in ``grids/*.json``
+   * - D2
+     - Both edges in one transient: after the first edge, a21oi_1 net2 is held through an on
+       PMOS and does not settle, so the second edge (A1 and A2 rise) read 2 to 3 % fast
+       against signoff's own runs.
+     - high
+     - Each edge is a transient of its own from the DC operating point.
+     - ``signoff run``, arcs check
+   * - D3
+     - The default group takes the transition of the slowest state. Where two side states'
+       delays lie within 1 ps, the choice flips between points, and the default transition
+       steps by up to the difference of the two states' transitions.
+     - medium
+     - None in the tables. The rule is the kit's and the specification's, and ``signoff run``
+       judges a default slew against the range over all side states, which an interpolated
+       step stays inside. Refinement reports such steps apart (a21oi_1 B1 fall, slews above
+       1.26 ns, loads under 10 fF, up to 2.8 times the arc bound against the slowest state's
+       own transition) and does not chase them with added points.
+     - ``test_default_transition_step_is_a_jump_not_a_miss``; ``state_steps`` in ``grids/*.json``
+   * - D4
+     - At 1.20 V the inverter's delay at -40 C and 125 C differ by only 1 %, close to the
+       inversion supply, so a test of the temperature setting there proves little.
+     - low
+     - The temperature test runs at 0.8 V, where the cold delay is 20 % longer.
+     - ``test_cold_and_hot_decks_differ``

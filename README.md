@@ -45,7 +45,7 @@ them for one corner (`CORNER=...`, default typ_1p20V_25C).
 | arcs | `impact-scan arcs` | `build/arcs.json`: arcs, side states, senses, `when` and `sdf_cond` |
 | grids | `impact-scan grids --corner C` | `grids/CELL.C.json`: refined index grids (committed) |
 | lib | `impact-scan lib --corner C` | `build/lib/C/impact_scan_C.lib`, `build/tables/C.json` |
-| bench | `impact-scan bench --corner C --cell CELL` | seconds of one core per grid point |
+| bench | `impact-scan bench --corner C --cell CELL` | seconds of one core per grid point (`make benchmark` writes `reports/benchmark.md`) |
 | pending | `impact-scan pending` | prints `signoff/pending` and refuses rows that may not stand there |
 
 The kit stage reads the shipped Liberty of the corner for its header and for each cell's index
@@ -75,17 +75,18 @@ delay, 20 % and 80 % for slew, derate 1, ns and pF at every kit corner).
 | load | ideal capacitor on the output equal to the table's `total_output_net_capacitance` |
 | pin capacitance | charge drawn from the switching input's source over the edge's window, over the supply, per edge, at the first grid point, averaged over the pin's side states |
 
-Each table point is one transient with both edges of the switching input. The input rises at
-`t1` and falls at `t2`, and each window lasts `2 ramp + 100 ps + 36 ns V/pF * load / VDD`. A point
-counts only when the output starts within 1 % of one rail, settles within 1 % of the other rail at
-the end of each window, and crosses each threshold inside its window. A delay that is negative
-for such a complete edge (a slow input on a light load) is kept, because it is the cell's real
-response.
+Each edge of each table point is a transient of its own that starts from the DC operating
+point. Internal nodes of a stack do not settle after an earlier edge (a21oi_1's net2 is held
+through an on PMOS), and a second edge in the same transient read 2 to 3 % fast. The input edge
+starts at 100 ps, and the window lasts `2 ramp + 100 ps + 36 ns V/pF * load / VDD`. A point counts
+only when the output starts within 1 % of one rail, settles within 1 % of the other rail at the end
+of the window, and crosses each threshold inside the window. A delay that is negative for such a
+complete edge (a slow input on a light load) is kept, because it is the cell's real response.
 
 One ngspice session (`decks/arc.sp`) serves every arc of one cell at one corner. It runs in batch
 mode in a run folder of its own, with the kit's `.spiceinit` beside the deck, `PDK=ihp-sg13g2`,
-`set num_threads=1` and `OMP_NUM_THREADS=1`. Its control block loops over side states, slews and
-loads with `alterparam` and prints each measurement as a `point/STATE/SLEW/LOAD/NAME = value`
+`set num_threads=1` and `OMP_NUM_THREADS=1`. Its control block loops over side states, input edges,
+slews and loads with `alterparam` and prints each measurement as a `point/STATE/SLEW/LOAD/NAME = value`
 line. A session fails as a whole, and nothing is written for its cell, on an `Error` line, a
 non-zero exit, an unparsed or missing result line, or a point that misses the rules above. The
 message names the cell, the arc and the point.
@@ -96,9 +97,14 @@ Each cell starts from the kit's own grid of that cell. `impact-scan grids` runs 
 at the midpoint of each interval on each axis and at each cell centre, compares the direct value
 with bilinear interpolation of the grid, and adds the midpoint where the difference passes three
 quarters of the arc bound (5 % or 2 ps). It repeats until nothing is added or an axis has 12 added
-points. The midpoint runs are costly, so they run only in the full build. The refined grids are
+points. Where the slowest side state of a default group changes around a point, the default
+transition steps between two states' values, and no added point smooths a step. Such points are
+recorded apart in the grid file as `state_steps` and add no point. The midpoint runs are costly, so they run only in the full build. The refined grids are
 committed under `grids/` with their generator named in each file, and `impact-scan lib`
 characterises on them.
+
+`make sample` copies the typ_1p20V_25C library to `liberty/`, where it is committed. The sign-off
+configuration holds the copy to the library just built.
 
 ## 6. Cache and runs
 
