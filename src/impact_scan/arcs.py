@@ -2,11 +2,11 @@
 # arcs.py   Side states and senses from cell functions
 # ---------------------------------------------------------------------------
 import itertools
-import json
 from pathlib import Path
 
 from .corners import BUILD
 from .errors import ScanError
+from .files import read_json, write_json
 from .function import Function
 
 ARCS_PATH = BUILD / "arcs.json"
@@ -75,14 +75,8 @@ def build_arcs(kit: dict) -> dict:
 
 
 def write_arcs(arcs: dict, path: Path = ARCS_PATH) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(arcs, indent=1) + "\n")
+    write_json(path, arcs)
 
 
 def load_arcs(path: Path = ARCS_PATH) -> dict:
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ScanError(213, f"missing {path}; run 'impact-scan arcs'") from None
-    except json.JSONDecodeError as error:
-        raise ScanError(213, f"cannot read {path}: {error}") from None
+    return read_json(path, 213, "run 'impact-scan arcs'")

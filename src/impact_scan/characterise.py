@@ -1,13 +1,12 @@
 # ---------------------------------------------------------------------------
 # characterise.py   Arc decks, measurements and tables of one corner
 # ---------------------------------------------------------------------------
-import json
 import math
-import re
 from pathlib import Path
 
 from .corners import BUILD, Corner, kit_file
 from .errors import ScanError
+from .files import write_json
 from .kit import TABLES
 from .spice import Deck, fill
 
@@ -266,7 +265,4 @@ def tables_path(corner_name: str) -> Path:
 
 
 def write_tables(corner_name: str, cells: dict) -> Path:
-    path = tables_path(corner_name)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(cells, indent=1) + "\n")
-    return path
+    return write_json(tables_path(corner_name), cells)

@@ -130,36 +130,27 @@ def parser() -> argparse.ArgumentParser:
     commands = top.add_subparsers(dest="command", required=True)
     default_corner = corners.library_data()["corner"]
 
-    stage = commands.add_parser("kit", help="read the kit's header, grids, pins and areas")
-    stage.add_argument("--corner", default=default_corner)
-    stage.add_argument("--kit", default=None)
-    stage.add_argument("--cells", nargs="*")
-    stage.set_defaults(run=command_kit)
+    def stage(name: str, text: str, run, cells: bool = False, jobs: bool = False):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--corner", default=default_corner)
+        if cells:
+            command.add_argument("--cells", nargs="*")
+        if jobs:
+            command.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
+        command.set_defaults(run=run)
+        return command
 
-    stage = commands.add_parser("arcs", help="derive arcs and side states from cell functions")
-    stage.add_argument("--corner", default=default_corner)
-    stage.set_defaults(run=command_arcs)
+    stage("kit", "read the kit's header, grids, pins and areas", command_kit, cells=True) \
+        .add_argument("--kit", default=None)
+    stage("arcs", "derive arcs and side states from cell functions", command_arcs)
+    stage("grids", "refine the index grids against midpoint runs", command_grids, cells=True, jobs=True)
+    stage("lib", "characterise the cells and write Liberty", command_lib, cells=True, jobs=True)
+    stage("bench", "time one uncached arc session", command_bench) \
+        .add_argument("--cell", default="sg13g2_a21oi_1")
 
-    stage = commands.add_parser("grids", help="refine the index grids against midpoint runs")
-    stage.add_argument("--corner", default=default_corner)
-    stage.add_argument("--cells", nargs="*")
-    stage.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
-    stage.set_defaults(run=command_grids)
-
-    stage = commands.add_parser("bench", help="time one uncached arc session")
-    stage.add_argument("--corner", default=default_corner)
-    stage.add_argument("--cell", default="sg13g2_a21oi_1")
-    stage.set_defaults(run=command_bench)
-
-    stage = commands.add_parser("pending", help="print the pending list and refuse rows that may not stand")
-    stage.add_argument("--config", default="signoff/impact_scan.toml")
-    stage.set_defaults(run=command_pending)
-
-    stage = commands.add_parser("lib", help="characterise the cells and write Liberty")
-    stage.add_argument("--corner", default=default_corner)
-    stage.add_argument("--cells", nargs="*")
-    stage.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
-    stage.set_defaults(run=command_lib)
+    command = commands.add_parser("pending", help="print the pending list and refuse rows that may not stand")
+    command.add_argument("--config", default="signoff/impact_scan.toml")
+    command.set_defaults(run=command_pending)
     return top
 
 

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # kit.py   Header, grids, pins and areas read from the kit
 # ---------------------------------------------------------------------------
-import json
 import re
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from liberty.types import EscapedString, WithUnit
 
 from .corners import BUILD, Corner, kit_data, kit_file
 from .errors import ScanError
+from .files import read_json, write_json
 
 # Header attributes that the written library sets itself or leaves out.
 # Wire-load models are kit tables, so they are not carried over.
@@ -202,15 +202,8 @@ def kit_path(corner_name: str) -> Path:
 
 
 def write_kit(data: dict, path: Path) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1) + "\n")
+    write_json(path, data)
 
 
 def load_kit(corner_name: str, path: Path | None = None) -> dict:
-    path = path or kit_path(corner_name)
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ScanError(122, f"missing {path}; run 'impact-scan kit --corner {corner_name}'") from None
-    except json.JSONDecodeError as error:
-        raise ScanError(122, f"cannot read {path}: {error}") from None
+    return read_json(path or kit_path(corner_name), 122, f"run 'impact-scan kit --corner {corner_name}'")
