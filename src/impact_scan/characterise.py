@@ -13,7 +13,7 @@ from .spice import Deck, fill
 SLOTS = 6
 SETTLE_TOLERANCE = 0.01     # share of the supply at each window's end
 LEAD_S = 100e-12            # quiet time before the first edge
-SETTLE_S_V_PER_F = 30e-9 / 1e-12 * 1.2  # window per unit of load charge, s V / F
+SETTLE_S_V_PER_F = 36e-9 / 1e-12    # window per unit of load, 36 ns V per pF
 POINTS_PER_WINDOW = 250
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "100ps": 1e-10, "10ps": 1e-11}
 CAP_UNITS = {"pf": 1e-12, "ff": 1e-15}
@@ -151,19 +151,17 @@ def edge_result(values: dict, edge: int, output_rises: bool, vdd: float, context
     for level in ("mid", "lo", "hi"):
         if not t1 < values[f"cross_{level}_{edge}"] < tstop:
             raise ScanError(412, f"{label}: {name}-input edge crosses its {level} level outside its window")
-    charge = values[f"charge_{edge}"]
     return {"delay": values[f"cross_mid_{edge}"] - (t1 + ramp * threshold),
-            "slew": abs(values[f"cross_hi_{edge}"] - values[f"cross_lo_{edge}"]) / context["derate"],
-            "capacitance": -charge / vdd if edge == 1 else charge / vdd}
+            "slew": abs(values[f"cross_hi_{edge}"] - values[f"cross_lo_{edge}"]) / context["derate"]}
 
 
 def point_edges(values: dict, rises: bool, vdd: float, context: dict, label: str) -> dict:
-    """Both edges of one point, keyed by the output's direction."""
-    first = edge_result(values, 1, rises, vdd, context, label)
-    second = edge_result(values, 2, not rises, vdd, context, label)
+    """Both edges of one point, keyed by the output's direction, and the input
+    capacitance keyed by the input's direction."""
     output_first, output_second = ("rise", "fall") if rises else ("fall", "rise")
-    return {output_first: first, output_second: second,
-            "capacitance": {"rise": first["capacitance"], "fall": second["capacitance"]}}
+    return {output_first: edge_result(values, 1, rises, vdd, context, label),
+            output_second: edge_result(values, 2, not rises, vdd, context, label),
+            "capacitance": {"rise": -values["charge_1"] / vdd, "fall": values["charge_2"] / vdd}}
 
 
 def reduce_session(measured: dict, context: dict) -> dict:

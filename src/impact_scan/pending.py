@@ -56,7 +56,7 @@ def violations(rows: list[Row], name: str, built: set[str], shipped: set[str]) -
     found = []
     for row in rows:
         parts = row.key.split(":")
-        if parts[0] != name and not fnmatch.fnmatch(name, parts[0]):
+        if not fnmatch.fnmatch(name, parts[0]):
             continue
         check = parts[1] if len(parts) > 1 else ""
         item = parts[2] if len(parts) > 2 else "*"
