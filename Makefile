@@ -9,7 +9,11 @@ STAMP   := $(VENV)/installed
 
 SAMPLE  := liberty/impact_scan_typ_1p20V_25C.lib
 
-.PHONY: lib kit arcs grids sample test benchmark signoff clean
+# The editable install names this checkout's sources by absolute path, so a
+# copy of the project (a planted-fault run) would import the original's.
+export PYTHONPATH := $(CURDIR)/src
+
+.PHONY: lib kit arcs grids map sample test benchmark signoff clean
 
 lib: arcs
 	$(SCAN) lib --corner $(CORNER)
@@ -19,6 +23,10 @@ kit: $(STAMP)
 
 arcs: kit
 	$(SCAN) arcs --corner $(CORNER)
+
+# Every written library must map the small designs with Yosys and ABC
+map: $(STAMP)
+	$(SCAN) map build/lib/*/*.lib
 
 # Midpoint refinement of the index grids. It runs only in the full build,
 # and its results are committed under grids/.

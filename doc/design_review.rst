@@ -4,8 +4,8 @@ Design review
 
 The findings below are kept with their failing case, severity, the fix or the reason for none,
 and the test or run that covers them. Findings O, L, B and P come from the review of the plan.
-Findings S come from a second review of the plan, and findings D were found while building
-release 1. A part that is not built yet is named, and it stands on ``signoff/pending``.
+Findings S come from a second review of the plan, findings C from the review of the changes
+after the first landing, and findings D were found while building release 1. A part that is not built yet is named, and it stands on ``signoff/pending``.
 
 1. Ordinary operation
 =====================
@@ -210,7 +210,62 @@ for it.
        at this corner.
      - ``test_negative_delay_of_a_complete_edge_is_kept``, ``test_output_just_past_the_settle_limit_fails``
 
-6. Release 1 build
+6. Changes after the first landing
+==================================
+
+The sixth table holds the findings on the changes after the first landing (ABC mapping, buf_8 in
+the CI sample, templates per table shape, the default transition, the three-state load rule).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - signoff may load a three-state output at the full index. For ebufn_2 A rising at the
+       first index (5.50 fF), 1.02 fF of external load gives 55.2 ps and the full index
+       71.1 ps, 22 % apart.
+     - high
+     - The project's rule is kept, because OpenSTA adds Z's capacitance to the net. If the first
+       run with ebufn_2 shows signoff loading at the full index, its item stays open in a
+       'tool:' row and the project's own direct-run check of those tables stands in and runs in
+       CI. Not built yet (ebufn_2).
+     - ``impact_scan:liberty:sg13g2_ebufn_2/typ_1p20V_25C/present``
+   * - C2
+     - Z's capacitance with the driver off depends on A (4.47 fF with A low, 5.72 fF with A
+       high, rising), and subtracting 5.72 fF from the first rising index (5.50 fF) leaves a
+       negative load.
+     - medium
+     - Z's index is the kit's external loads plus the project's own Z capacitance of that edge,
+       so the first external load is 1 fF. The greater value over A's levels is written. Not
+       built yet (ebufn_2).
+     - ``impact_scan:liberty:sg13g2_ebufn_2/typ_1p20V_25C/present``
+   * - C3
+     - A four-cell CI sample without buf_8 cannot be mapped by ABC at any corner.
+     - high
+     - The CI sample holds all five cells with buf_8, and CI maps both small designs onto every
+       library it writes. Built at typ_1p20V_25C. The other corners are not built yet.
+     - ``make map`` in ``.ci/run``; the corners' ``present`` rows in ``signoff/pending``
+   * - C4
+     - The Monte Carlo budget used the inv_1 chain cost. The buf_8 chains take 4.95 s of one
+       core per local sample, and CI would reach 57 min.
+     - high
+     - The inv_1 contrast chains and the global chains run only in ``make all``. Not built yet.
+     - ``study:mc:global-local``
+   * - C5
+     - The square-root verdict of one 100-sample draw depends on the fixed seed (buf_8 band 0.96
+       to 1.26 sqrt(n) at 16 stages).
+     - medium
+     - The check is judged on the CI seed with its bootstrap interval printed, and again on 400
+       samples in ``make all``. A miss is listed with its ratio and never re-seeded. Not built
+       yet.
+     - ``study:mc:square-root-law``
+
+7. Release 1 build
 ==================
 
 The last table holds the findings made while release 1 was built.
@@ -238,19 +293,54 @@ The last table holds the findings made while release 1 was built.
      - Each edge is a transient of its own from the DC operating point.
      - ``signoff run``, arcs check
    * - D3
-     - The default group takes the transition of the slowest state. Where two side states'
-       delays lie within 1 ps, the choice flips between points, and the default transition
-       steps by up to the difference of the two states' transitions.
+     - The default group took the slowest state's transition. Where two side states' delays
+       lie within 1 ps, the choice flipped between points and the default transition stepped,
+       up to 2.79 times the arc bound between points (a21oi_1 B1 fall, slews above 1.26 ns,
+       loads under 10 fF, as recorded in the last pass of the grid file of the first landing).
      - medium
-     - None in the tables. The rule is the kit's and the specification's, and ``signoff run``
-       judges a default slew against the range over all side states, which an interpolated
-       step stays inside. Refinement reports such steps apart (a21oi_1 B1 fall, slews above
-       1.26 ns, loads under 10 fF, up to 2.8 times the arc bound against the slowest state's
-       own transition) and does not chase them with added points.
-     - ``test_default_transition_step_is_a_jump_not_a_miss``; ``state_steps`` in ``grids/*.json``
+     - The default transition is the greatest over the states, and the default delay stays the
+       slowest state's, so both are continuous. At 1.9055 ns and 1.289 fF the written default
+       reads 258.5 ps against 261.8 ps, the greatest of the B1 states' direct runs (203, 207
+       and 262 ps).
+     - ``test_default_transition_between_points_meets_the_greatest_state``,
+       ``test_slowest_state_need_not_give_the_default_transition``,
+       ``test_default_transition_does_not_step_where_the_slowest_state_changes``
    * - D4
      - At 1.20 V the inverter's delay at -40 C and 125 C differ by only 1 %, close to the
        inversion supply, so a test of the temperature setting there proves little.
      - low
      - The temperature test runs at 0.8 V, where the cold delay is 20 % longer.
      - ``test_cold_and_hot_decks_differ``
+   * - D5
+     - Every table named the kit's ``TIMING_DELAY_7x7ds1`` while carrying its own refined
+       index (inv_1 8 by 10, a21oi_1 10 by 10). ABC aborts in its Liberty reader
+       (``sclLiberty.c:1255``, status 6), while OpenSTA and ``read_liberty`` read the file
+       without a warning, so signoff's liberty check passed.
+     - high
+     - One ``lu_table_template`` per table shape, named in the kit's pattern. The writer
+       refuses a table whose index does not match its template.
+     - ``test_each_table_names_a_template_of_its_own_shape``,
+       ``test_table_that_does_not_match_its_template_is_refused``; ``make map`` in CI; the
+       fault ``one_template_for_every_shape``
+   * - D6
+     - ABC's default script (``&nf``) fails on small libraries cut from the kit's own tables
+       unless both nand2_1 and buf_8 are in them (script not completed, status 6 or status B).
+     - high
+     - nand2_1 and buf_8 are in the CI sample, and CI maps both small designs onto every
+       library it writes (see C3).
+     - ``test_library_that_abc_cannot_map_fails``, ``test_committed_sample_maps_both_designs``
+   * - D7
+     - Yosys keeps a merged SCL copy of each Liberty file in the temporary folder, keyed by path
+       and modification time, so a library rewritten at the same path within one second is
+       mapped from the stale copy.
+     - medium
+     - The mapping step maps a copy named by the library's content hash.
+     - ``test_library_rewritten_in_the_same_second_is_mapped_afresh`` (both orders; both cases
+       fail when the hashed copy is taken out)
+   * - D8
+     - The editable install names the original checkout's sources by absolute path, so a
+       planted-fault run in a copy of the project would run unpatched code and write to the
+       original's build folder.
+     - medium
+     - The Makefile exports ``PYTHONPATH`` for the checkout it runs in.
+     - ``signoff run``, faults check (the fault's build log names the copy's build folder)

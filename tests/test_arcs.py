@@ -4,7 +4,7 @@
 import pytest
 
 from impact_scan.arcs import cell_arcs
-from impact_scan.characterise import default_tables, slowest
+from impact_scan.characterise import default_tables
 from impact_scan.errors import ScanError
 
 
@@ -45,22 +45,34 @@ def test_cell_without_arcs_is_an_error():
         cell_arcs("tie", cell("1", ["A"]))
 
 
-def tables(rise, fall):
-    return {"cell_rise": [[rise]], "rise_transition": [[rise / 10]],
-            "cell_fall": [[fall]], "fall_transition": [[fall / 10]]}
+def tables(rise, fall, rise_transition, fall_transition):
+    return {"cell_rise": [[rise]], "rise_transition": [[rise_transition]],
+            "cell_fall": [[fall]], "fall_transition": [[fall_transition]]}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_default_group_takes_the_slowest_state_and_its_transition(order):
-    states = [tables(0.30, 0.20), tables(0.10, 0.50)]
-    states = [states[index] for index in order]
-    default = default_tables(states)
+def test_default_group_takes_the_slowest_delay_and_greatest_transition(order):
+    states = [tables(0.30, 0.20, 0.030, 0.020), tables(0.10, 0.50, 0.010, 0.050)]
+    default = default_tables([states[index] for index in order])
     assert default["cell_rise"] == [[0.30]] and default["rise_transition"] == [[0.030]]
     assert default["cell_fall"] == [[0.50]] and default["fall_transition"] == [[0.050]]
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_state_need_not_give_the_default_transition(order):
+    # first state is slower on both edges, second has the greater transitions
+    states = [tables(0.30, 0.40, 0.020, 0.025), tables(0.25, 0.35, 0.060, 0.070)]
+    default = default_tables([states[index] for index in order])
+    assert default["cell_rise"] == [[0.30]] and default["rise_transition"] == [[0.060]]
+    assert default["cell_fall"] == [[0.40]] and default["fall_transition"] == [[0.070]]
+
+
 def test_default_group_picks_per_point():
-    first = {"cell_rise": [[1.0, 2.0]], "rise_transition": [[0.1, 0.2]]}
-    second = {"cell_rise": [[1.5, 1.8]], "rise_transition": [[0.15, 0.18]]}
-    delay, transition, chosen = slowest([first, second], "rise")
-    assert delay == [[1.5, 2.0]] and transition == [[0.15, 0.2]] and chosen == [[1, 0]]
+    first = tables(1.0, 2.0, 0.1, 0.2)
+    second = tables(1.5, 1.8, 0.15, 0.18)
+    for kind in first:
+        first[kind][0].append(first[kind][0][0] * 2)
+        second[kind][0].append(second[kind][0][0] * 1.1)
+    default = default_tables([first, second])
+    assert default["cell_rise"] == [[1.5, 2.0]] and default["rise_transition"] == [[0.15, 0.2]]
+    assert default["cell_fall"] == [[2.0, 4.0]] and default["fall_transition"] == [[0.2, 0.4]]

@@ -117,16 +117,11 @@ def linear(offset):
     return lambda s, c: offset + s + 10 * c
 
 
-def test_neighbours_on_and_between_points():
-    assert grids.neighbours([0.1, 0.2, 0.4], 0.2) == [1]
-    assert grids.neighbours([0.1, 0.2, 0.4], 0.3) == [1, 2]
-
-
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_default_transition_step_is_a_jump_not_a_miss(order):
+def test_default_transition_does_not_step_where_the_slowest_state_changes(order):
     """The slowest state changes between the two slew rows on delays 0.4 ps
-    apart, and the two states' transitions differ by half, so the default
-    transition steps there. It is reported apart and the tables stay clean."""
+    apart while the two states' transitions differ by half. The default
+    transition is the greater one throughout, so interpolation meets it."""
     flip = {kind: linear(1.0) for kind in TABLES}
     flip["cell_fall"] = lambda s, c: 1.0 + 0.001 * (0.3 - s)
     flip["fall_transition"] = lambda s, c: 2.0
@@ -138,9 +133,9 @@ def test_default_transition_step_is_a_jump_not_a_miss(order):
     slews, loads = [0.1, 0.5], [0.01, 0.02]
     base = result_with_default(slews, loads, first, second)
     probe = result_with_default([0.3], loads, first, second)
-    worst, jumps = grids.interval_misses(base, probe, (5, 2), 1000)
+    assert probe["arcs"][0]["default"]["fall_transition"] == [[3.0, 3.0]]
+    worst = grids.interval_misses(base, probe, (5, 2), 1000)
     assert max(share for share, _ in worst.values()) < 1
-    assert jumps[(0.3, 0.01)][0] > 1 and jumps[(0.3, 0.01)][1] == "B#default fall_transition"
 
 
 def test_curved_state_table_is_a_miss():
@@ -148,5 +143,5 @@ def test_curved_state_table_is_a_miss():
     curved["cell_rise"] = lambda s, c: 1.0 + 4 * s * s
     base = result_with_default([0.1, 0.5], [0.01, 0.02], curved, curved)
     probe = result_with_default([0.3], [0.01, 0.02], curved, curved)
-    worst, jumps = grids.interval_misses(base, probe, (5, 2), 1000)
-    assert worst[(0.3, 0.01)][0] > 1 and not jumps
+    worst = grids.interval_misses(base, probe, (5, 2), 1000)
+    assert worst[(0.3, 0.01)][0] > 1 and worst[(0.3, 0.01)][1] == "B#0 cell_rise"

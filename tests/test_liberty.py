@@ -14,9 +14,9 @@ SLEWS = [0.0186, 0.0966]
 LOADS = [0.001, 0.0234]
 
 
-def state_tables(base):
-    """Tables whose four kinds and four points all differ."""
-    return {kind: [[base + offset + 0.001 * (2 * i + j) for j in range(2)] for i in range(2)]
+def state_tables(base, rows=2, columns=2):
+    """Tables whose four kinds and every point differ."""
+    return {kind: [[base + offset + 0.001 * (columns * i + j) for j in range(columns)] for i in range(rows)]
             for kind, offset in (("cell_rise", 0.1), ("cell_fall", 0.2),
                                  ("rise_transition", 0.3), ("fall_transition", 0.4))}
 
@@ -25,19 +25,21 @@ def capacitance(value):
     return {"rise": [[value, 0], [0, 0]], "fall": [[value + 0.0002, 0], [0, 0]]}
 
 
+def result(name, cell, slews, loads):
+    arcs = cell_arcs(name, cell)
+    states = []
+    for arc_index, arc in enumerate(arcs):
+        for state_index, _ in enumerate(arc["states"]):
+            states.append({"arc": arc_index, "state": state_index,
+                           "tables": state_tables(arc_index + 0.01 * state_index, len(slews), len(loads)),
+                           "capacitance": capacitance(0.003 + 0.0001 * arc_index)})
+    return cell_result({"arcs": arcs}, {"slews": slews, "loads": loads, "states": states})
+
+
 @pytest.fixture
 def written(kit_typ, typ, tmp_path):
-    cells = {}
-    for name in ("sg13g2_inv_1", "sg13g2_a21oi_1"):
-        cell = kit_typ["cells"][name]
-        arcs = cell_arcs(name, cell)
-        states = []
-        for arc_index, arc in enumerate(arcs):
-            for state_index, _ in enumerate(arc["states"]):
-                states.append({"arc": arc_index, "state": state_index,
-                               "tables": state_tables(arc_index + 0.01 * state_index),
-                               "capacitance": capacitance(0.003 + 0.0001 * arc_index)})
-        cells[name] = cell_result({"arcs": arcs}, {"slews": SLEWS, "loads": LOADS, "states": states})
+    cells = {name: result(name, kit_typ["cells"][name], SLEWS, LOADS)
+             for name in ("sg13g2_inv_1", "sg13g2_a21oi_1")}
     path = liberty.write_library(typ, "impact_scan_typ_1p20V_25C", kit_typ, cells, tmp_path)
     return parse_liberty(path.read_text()), cells, path
 
@@ -103,11 +105,47 @@ def test_default_group_of_a_mixed_sense_pin_is_non_unate(kit_typ, typ, tmp_path)
 
 def test_empty_table_point_is_an_error():
     with pytest.raises(ScanError, match="empty point"):
-        liberty.table("cell_rise", "T", SLEWS, LOADS, [[0.1, None], [0.2, 0.3]])
+        liberty.table("cell_rise", liberty.Template("T", {}, tuple(SLEWS), tuple(LOADS)), SLEWS, LOADS, [[0.1, None], [0.2, 0.3]])
 
 
 def test_input_without_capacitance_is_an_error(kit_typ):
     cell = kit_typ["cells"]["sg13g2_inv_1"]
     result = {"capacitance": {}, "loads": LOADS, "slews": SLEWS, "arcs": []}
     with pytest.raises(ScanError, match="no measured capacitance"):
-        liberty.cell_group("sg13g2_inv_1", cell, result)
+        liberty.cell_group("sg13g2_inv_1", cell, result, {})
+
+
+# ---------------------------------------------------------------------------
+# Templates per table shape
+# ---------------------------------------------------------------------------
+def test_each_table_names_a_template_of_its_own_shape(kit_typ, typ, tmp_path):
+    cells = {"sg13g2_inv_1": result("sg13g2_inv_1", kit_typ["cells"]["sg13g2_inv_1"],
+                                    [0.0186, 0.05, 0.0966], [0.001, 0.01, 0.0234, 0.05]),
+             "sg13g2_a21oi_1": result("sg13g2_a21oi_1", kit_typ["cells"]["sg13g2_a21oi_1"], SLEWS, LOADS)}
+    path = liberty.write_library(typ, "shapes", kit_typ, cells, tmp_path)
+    library = parse_liberty(path.read_text())
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    assert sorted(templates) == ["TIMING_DELAY_2x2ds1", "TIMING_DELAY_3x4ds1"]
+    assert str(templates["TIMING_DELAY_3x4ds1"]["variable_2"]) == "total_output_net_capacitance"
+    shapes = set()
+    for cell in library.get_groups("cell"):
+        for timing in cell.get_groups("pin")[0].get_groups("timing"):
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                table = timing.get_group(kind)
+                template = templates[str(table.args[0])]
+                size = (table.get_array("index_1").size, table.get_array("index_2").size)
+                assert size == (template.get_array("index_1").size, template.get_array("index_2").size)
+                shapes.add(size)
+    assert shapes == {(3, 4), (2, 2)}
+
+
+def test_table_that_does_not_match_its_template_is_refused():
+    template = liberty.Template("TIMING_DELAY_3x2ds1", {}, (0.1, 0.2, 0.3), (0.01, 0.02))
+    with pytest.raises(ScanError, match="IS-502"):
+        liberty.table("cell_rise", template, SLEWS, LOADS, [[0.1, 0.2], [0.3, 0.4]])
+
+
+def test_values_that_do_not_fill_the_index_are_refused():
+    template = liberty.Template("TIMING_DELAY_2x2ds1", {}, tuple(SLEWS), tuple(LOADS))
+    with pytest.raises(ScanError, match="IS-503"):
+        liberty.table("cell_rise", template, SLEWS, LOADS, [[0.1, 0.2], [0.3]])

@@ -6,10 +6,12 @@ import shutil
 import subprocess
 
 import pytest
+from liberty.parser import parse_liberty
 
 from conftest import CASES
 from impact_scan.characterise import SETTLE_TOLERANCE, point_edges, reduce_session, shares
-from impact_scan.corners import kit_file
+from impact_scan.corners import ROOT, kit_file
+from impact_scan.grids import arc_bound, interpolate, miss
 from impact_scan.errors import ScanError
 from impact_scan.spice import DeckTemplate, run_deck
 
@@ -152,3 +154,24 @@ def test_inverter_input_capacitance_against_ac_small_signal(one_point, typ, own_
     ac = ac_capacitance(tmp_path) / 1e-12
     for edge in ("rise", "fall"):
         assert 1.0 < capacitance[edge][0][0] / ac < 1.6
+
+
+def test_default_transition_between_points_meets_the_greatest_state(one_point, typ, own_cache, arcs_typ):
+    """Near this point two B1 states of a21oi_1 tie on delay while their fall
+    transitions differ by about a quarter, so a default that followed the
+    slowest state stepped here. The committed sample is read between its points
+    and compared with the greatest direct transition over the B1 states."""
+    slew, load = 1.9055, 0.001289
+    sample = parse_liberty((ROOT / "liberty" / "impact_scan_typ_1p20V_25C.lib").read_text())
+    output = sample.get_group("cell", "sg13g2_a21oi_1").get_group("pin", "Y")
+    default = next(group for group in output.get_groups("timing")
+                   if group["related_pin"].value == "B1" and "when" not in group)
+    table = default.get_group("fall_transition")
+    written = interpolate(table.get_array("index_1")[0].tolist(), table.get_array("index_2")[0].tolist(),
+                          table.get_array("values").tolist(), slew, load)
+
+    result = run_deck(one_point(typ, cell="sg13g2_a21oi_1", slew=slew, load=load))
+    b1 = next(index for index, arc in enumerate(arcs_typ["sg13g2_a21oi_1"]["arcs"]) if arc["related_pin"] == "B1")
+    transitions = [entry["tables"]["fall_transition"][0][0] for entry in result["states"] if entry["arc"] == b1]
+    assert len(transitions) == 3
+    assert miss(written, max(transitions), arc_bound(), 1000) < 1

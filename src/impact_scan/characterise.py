@@ -206,29 +206,14 @@ def reduce_session(measured: dict, context: dict) -> dict:
 # ---------------------------------------------------------------------------
 # Default group and pin capacitance
 # ---------------------------------------------------------------------------
-def slowest(states: list[dict], edge: str) -> tuple[list, list, list]:
-    """Per point, the greatest delay of an edge, that state's transition and its index."""
-    delays = [state[f"cell_{edge}"] for state in states]
-    rows, columns = len(delays[0]), len(delays[0][0])
-    delay = [[None] * columns for _ in range(rows)]
-    transition = [[None] * columns for _ in range(rows)]
-    chosen = [[None] * columns for _ in range(rows)]
-    for i in range(rows):
-        for j in range(columns):
-            pick = max(range(len(states)), key=lambda index: delays[index][i][j])
-            delay[i][j] = delays[pick][i][j]
-            transition[i][j] = states[pick][f"{edge}_transition"][i][j]
-            chosen[i][j] = pick
-    return delay, transition, chosen
-
-
 def default_tables(states: list[dict]) -> dict:
-    result = {}
-    for edge in ("rise", "fall"):
-        delay, transition, _ = slowest(states, edge)
-        result[f"cell_{edge}"] = delay
-        result[f"{edge}_transition"] = transition
-    return result
+    """Per point, the slowest state's delay and the greatest transition over the
+    states. Both are continuous across the grid, also where two states tie on
+    delay and the slowest one changes between neighbouring points."""
+    rows, columns = len(states[0]["cell_rise"]), len(states[0]["cell_rise"][0])
+    return {kind: [[max(state[kind][i][j] for state in states) for j in range(columns)]
+                   for i in range(rows)]
+            for kind in TABLES}
 
 
 def pin_capacitance(states: list[dict]) -> dict:

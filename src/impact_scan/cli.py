@@ -9,7 +9,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import __version__, arcs, characterise, corners, grids, kit, liberty, pending, runner, spice
+from . import __version__, arcs, characterise, corners, grids, kit, liberty, mapping, pending, runner, spice
 from .errors import ScanError
 
 
@@ -118,6 +118,24 @@ Each grid point is two transients, one for each input edge, each from its own op
 | core seconds per point | {core / points:.3f} |""")
 
 
+def command_map(arguments) -> None:
+    failures = []
+    for library in arguments.libraries:
+        try:
+            results = mapping.map_library(Path(library))
+        except ScanError as error:
+            print(f"map: {library}: FAILED")
+            failures.append(str(error))
+            continue
+        for result in results:
+            counts = ", ".join(f"{name} {count}" for name, count in sorted(result.cells.items()))
+            print(f"map: {result.design} onto {library}: {sum(result.cells.values())} cells "
+                  f"({counts}), area {result.area:g}")
+    if failures:
+        raise ScanError(810, f"{len(failures)} of {len(arguments.libraries)} libraries did not map:\n  "
+                             + "\n  ".join(failures))
+
+
 def command_pending(arguments) -> None:
     rows = pending.check(Path(arguments.config))
     print(f"pending: {len(rows)} rows in {pending.PENDING}")
@@ -147,6 +165,10 @@ def parser() -> argparse.ArgumentParser:
     stage("lib", "characterise the cells and write Liberty", command_lib, cells=True, jobs=True)
     stage("bench", "time one uncached arc session", command_bench) \
         .add_argument("--cell", default="sg13g2_a21oi_1")
+
+    command = commands.add_parser("map", help="map the small designs onto written libraries with Yosys")
+    command.add_argument("libraries", nargs="+")
+    command.set_defaults(run=command_map)
 
     command = commands.add_parser("pending", help="print the pending list and refuse rows that may not stand")
     command.add_argument("--config", default="signoff/impact_scan.toml")

@@ -17,3 +17,6 @@ class ScanError(Exception):
 #   3xx  decks, runs and cache
 #   4xx  characterisation and tables
 #   5xx  Liberty writer
+#   6xx  stages of the command line
+#   7xx  pending list
+#   8xx  mapping onto written libraries

@@ -4,7 +4,7 @@
 from pathlib import Path
 
 from . import __version__
-from .characterise import arc_deck, cell_grid, cell_result, slowest, units
+from .characterise import arc_deck, cell_grid, cell_result, units
 from .corners import LIMITS, ROOT, Corner, read_toml
 from .errors import ScanError
 from .files import read_json, write_json
@@ -55,51 +55,31 @@ def miss(interpolated: float, direct: float, bound: tuple[float, float], time_sc
     return abs(interpolated - direct) / allowed
 
 
-def tables_of(result: dict) -> list[tuple[str, dict, dict | None]]:
-    """Every state table and default table, the latter with its chosen state per point."""
+def tables_of(result: dict) -> list[tuple[str, dict]]:
+    """Every state table and default table of a cell, labelled."""
     found = []
     for arc in result["arcs"]:
         for index, tables in enumerate(arc["state_tables"]):
-            found.append((f"{arc['related_pin']}#{index}", tables, None))
-        chosen = {edge: slowest(arc["state_tables"], edge)[2] for edge in ("rise", "fall")}
-        found.append((f"{arc['related_pin']}#default", arc["default"], chosen))
+            found.append((f"{arc['related_pin']}#{index}", tables))
+        found.append((f"{arc['related_pin']}#default", arc["default"]))
     return found
-
-
-def neighbours(axis: list, value: float) -> list[int]:
-    if value in axis:
-        return [axis.index(value)]
-    upper = next(index for index, point in enumerate(axis) if point > value)
-    return [upper - 1, upper]
 
 
 # ---------------------------------------------------------------------------
 # Refinement
 # ---------------------------------------------------------------------------
-def interval_misses(base: dict, probe: dict, bound, time_scale_ps: float) -> tuple[dict, dict]:
-    """Worst miss of each (slew, load) probe point against the base tables.
-    A default transition whose slowest state changes around the point is a
-    step that no added point can smooth, so it is returned apart as a jump."""
-    worst, jumps = {}, {}
-    for (label, base_tables, base_chosen), (_, probe_tables, probe_chosen) in \
-            zip(tables_of(base), tables_of(probe)):
+def interval_misses(base: dict, probe: dict, bound, time_scale_ps: float) -> dict:
+    """Worst miss of each (slew, load) probe point against the base tables."""
+    worst = {}
+    for (label, base_tables), (_, probe_tables) in zip(tables_of(base), tables_of(probe)):
         for kind in TABLES:
-            edge = "rise" if "rise" in kind else "fall"
             for i, slew in enumerate(probe["slews"]):
                 for j, load in enumerate(probe["loads"]):
                     value = interpolate(base["slews"], base["loads"], base_tables[kind], slew, load)
                     share = miss(value, probe_tables[kind][i][j], bound, time_scale_ps)
-                    target = worst
-                    if base_chosen and kind.endswith("_transition"):
-                        states = {base_chosen[edge][row][column]
-                                  for row in neighbours(base["slews"], slew)
-                                  for column in neighbours(base["loads"], load)}
-                        states.add(probe_chosen[edge][i][j])
-                        if len(states) > 1:
-                            target = jumps
-                    if share > target.get((slew, load), (0, ""))[0]:
-                        target[(slew, load)] = (share, f"{label} {kind}")
-    return worst, jumps
+                    if share > worst.get((slew, load), (0, ""))[0]:
+                        worst[(slew, load)] = (share, f"{label} {kind}")
+    return worst
 
 
 def split_intervals(slew_misses: dict, load_misses: dict, centre_misses: dict) -> tuple[set, set]:
@@ -128,18 +108,13 @@ def refine_cell(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: 
         decks = [arc_deck(name, cell, cell_arcs, corner, header, grid) for grid in grids]
         sessions = run_all(decks, workers=workers)
         base, slew_probe, load_probe, centre_probe = [cell_result(cell_arcs, session) for session in sessions]
-        slew_misses, slew_jumps = interval_misses(base, slew_probe, bound, time_scale_ps)
-        load_misses, load_jumps = interval_misses(base, load_probe, bound, time_scale_ps)
-        centre_misses, centre_jumps = interval_misses(base, centre_probe, bound, time_scale_ps)
+        slew_misses = interval_misses(base, slew_probe, bound, time_scale_ps)
+        load_misses = interval_misses(base, load_probe, bound, time_scale_ps)
+        centre_misses = interval_misses(base, centre_probe, bound, time_scale_ps)
         split_slews, split_loads = split_intervals(slew_misses, load_misses, centre_misses)
         worst_share, worst_label = max({**slew_misses, **load_misses, **centre_misses}.values())
-        jumps = {**slew_jumps, **load_jumps, **centre_jumps}
         history.append({"slews": len(slews), "loads": len(loads),
-                        "worst_share_of_bound": round(worst_share, 3), "worst_table": worst_label,
-                        "state_steps": [{"slew": round(slew, 6), "load": round(load, 6),
-                                         "share_of_bound": round(share, 3), "table": label}
-                                        for (slew, load), (share, label) in sorted(jumps.items())
-                                        if share > TARGET]})
+                        "worst_share_of_bound": round(worst_share, 3), "worst_table": worst_label})
         added_slews = len(slews) - len(kit_slews)
         added_loads = len(loads) - len(kit_loads)
         if not split_slews and not split_loads:

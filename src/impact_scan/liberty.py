@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # liberty.py   Liberty writer for one corner
 # ---------------------------------------------------------------------------
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
@@ -22,6 +24,14 @@ def quoted(text: str) -> EscapedString:
     return EscapedString(text)
 
 
+@dataclass(frozen=True)
+class Template:
+    name: str
+    variables: dict
+    index_1: tuple
+    index_2: tuple
+
+
 def decode(encoded):
     kind, value = next(iter(encoded.items()))
     if kind == "string":
@@ -36,11 +46,16 @@ def decode(encoded):
 # ---------------------------------------------------------------------------
 # Groups
 # ---------------------------------------------------------------------------
-def table(kind: str, template: str, slews: list, loads: list, values: list) -> Group:
+def table(kind: str, template: Template, slews: list, loads: list, values: list) -> Group:
+    if (len(slews), len(loads)) != (len(template.index_1), len(template.index_2)):
+        raise ScanError(502, f"{kind} table of {len(slews)} x {len(loads)} points names template "
+                             f"{template.name} of {len(template.index_1)} x {len(template.index_2)}")
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise ScanError(503, f"{kind} table values do not fill its {len(slews)} x {len(loads)} index")
     if any(value is None for row in values for value in row):
         raise ScanError(500, f"{kind} table has an empty point")
     rows = [quoted(", ".join(number(value) for value in row)) for row in values]
-    return Group(kind, [template], [
+    return Group(kind, [template.name], [
         Attribute("index_1", [quoted(", ".join(number(slew) for slew in slews))]),
         Attribute("index_2", [quoted(", ".join(number(load) for load in loads))]),
         Attribute("values", rows),
@@ -48,7 +63,7 @@ def table(kind: str, template: str, slews: list, loads: list, values: list) -> G
 
 
 def timing_group(arc: dict, tables: dict, sense: str, state: dict | None,
-                 template: str, slews: list, loads: list) -> Group:
+                 template: Template, slews: list, loads: list) -> Group:
     attributes = [Attribute("related_pin", quoted(arc["related_pin"]))]
     if state:
         attributes.append(Attribute("sdf_cond", quoted(state["sdf_cond"])))
@@ -59,7 +74,7 @@ def timing_group(arc: dict, tables: dict, sense: str, state: dict | None,
     return Group("timing", [], attributes, groups)
 
 
-def arc_groups(arc: dict, template: str, slews: list, loads: list) -> list[Group]:
+def arc_groups(arc: dict, template: Template, slews: list, loads: list) -> list[Group]:
     """One group per side state with its condition, then the default group.
     A pin with a single side state keeps only the default group, as the kit does."""
     groups = []
@@ -70,12 +85,11 @@ def arc_groups(arc: dict, template: str, slews: list, loads: list) -> list[Group
     return groups
 
 
-def cell_group(name: str, kit_cell: dict, result: dict) -> Group:
+def cell_group(name: str, kit_cell: dict, result: dict, templates: dict) -> Group:
     supplies = kit_data()["supplies"]
     groups = [Group("pg_pin", [supply], [Attribute("voltage_name", supply),
                                          Attribute("pg_type", role)])
               for supply, role in supplies.items()]
-    template = None
     for pin_name in kit_cell["ports"]:
         if pin_name in supplies:
             continue
@@ -92,15 +106,48 @@ def cell_group(name: str, kit_cell: dict, result: dict) -> Group:
                            Attribute("rise_capacitance", number(capacitance["rise"])),
                            Attribute("fall_capacitance", number(capacitance["fall"]))]
         else:
-            grid = kit_cell["grids"][pin_name]["combinational"]["cell_rise"]
-            template = grid["template"]
             attributes += [Attribute("function", quoted(pin["function"])),
                            Attribute("max_capacitance", number(result["loads"][-1]))]
             for arc in result["arcs"]:
                 if arc["output"] == pin_name:
-                    pin_groups += arc_groups(arc, template, result["slews"], result["loads"])
+                    pin_groups += arc_groups(arc, templates[shape(result)], result["slews"], result["loads"])
         groups.append(Group("pin", [pin_name], attributes, pin_groups))
     return Group("cell", [name], [Attribute("area", number(kit_cell["area"]))], groups)
+
+
+# ---------------------------------------------------------------------------
+# Templates
+# ---------------------------------------------------------------------------
+def shape(result: dict) -> tuple[int, int]:
+    return len(result["slews"]), len(result["loads"])
+
+
+def kit_template(kit: dict, cell: str) -> dict:
+    """The kit's delay template that the cell's own tables name."""
+    names = {grid["template"] for pin in kit["cells"][cell]["grids"].values()
+             for tables in pin.values() for grid in tables.values()}
+    found = [template for template in kit["header"]["templates"] if template["name"] in names]
+    if len(found) != 1:
+        raise ScanError(504, f"{cell}: the kit's tables name templates {sorted(names)}, not one known template")
+    return found[0]
+
+
+def table_templates(kit: dict, cells: dict) -> dict[tuple[int, int], Template]:
+    """One template per table shape, named in the kit's pattern (TIMING_DELAY_7x7ds1)
+    and holding the index of the first table of that shape. ABC reads a table's
+    index only when its lengths match its template's."""
+    templates = {}
+    for name, result in cells.items():
+        rows, columns = shape(result)
+        base = kit_template(kit, name)
+        if not re.search(r"\d+x\d+", base["name"]):
+            raise ScanError(505, f"kit template {base['name']} has no RxC shape in its name")
+        template = Template(re.sub(r"\d+x\d+", f"{rows}x{columns}", base["name"], count=1),
+                            base["variables"], tuple(result["slews"]), tuple(result["loads"]))
+        known = templates.setdefault((rows, columns), template)
+        if (known.name, known.variables) != (template.name, template.variables):
+            raise ScanError(506, f"{name}: template {template.name} clashes with {known.name} of the same shape")
+    return templates
 
 
 def library_group(corner: Corner, library_name: str, kit: dict, cells: dict) -> Group:
@@ -115,17 +162,14 @@ def library_group(corner: Corner, library_name: str, kit: dict, cells: dict) -> 
         Attribute("temperature", number(corner.temp)),
         Attribute("voltage", number(corner.vdd)),
     ])]
-    used = {grid["template"] for name in cells for pin in kit["cells"][name]["grids"].values()
-            for tables in pin.values() for grid in tables.values()}
-    for template in header["templates"]:
-        if template["name"] not in used:
-            continue
-        template_attributes = [Attribute(key, value) for key, value in template["variables"].items()]
+    templates = table_templates(kit, cells)
+    for template in templates.values():
+        template_attributes = [Attribute(key, value) for key, value in template.variables.items()]
         template_attributes += [Attribute(key, [quoted(", ".join(number(value) for value in values))])
-                                for key, values in template["indices"].items()]
-        groups.append(Group("lu_table_template", [template["name"]], template_attributes))
+                                for key, values in (("index_1", template.index_1), ("index_2", template.index_2))]
+        groups.append(Group("lu_table_template", [template.name], template_attributes))
     for name, result in cells.items():
-        groups.append(cell_group(name, kit["cells"][name], result))
+        groups.append(cell_group(name, kit["cells"][name], result, templates))
     attributes += [Attribute("voltage_map", ["VDD", number(corner.vdd)]),
                    Attribute("voltage_map", ["VSS", "0"])]
     return Group("library", [library_name], attributes, groups)

@@ -24,7 +24,7 @@ The tools below must be on the path. The project installs none of them.
 |---|---|
 | ngspice (45) | every simulation |
 | OpenSTA (`sta`) | reads the written Liberty during sign-off |
-| Yosys | reads the written Liberty during sign-off |
+| Yosys (with ABC) | maps the small designs onto every written library, and reads the Liberty during sign-off |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/impact_scan.toml` is the project's sign-off. Only a run whose last line is
@@ -45,6 +45,7 @@ them for one corner (`CORNER=...`, default typ_1p20V_25C).
 | arcs | `impact-scan arcs` | `build/arcs.json`: arcs, side states, senses, `when` and `sdf_cond` |
 | grids | `impact-scan grids --corner C` | `grids/CELL.C.json`: refined index grids (committed) |
 | lib | `impact-scan lib --corner C` | `build/lib/C/impact_scan_C.lib`, `build/tables/C.json` |
+| map | `impact-scan map LIB ...` | mapped cell counts of each small design on each library (`make map` maps every built one) |
 | bench | `impact-scan bench --corner C --cell CELL` | seconds of one core per grid point (`make benchmark` writes `reports/benchmark.md`) |
 | pending | `impact-scan pending` | prints `signoff/pending` and refuses rows that may not stand there |
 
@@ -59,8 +60,10 @@ other inputs under which the output follows that pin is a side state, and it fix
 sense. Each side state is measured. A pin with several side states gets one `timing` group per
 state, with its `when` and `sdf_cond`, and one default group without `when`. A pin with one side
 state gets the default group alone, as in the kit. The default group takes, at each table point,
-the side state with the greatest delay and that state's transition. A pin whose side states differ
-in sense is `non_unate` in its default group.
+the greatest delay and the greatest transition over the side states, as a worst-case default arc
+is usually written. Both tables are then continuous across the grid, also where two states tie on
+delay and the slowest one changes between neighbouring points (a21oi_1 B1 falling, at slow inputs
+and light loads). A pin whose side states differ in sense is `non_unate` in its default group.
 
 ## 4. Measurements
 
@@ -96,12 +99,17 @@ message names the cell, the arc and the point.
 Each cell starts from the kit's own grid of that cell. `impact-scan grids` runs every side state
 at the midpoint of each interval on each axis and at each cell centre, compares the direct value
 with bilinear interpolation of the grid, and adds the midpoint where the difference passes three
-quarters of the arc bound (5 % or 2 ps). It repeats until nothing is added or an axis has 12 added
-points. Where the slowest side state of a default group changes around a point, the default
-transition steps between two states' values, and no added point smooths a step. Such points are
-recorded apart in the grid file as `state_steps` and add no point. The midpoint runs are costly, so they run only in the full build. The refined grids are
-committed under `grids/` with their generator named in each file, and `impact-scan lib`
-characterises on them.
+quarters of the arc bound (5 % or 2 ps). Every state table and every default table is compared.
+It repeats until nothing is added or an axis has 12 added points. The midpoint runs are costly, so
+they run only in the full build. The refined grids are committed under `grids/` with their
+generator named in each file, and `impact-scan lib` characterises on them.
+
+The refined grids differ between cells (8 by 10 for inv_1 and nand2_1, 10 by 10 for a21oi_1 and
+9 by 9 for buf_8 at typ_1p20V_25C), so the written library holds one `lu_table_template` for each
+table shape, named in the kit's pattern (`TIMING_DELAY_8x10ds1`), and each table names the template
+of its own shape. ABC reads a table's index only when its lengths match its template's, and aborts
+in its Liberty reader otherwise, while OpenSTA reads either. The writer refuses a table whose
+index does not match its template.
 
 `make sample` copies the typ_1p20V_25C library to `liberty/`, where it is committed. The sign-off
 configuration holds the copy to the library just built.
@@ -118,13 +126,45 @@ default, each deck in a run folder of its own under `build/runs`.
 ## 7. Sign-off
 
 `signoff/impact_scan.toml` includes the locked `signoff/impact_scan.limits.toml`, lists the CI
-sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1 and sg13g2_ebufn_2) and names the built
-typ_1p20V_25C library. The locked files are copied from the shared lock with
+sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_ebufn_2 and sg13g2_buf_8) and names
+the built typ_1p20V_25C library. The locked files are copied from the shared lock with
 `rsync -rl --exclude pending ../shared/lock/ .`. `.ci/run` checks that ngspice, sta and yosys are
-on the path, runs the test command above, builds the CI sample, runs `signoff run` and prints the
-pending list. It fails when signoff fails, or when a pending row names an accuracy gate (arcs or
-reference at a built corner, the held-out fit, the timed path) or a shipped corner whose Liberty
-is built.
+on the path, runs the test command above, builds the CI sample, maps the small designs onto every
+library it wrote, runs `signoff run` and prints the pending list. It fails when the mapping fails,
+when signoff fails, or when a pending row names an accuracy gate (arcs or reference at a built
+corner, the held-out fit, the timed path) or a shipped corner whose Liberty is built.
+
+signoff reads each library with Yosys but maps no design, so mapping is the project's own check.
+`make map` runs `yosys/map.ys` (`synth`, `abc -liberty`, `stat -liberty`) on a 4-bit equality
+comparator and a 4-bit parity tree (`tests/cases/`) for every library under `build/lib`, and
+prints the mapped cell counts. It fails when Yosys or ABC exits non-zero or prints an error, or
+when a gate of the design is left unmapped. Yosys keeps a merged SCL copy of each Liberty file in
+the temporary folder, keyed by the file's path and modification time, and maps a library rewritten
+within the same second from that stale copy. The step therefore maps a copy named by the library's
+content hash under `build/map`. The planted fault `tests/faults/one_template.patch` puts the kit's
+single 7 by 7 template back on every table, and signoff runs it to show that `make map` fails.
+
+sg13g2_buf_8 and sg13g2_nand2_1 are in the CI sample because ABC cannot map the other cells alone.
+Both designs were mapped on 2026-12-19 onto libraries cut down from the kit's own typ_1p20V_25C
+file, and ABC's default script (`&nf`) failed on each of them that lacked nand2_1 or buf_8, as the
+table below gives. The project's own library of inv_1, nand2_1 and a21oi_1 fails in the same way
+(`test_library_that_abc_cannot_map_fails`).
+
+| Kit cells in the library | ABC on both designs |
+|---|---|
+| inv_1, a21oi_1 | script did not complete |
+| inv_1, a21oi_1, buf_8 | status 6 (assertion) |
+| inv_1, nand2_1, a21oi_1 | status B (segmentation fault) |
+| inv_1, nand2_1, a21oi_1, ebufn_2 | status B (segmentation fault) |
+| inv_1, nand2_1, a21oi_1, buf_8 | maps |
+| inv_1, nand2_1, a21oi_1, ebufn_2, buf_8 | maps |
+
+A buf_8 miss at a corner therefore leaves that corner's library unmappable, and CI stays red until
+the model is repaired. buf_8 is also the chain cell of the Monte Carlo study.
+
+The Makefile exports `PYTHONPATH` for the checkout it runs in, because the editable install names
+the original checkout's sources by absolute path, and a fault run in a copy of the project must run
+the copy's patched sources.
 
 ## 8. Packages
 
