@@ -71,18 +71,19 @@ compose switch3s values ${switch3}
 compose switch4s values ${switch4}
 compose switch5s values ${switch5}
 
-* thresholds as shares of the swing
-let vdd       = ${vdd}
-let mid_rise  = ${output_rise}
-let mid_fall  = ${output_fall}
-let lo_rise   = ${lower_rise}
-let hi_rise   = ${upper_rise}
-let lo_fall   = ${lower_fall}
-let hi_fall   = ${upper_fall}
-let spread    = ${ramp_per_slew}
-let lead      = ${lead}
-let settle    = ${settle}
-let points    = ${points_per_window}
+* thresholds as shares of the swing, window and step counts
+let vdd            = ${vdd}
+let mid_rise       = ${output_rise}
+let mid_fall       = ${output_fall}
+let lo_rise        = ${lower_rise}
+let hi_rise        = ${upper_rise}
+let lo_fall        = ${lower_fall}
+let hi_fall        = ${upper_fall}
+let spread         = ${ramp_per_slew}
+let lead           = ${lead}
+let settle         = ${settle}
+let points         = ${points_per_window}
+let steps_per_edge = ${steps_per_edge}
 
 let arc = 0
 while arc < length(rises) - 1
@@ -149,6 +150,17 @@ while arc < length(rises) - 1
         alterparam t1 = $&t1
         reset
         tran $&tstep $&tend
+
+* rerun when the output edge holds too few steps. ngspice caps its step at
+* tstep, and a strong cell's edge can be far shorter than the window that
+* the input ramp and the load set.
+        meas tran probe_lo when v(zz_out)=$&lo td=$&t1 $direction=1
+        meas tran probe_hi when v(zz_out)=$&hi td=$&t1 $direction=1
+        let edge_time = abs(probe_hi - probe_lo)
+        if edge_time < steps_per_edge*tstep
+          let tstep = edge_time/steps_per_edge
+          tran $&tstep $&tend
+        end
 
 * crossings, levels and input charge
         let iin = switch0s[arc]*i(Vzz_in0) + switch1s[arc]*i(Vzz_in1) + switch2s[arc]*i(Vzz_in2) + switch3s[arc]*i(Vzz_in3) + switch4s[arc]*i(Vzz_in4) + switch5s[arc]*i(Vzz_in5)

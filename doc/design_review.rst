@@ -300,8 +300,8 @@ The last table holds the findings made while release 1 was built.
      - medium
      - The default transition is the greatest over the states, and the default delay stays the
        slowest state's, so both are continuous. At 1.9055 ns and 1.289 fF the written default
-       reads 258.5 ps against 261.8 ps, the greatest of the B1 states' direct runs (203, 207
-       and 262 ps).
+       reads 258.1 ps against 261.0 ps, the greatest of the B1 states' direct runs (203, 206
+       and 261 ps, with two states 0.1 ps apart on delay).
      - ``test_default_transition_between_points_meets_the_greatest_state``,
        ``test_slowest_state_need_not_give_the_default_transition``,
        ``test_default_transition_does_not_step_where_the_slowest_state_changes``
@@ -344,3 +344,12 @@ The last table holds the findings made while release 1 was built.
      - medium
      - The Makefile exports ``PYTHONPATH`` for the checkout it runs in.
      - ``signoff run``, faults check (the fault's build log names the copy's build folder)
+   * - D9
+     - The print step (window over 250 points) also caps ngspice's step, and the window follows
+       the input ramp and the load. buf_8's output edge held two or three steps, and its fall
+       transition read 7.6 % above a run of 4000 points per window at 2.5074 ns and 187.2 fF,
+       a grid point that the first ``signoff run`` with buf_8 did not sample.
+     - high
+     - Each transient is rerun with a finer step when the output's slew band holds fewer than 20
+       steps. Both points then lie within 0.2 % of the fine run.
+     - ``test_strong_cell_edge_matches_a_fine_step_run`` (fails with the rerun switched off)

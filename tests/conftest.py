@@ -9,7 +9,7 @@ import pytest
 from impact_scan import arcs, characterise, corners, kit
 
 CASES = Path(__file__).parent / "cases"
-CELLS = ["sg13g2_inv_1", "sg13g2_a21oi_1"]
+CELLS = ["sg13g2_inv_1", "sg13g2_a21oi_1", "sg13g2_buf_8"]
 
 
 @pytest.fixture(scope="session")

@@ -9,6 +9,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES
+from impact_scan import characterise
 from impact_scan.characterise import SETTLE_TOLERANCE, point_edges, reduce_session, shares
 from impact_scan.corners import ROOT, kit_file
 from impact_scan.grids import arc_bound, interpolate, miss
@@ -175,3 +176,20 @@ def test_default_transition_between_points_meets_the_greatest_state(one_point, t
     transitions = [entry["tables"]["fall_transition"][0][0] for entry in result["states"] if entry["arc"] == b1]
     assert len(transitions) == 3
     assert miss(written, max(transitions), arc_bound(), 1000) < 1
+
+
+@pytest.mark.parametrize("slew, load", [(2.5074, 0.1872), (0.3294, 0.5184)])
+def test_strong_cell_edge_matches_a_fine_step_run(one_point, typ, own_cache, monkeypatch, slew, load):
+    """buf_8's output edge is far shorter than the window that a slow input or a
+    heavy load sets. With the window's own step alone, its fall transition read
+    7.6 % and 2.8 % above a run of 4000 points per window at these two points."""
+    normal = run_deck(one_point(typ, cell="sg13g2_buf_8", slew=slew, load=load))["states"][0]["tables"]
+    monkeypatch.setattr(characterise, "POINTS_PER_WINDOW", 4000)
+    fine = run_deck(one_point(typ, cell="sg13g2_buf_8", slew=slew, load=load))["states"][0]["tables"]
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert normal[kind][0][0] == pytest.approx(fine[kind][0][0], rel=0.005), kind
+
+
+def test_edge_step_count_reaches_the_deck(one_point, typ, monkeypatch):
+    monkeypatch.setattr(characterise, "STEPS_PER_EDGE", 17)
+    assert "let steps_per_edge = 17" in one_point(typ).text

@@ -15,6 +15,7 @@ SETTLE_TOLERANCE = 0.01     # share of the supply at each window's end
 LEAD_S = 100e-12            # quiet time before the first edge
 SETTLE_S_V_PER_F = 36e-9 / 1e-12    # window per unit of load, 36 ns V per pF
 POINTS_PER_WINDOW = 250
+STEPS_PER_EDGE = 20         # least time steps in the output's slew band
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "100ps": 1e-10, "10ps": 1e-11}
 CAP_UNITS = {"pf": 1e-12, "ff": 1e-15}
 MEASURES = tuple(f"{name}_{edge}" for edge in (1, 2) for name in
@@ -118,6 +119,7 @@ def arc_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dic
         "upper_fall": f"{share['slew_upper_threshold_pct_fall']:g}",
         "ramp_per_slew": f"{time_scale * derate / (share['slew_upper_threshold_pct_rise'] - share['slew_lower_threshold_pct_rise']):g}",
         "lead": f"{LEAD_S:g}", "settle": f"{SETTLE_S_V_PER_F:g}", "points_per_window": POINTS_PER_WINDOW,
+        "steps_per_edge": STEPS_PER_EDGE,
     }
     for slot in range(SLOTS):
         values[f"level{slot}"] = spare(map(str, levels[slot]))

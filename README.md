@@ -86,6 +86,14 @@ only when the output starts within 1 % of one rail, settles within 1 % of the ot
 of the window, and crosses each threshold inside the window. A delay that is negative for such a
 complete edge (a slow input on a light load) is kept, because it is the cell's real response.
 
+ngspice never steps further than the print step, which is the window over 250 points. A strong
+cell's output edge can be far shorter than the window that a slow input or a heavy load sets, so
+each transient is rerun with a finer step when the output's 20 to 80 % band holds fewer than 20
+steps, and the step is then that band's time over 20. On the window's step alone, sg13g2_buf_8's
+fall transition read 7.6 % above a run of 4000 points per window at 2.5074 ns and 187.2 fF, and
+2.8 % above it at 329.4 ps and 518.4 fF. With the rerun, both lie within 0.2 % of it
+(`test_strong_cell_edge_matches_a_fine_step_run`).
+
 One ngspice session (`decks/arc.sp`) serves every arc of one cell at one corner. It runs in batch
 mode in a run folder of its own, with the kit's `.spiceinit` beside the deck, `PDK=ihp-sg13g2`,
 `set num_threads=1` and `OMP_NUM_THREADS=1`. Its control block loops over side states, input edges,
@@ -105,7 +113,7 @@ they run only in the full build. The refined grids are committed under `grids/` 
 generator named in each file, and `impact-scan lib` characterises on them.
 
 The refined grids differ between cells (8 by 10 for inv_1 and nand2_1, 10 by 10 for a21oi_1 and
-9 by 9 for buf_8 at typ_1p20V_25C), so the written library holds one `lu_table_template` for each
+7 by 9 for buf_8 at typ_1p20V_25C), so the written library holds one `lu_table_template` for each
 table shape, named in the kit's pattern (`TIMING_DELAY_8x10ds1`), and each table names the template
 of its own shape. ABC reads a table's index only when its lengths match its template's, and aborts
 in its Liberty reader otherwise, while OpenSTA reads either. The writer refuses a table whose

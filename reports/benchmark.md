@@ -6,12 +6,12 @@ Each grid point is two transients, one for each input edge, each from its own op
 
 | Figure | Value |
 |---|---|
-| run | 2026-12-19 20:37 UTC |
+| run | 2026-12-19 22:12 UTC |
 | processor | Intel(R) Xeon(R) Processor @ 2.00GHz |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | side states | 5 |
 | grid | 7 slews by 7 loads |
 | points | 245 |
-| core seconds | 36.8 |
-| wall seconds | 37.1 |
-| core seconds per point | 0.150 |
+| core seconds | 49.4 |
+| wall seconds | 49.5 |
+| core seconds per point | 0.201 |
