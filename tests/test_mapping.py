@@ -37,6 +37,13 @@ def test_committed_sample_maps_both_designs(tmp_path):
         assert all(name.startswith("sg13g2_") for name in result.cells)
 
 
+def test_mapped_area_is_the_sum_of_cell_areas(tmp_path):
+    library = parse_liberty(SAMPLE.read_text())
+    areas = {str(cell.args[0]): float(cell["area"]) for cell in library.get_groups("cell")}
+    for result in mapping.map_library(SAMPLE, folder=tmp_path):
+        assert result.area == pytest.approx(sum(count * areas[name] for name, count in result.cells.items()))
+
+
 def test_garbled_library_fails(tmp_path):
     with pytest.raises(ScanError, match="IS-807"):
         mapping.map_library(CASES / "garbled.lib", folder=tmp_path)
@@ -125,6 +132,9 @@ def test_missing_or_garbled_counts_fail(tmp_path):
     (tmp_path / "s.json").write_text('{"design": {"num_cells_by_type": ')
     with pytest.raises(ScanError, match="IS-805"):
         mapping.mapped_cells(tmp_path / "s.json", "x")
-    (tmp_path / "t.json").write_text('{"design": {"num_cells_by_type": {"sg13g2_inv_1": "two"}}}')
+    (tmp_path / "t.json").write_text('{"design": {"num_cells_by_type": {"sg13g2_inv_1": "two"}, "area": 1}}')
     with pytest.raises(ScanError, match="IS-805"):
         mapping.mapped_cells(tmp_path / "t.json", "x")
+    (tmp_path / "u.json").write_text('{"design": {"num_cells_by_type": {"sg13g2_inv_1": 2}}}')
+    with pytest.raises(ScanError, match="IS-805"):
+        mapping.mapped_cells(tmp_path / "u.json", "x")

@@ -73,6 +73,7 @@ def mapped_cells(stat: Path, label: str) -> tuple[dict[str, int], float]:
     try:
         design = json.loads(stat.read_text())["design"]
         cells = {str(name): int(count) for name, count in design["num_cells_by_type"].items()}
+        area = float(design["area"])
     except FileNotFoundError:
         raise ScanError(805, f"{label}: Yosys wrote no cell counts") from None
     except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
@@ -82,7 +83,7 @@ def mapped_cells(stat: Path, label: str) -> tuple[dict[str, int], float]:
         raise ScanError(806, f"{label}: cells {unmapped} are left unmapped")
     if not cells:
         raise ScanError(806, f"{label}: the mapped design holds no cell")
-    return cells, float(design.get("area", 0.0))
+    return cells, area
 
 
 def map_design(library: Path, design: Path, folder: Path) -> Mapped:
