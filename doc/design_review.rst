@@ -303,7 +303,7 @@ The last table holds the findings made while release 1 was built.
        reads 258.1 ps against 261.0 ps, the greatest of the B1 states' direct runs (203, 206
        and 261 ps, with two states 0.1 ps apart on delay).
      - ``test_default_transition_between_points_meets_the_greatest_state``,
-       ``test_slowest_state_need_not_give_the_default_transition``,
+       ``test_default_group_takes_the_slowest_delay_and_greatest_transition``,
        ``test_default_transition_does_not_step_where_the_slowest_state_changes``
    * - D4
      - At 1.20 V the inverter's delay at -40 C and 125 C differ by only 1 %, close to the

@@ -51,20 +51,15 @@ def tables(rise, fall, rise_transition, fall_transition):
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_default_group_takes_the_slowest_delay_and_greatest_transition(order):
-    states = [tables(0.30, 0.20, 0.030, 0.020), tables(0.10, 0.50, 0.010, 0.050)]
+@pytest.mark.parametrize("states, expected", [
+    # each state slowest on one edge, with the greater transition there
+    ([tables(0.30, 0.20, 0.030, 0.020), tables(0.10, 0.50, 0.010, 0.050)], (0.30, 0.50, 0.030, 0.050)),
+    # first state slower on both edges, second with the greater transitions
+    ([tables(0.30, 0.40, 0.020, 0.025), tables(0.25, 0.35, 0.060, 0.070)], (0.30, 0.40, 0.060, 0.070)),
+], ids=["transition-of-the-slowest", "transition-of-the-faster"])
+def test_default_group_takes_the_slowest_delay_and_greatest_transition(states, expected, order):
     default = default_tables([states[index] for index in order])
-    assert default["cell_rise"] == [[0.30]] and default["rise_transition"] == [[0.030]]
-    assert default["cell_fall"] == [[0.50]] and default["fall_transition"] == [[0.050]]
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_slowest_state_need_not_give_the_default_transition(order):
-    # first state is slower on both edges, second has the greater transitions
-    states = [tables(0.30, 0.40, 0.020, 0.025), tables(0.25, 0.35, 0.060, 0.070)]
-    default = default_tables([states[index] for index in order])
-    assert default["cell_rise"] == [[0.30]] and default["rise_transition"] == [[0.060]]
-    assert default["cell_fall"] == [[0.40]] and default["fall_transition"] == [[0.070]]
+    assert default == tables(*expected)
 
 
 def test_default_group_picks_per_point():

@@ -49,7 +49,9 @@ def hashed_copy(library: Path, folder: Path) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / f"{library.stem}-{digest}.lib"
     if not copy.is_file():
-        copy.write_bytes(data)
+        partial = copy.with_suffix(".part")
+        partial.write_bytes(data)
+        partial.replace(copy)
     return copy
 
 
