@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3.11
 CORNER  ?= typ_1p20V_25C
+CORNERS ?= typ_1p20V_25C
 VENV    := .venv
 SCAN    := $(VENV)/bin/impact-scan
 STAMP   := $(VENV)/installed
@@ -13,10 +14,18 @@ SAMPLE  := liberty/impact_scan_typ_1p20V_25C.lib
 # copy of the project (a planted-fault run) would import the original's.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: lib kit arcs grids map sample test benchmark signoff clean
+.PHONY: all lib kit arcs grids map sample test benchmark signoff signoff-full compare clean
 
+# The CI sample at one corner
 lib: arcs
 	$(SCAN) lib --corner $(CORNER)
+
+# Every cell of the full build at every corner built so far
+all: $(STAMP)
+	for corner in $(CORNERS); do \
+	    $(SCAN) kit --corner $$corner && $(SCAN) arcs --corner $$corner && \
+	    $(SCAN) lib --set full --corner $$corner || exit 1; \
+	done
 
 kit: $(STAMP)
 	$(SCAN) kit --corner $(CORNER)
@@ -26,7 +35,7 @@ arcs: kit
 
 # Every written library must map the small designs with Yosys and ABC
 map: $(STAMP)
-	$(SCAN) map build/lib/*/*.lib
+	$(SCAN) map $(wildcard build/lib/*/*.lib build/full/*/*.lib)
 
 # Midpoint refinement of the index grids. It runs only in the full build,
 # and its results are committed under grids/.
@@ -46,6 +55,17 @@ benchmark: arcs
 
 signoff: lib
 	signoff run signoff/impact_scan.toml
+
+# Outside CI: sign off the full build and write the kit error per arc class
+signoff-full: all
+	signoff run signoff/impact_scan_full.toml
+	$(SCAN) pending --config signoff/impact_scan_full.toml
+	$(MAKE) compare
+
+compare: $(STAMP)
+	for corner in $(CORNERS); do \
+	    $(SCAN) compare --corner $$corner --config signoff/impact_scan_full.toml --out reports || exit 1; \
+	done
 
 $(STAMP): pyproject.toml requirements.lock
 	$(PYTHON) -m venv $(VENV)

@@ -353,3 +353,13 @@ The last table holds the findings made while release 1 was built.
      - Each transient is rerun with a finer step when the output's slew band holds fewer than 20
        steps. Both points then lie within 0.2 % of the fine run.
      - ``test_strong_cell_edge_matches_a_fine_step_run`` (fails with the rerun switched off)
+   * - D10
+     - The kit writes mux2_1 A0 and A1 as one group without ``when``, and signoff compares each
+       written state group with it. A0's rise transition with A1 high reads 107.9 ps at
+       2.5074 ns and 3.8 fF against the kit's 81.35 ps, while the state with A1 low reads
+       83.3 ps there, so the written default (the greatest over the states) is 32.6 % above the
+       kit.
+     - low
+     - None. The two states differ in the cell itself, each state group carries its own direct
+       runs, and the default rule is the worst case over the states. The class table shows it.
+     - ``make signoff-full`` (arcs 239 of 239); ``reports/reference_typ_1p20V_25C.md``

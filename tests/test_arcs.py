@@ -71,3 +71,50 @@ def test_default_group_picks_per_point():
     default = default_tables([first, second])
     assert default["cell_rise"] == [[1.5, 2.0]] and default["rise_transition"] == [[0.15, 0.2]]
     assert default["cell_fall"] == [[2.0, 4.0]] and default["fall_transition"] == [[0.2, 0.4]]
+
+
+def test_xor_pins_have_two_states_of_opposite_sense():
+    arcs = {arc["related_pin"]: arc for arc in cell_arcs("xor2", cell("(A^B)", ["A", "B"], "X"))}
+    for pin, other in (("A", "B"), ("B", "A")):
+        assert arcs[pin]["timing_sense"] == "non_unate"
+        assert [(state["side"], state["sense"]) for state in arcs[pin]["states"]] == \
+            [({other: 0}, "positive_unate"), ({other: 1}, "negative_unate")]
+        assert [state["when"] for state in arcs[pin]["states"]] == [f"(!{other})", f"({other})"]
+
+
+def edge_values(rising_input_delay, falling_input_delay, vdd=1.2, positive=True):
+    """Hand measurements of one point: input edges at 1 ns and 11 ns, 100 ps ramps,
+    output slews of a fifth of each delay."""
+    values = {}
+    for edge, (t1, delay) in {1: (1e-9, rising_input_delay), 2: (11e-9, falling_input_delay)}.items():
+        output_rises = positive == (edge == 1)
+        cross = t1 + 50e-12 + delay
+        low, high = cross - delay / 10, cross + delay / 10
+        values.update({f"t1_{edge}": t1, f"tstop_{edge}": t1 + 5e-9, f"ramp_{edge}": 100e-12,
+                       f"cross_mid_{edge}": cross,
+                       f"cross_lo_{edge}": low if output_rises else high,
+                       f"cross_hi_{edge}": high if output_rises else low,
+                       f"initial_{edge}": 0.0 if output_rises else vdd,
+                       f"final_{edge}": vdd if output_rises else 0.0,
+                       f"charge_{edge}": -3e-15 if edge == 1 else 3e-15})
+    return values
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_non_unate_default_takes_the_slower_state_per_output_edge(order):
+    from impact_scan.characterise import point_edges
+    share = {"input_threshold_pct_rise": 0.5, "input_threshold_pct_fall": 0.5}
+    context = {"share": share, "derate": 1.0}
+    # B low: X follows A; B high: X inverts A, slower on the rising output
+    follows = point_edges(edge_values(40e-12, 30e-12), True, 1.2, context, "B low")
+    inverts = point_edges(edge_values(25e-12, 70e-12, positive=False), False, 1.2, context, "B high")
+    assert follows["rise"]["delay"] == pytest.approx(40e-12)
+    assert inverts["rise"]["delay"] == pytest.approx(70e-12)
+    assert inverts["fall"]["delay"] == pytest.approx(25e-12)
+    states = [tables(edges["rise"]["delay"], edges["fall"]["delay"], edges["rise"]["slew"], edges["fall"]["slew"])
+              for edges in (follows, inverts)]
+    default = default_tables([states[index] for index in order])
+    assert default["cell_rise"][0][0] == pytest.approx(70e-12)
+    assert default["cell_fall"][0][0] == pytest.approx(30e-12)
+    assert default["rise_transition"][0][0] == pytest.approx(14e-12)
+    assert default["fall_transition"][0][0] == pytest.approx(6e-12)

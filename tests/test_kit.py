@@ -103,3 +103,24 @@ def test_kit_net_with_the_generated_prefix_is_an_error(typ, tmp_path, monkeypatc
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, liberty, netlist)))
     with pytest.raises(ScanError, match="zz_mid"):
         kit.read_kit(typ, ["sg13g2_inv_1"])
+
+
+def test_cell_sets_are_the_full_build_and_its_sample():
+    from impact_scan.corners import cell_set, library_data
+    full, sample = cell_set("full"), cell_set("sample")
+    assert full.cells == library_data()["cells"]
+    assert set(sample.cells) < set(full.cells)
+    assert full.folder != sample.folder
+
+
+def test_unknown_cell_set_is_refused_with_the_known_list():
+    from impact_scan.corners import cell_set
+    with pytest.raises(ScanError, match=r"IS-106 unknown cell set 'nokit' \(known: sample, full\)"):
+        cell_set("nokit")
+
+
+def test_cell_set_naming_a_cell_outside_the_full_build_is_refused():
+    from impact_scan.corners import cell_set
+    data = {"cells": ["sg13g2_inv_1"], "sets": {"small": {"cells": ["sg13g2_inv_2"], "folder": "small"}}}
+    with pytest.raises(ScanError, match="IS-107 .*sg13g2_inv_2"):
+        cell_set("small", data)

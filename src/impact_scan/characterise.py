@@ -4,9 +4,8 @@
 import math
 from pathlib import Path
 
-from .corners import BUILD, Corner, kit_file
+from .corners import Corner, kit_file
 from .errors import ScanError
-from .files import write_json
 from .kit import TABLES
 from .spice import Deck, fill
 
@@ -244,10 +243,3 @@ def cell_result(cell_arcs: dict, session: dict) -> dict:
     return {"slews": session["slews"], "loads": session["loads"], "arcs": arcs,
             "capacitance": capacitances}
 
-
-def tables_path(corner_name: str) -> Path:
-    return BUILD / "tables" / f"{corner_name}.json"
-
-
-def write_tables(corner_name: str, cells: dict) -> Path:
-    return write_json(tables_path(corner_name), cells)

@@ -9,12 +9,17 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import __version__, arcs, characterise, corners, grids, kit, liberty, mapping, pending, runner, spice
+from . import __version__, arcs, characterise, compare, corners, grids, kit, liberty, mapping, pending, runner, spice
 from .errors import ScanError
+from .files import write_json
 
 
 def library_cells(arguments) -> list[str]:
     return arguments.cells or corners.library_data()["cells"]
+
+
+def set_cells(arguments) -> list[str]:
+    return arguments.cells or corners.cell_set(arguments.set).cells
 
 
 def command_kit(arguments) -> None:
@@ -50,14 +55,16 @@ def characterise_corner(corner_name: str, cells: list[str], workers: int | None)
 
 
 def command_lib(arguments) -> None:
-    cells = library_cells(arguments)
+    cells = set_cells(arguments)
     started = time.time()
     results = characterise_corner(arguments.corner, cells, arguments.jobs)
     corner = corners.corner(arguments.corner)
-    tables = characterise.write_tables(corner.name, results)
     name = corners.library_data()["name"].format(corner=corner.name)
-    path = liberty.write_library(corner, name, kit.load_kit(corner.name), results)
-    print(f"lib: {len(cells)} cells at {corner.name} in {time.time() - started:.1f} s -> {path}, {tables}")
+    folder = corners.cell_set(arguments.set).folder / corner.name
+    tables = write_json(folder / f"{name}.tables.json", results)
+    path = liberty.write_library(corner, name, kit.load_kit(corner.name), results, folder)
+    print(f"lib: {len(cells)} cells of the {arguments.set} set at {corner.name} in "
+          f"{time.time() - started:.1f} s -> {path}, {tables}")
 
 
 def command_grids(arguments) -> None:
@@ -136,6 +143,12 @@ def command_map(arguments) -> None:
                              + "\n  ".join(failures))
 
 
+def command_compare(arguments) -> None:
+    corner = corners.corner(arguments.corner)
+    path = compare.compare(corner.name, Path(arguments.config), arcs.load_arcs(), Path(arguments.out))
+    print(f"compare: kit error per arc class at {corner.name} -> {path}")
+
+
 def command_pending(arguments) -> None:
     rows = pending.check(Path(arguments.config))
     print(f"pending: {len(rows)} rows in {pending.PENDING}")
@@ -162,13 +175,18 @@ def parser() -> argparse.ArgumentParser:
         .add_argument("--kit", default=None)
     stage("arcs", "derive arcs and side states from cell functions", command_arcs)
     stage("grids", "refine the index grids against midpoint runs", command_grids, cells=True, jobs=True)
-    stage("lib", "characterise the cells and write Liberty", command_lib, cells=True, jobs=True)
+    stage("lib", "characterise the cells and write Liberty", command_lib, cells=True, jobs=True) \
+        .add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
     stage("bench", "time one uncached arc session", command_bench) \
         .add_argument("--cell", default="sg13g2_a21oi_1")
 
     command = commands.add_parser("map", help="map the small designs onto written libraries with Yosys")
     command.add_argument("libraries", nargs="+")
     command.set_defaults(run=command_map)
+
+    command = stage("compare", "kit error per arc class from signoff's output", command_compare)
+    command.add_argument("--config", default="signoff/impact_scan_full.toml")
+    command.add_argument("--out", default="reports")
 
     command = commands.add_parser("pending", help="print the pending list and refuse rows that may not stand")
     command.add_argument("--config", default="signoff/impact_scan.toml")

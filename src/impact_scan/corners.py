@@ -43,6 +43,27 @@ def library_data() -> dict:
     return read_toml(LIBRARY_DATA)
 
 
+@dataclass(frozen=True)
+class CellSet:
+    name: str
+    cells: list[str]
+    folder: Path
+
+
+def cell_set(name: str, data: dict | None = None) -> CellSet:
+    """Cells of one written library and the folder its corners go to."""
+    data = data or library_data()
+    sets = data.get("sets", {})
+    if name not in sets:
+        raise ScanError(106, f"unknown cell set '{name}' (known: {', '.join(sets)})")
+    entry = sets[name]
+    cells = data["cells"] if entry["cells"] == "all" else entry["cells"]
+    strangers = [cell for cell in cells if cell not in data["cells"]]
+    if strangers:
+        raise ScanError(107, f"cell set '{name}' names {strangers}, which the full build does not hold")
+    return CellSet(name, list(cells), BUILD / entry["folder"])
+
+
 def kit_root(kit: str | None = None) -> Path:
     data = kit_data()
     kit = kit or data["kit"]

@@ -1,0 +1,341 @@
+# ---------------------------------------------------------------------------
+# compare.py   Kit error per arc class from signoff's output
+# ---------------------------------------------------------------------------
+import csv
+import datetime
+import json
+import math
+import statistics
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .corners import ROOT, read_toml
+from .errors import ScanError
+from .function import Function
+
+COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+TABLE_EDGES = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
+               "rise_transition": ("slew", "rise"), "fall_transition": ("slew", "fall")}
+ITEM_KINDS = ("delay", "slew")
+HISTOGRAM_BINS = 24
+
+
+@dataclass(frozen=True, order=True)
+class ArcClass:
+    timing_type: str
+    sense: str
+    quantity: str
+    edge: str
+
+    @property
+    def label(self) -> str:
+        return f"{self.timing_type} {self.sense} {self.quantity} {self.edge}"
+
+    @property
+    def stem(self) -> str:
+        return f"{self.timing_type}.{self.sense}.{self.quantity}.{self.edge}"
+
+
+@dataclass
+class Error:
+    cell: str
+    arc: str
+    table: str
+    index: str
+    pct: float
+
+
+@dataclass
+class ClassErrors:
+    arcs: set = field(default_factory=set)
+    reference: list = field(default_factory=list)
+    direct: list = field(default_factory=list)
+
+
+# ---------------------------------------------------------------------------
+# Arc labels and classes
+# ---------------------------------------------------------------------------
+def split_label(label: str) -> tuple[str, str, str]:
+    """Related pin, output and condition of a label such as B1-Y@(!A1&!A2)."""
+    arc, _, when = label.partition("@")
+    related, _, output = arc.partition("-")
+    if not related or not output:
+        raise ScanError(903, f"unparsed arc label '{label}'")
+    return related, output, when
+
+
+def arc_group(arcs: dict, cell: str, label: str) -> tuple[str, str]:
+    """Timing type and sense of the group that a label names: the default group
+    without a condition, else the one side state that the condition holds for."""
+    related, output, when = split_label(label)
+    matches = [arc for arc in arcs.get(cell, {}).get("arcs", [])
+               if arc["related_pin"] == related and arc["output"] == output]
+    if not matches:
+        raise ScanError(904, f"{cell} has no arc {related} to {output} in the arcs stage")
+    arc = matches[0]
+    if not when:
+        return arc["timing_type"], arc["timing_sense"]
+    condition = Function(when)
+    for state in arc["states"]:
+        pins = list(state["side"])
+        if pins and set(condition.pins()) <= set(pins) and all(
+                condition(values) == (values == state["side"]) for values, _ in Function("1").truth_table(pins)):
+            return arc["timing_type"], state["sense"]
+    raise ScanError(904, f"{cell} arc {label}: the condition is not that of one side state")
+
+
+def arc_class(arcs: dict, cell: str, label: str, table: str) -> ArcClass:
+    if table not in TABLE_EDGES:
+        raise ScanError(903, f"{cell} arc {label}: unknown table '{table}'")
+    timing_type, sense = arc_group(arcs, cell, label)
+    return ArcClass(timing_type, sense, *TABLE_EDGES[table])
+
+
+def library_classes(arcs: dict, cells: list[str]) -> dict[ArcClass, set]:
+    """Every class that the cells' groups fall in, with their arc labels."""
+    classes: dict[ArcClass, set] = {}
+    for cell in cells:
+        for arc in arcs[cell]["arcs"]:
+            groups = [("", arc["timing_sense"])]
+            if len(arc["states"]) > 1:
+                groups += [(state["when"], state["sense"]) for state in arc["states"]]
+            for when, sense in groups:
+                label = f"{arc['related_pin']}-{arc['output']}" + (f"@{when}" if when else "")
+                for quantity, edge in TABLE_EDGES.values():
+                    classes.setdefault(ArcClass(arc["timing_type"], sense, quantity, edge), set()) \
+                        .add(f"{cell} {label}")
+    return classes
+
+
+# ---------------------------------------------------------------------------
+# Signoff's files
+# ---------------------------------------------------------------------------
+def number(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ScanError(902, f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise ScanError(902, f"{where}: '{text}' is not finite")
+    return value
+
+
+def read_reference(path: Path) -> list[dict]:
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ScanError(900, f"missing {path}; run signoff first") from None
+    reader = csv.reader(text.splitlines())
+    header = next(reader, None)
+    missing = [column for column in COLUMNS if column not in (header or [])]
+    if missing:
+        raise ScanError(901, f"{path} has no column {', '.join(missing)}")
+    rows = []
+    for line, fields in enumerate(reader, 2):
+        where = f"{path}:{line}"
+        if len(fields) != len(header):
+            raise ScanError(902, f"{where}: {len(fields)} fields, the header has {len(header)}")
+        row = dict(zip(header, fields))
+        row["own_ps"] = number(row["own_ps"], where)
+        row["kit_ps"] = number(row["kit_ps"], where)
+        if row["kit_ps"] == 0:
+            raise ScanError(902, f"{where}: the kit's value is zero, so no relative error exists")
+        rows.append(row)
+    if not rows:
+        raise ScanError(902, f"{path} holds no rows")
+    return rows
+
+
+def read_direct_items(path: Path, corner: str) -> list[dict]:
+    """Delay and slew items of signoff's arcs check at one corner."""
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ScanError(900, f"missing {path}; run signoff first") from None
+    except json.JSONDecodeError as error:
+        raise ScanError(902, f"cannot read {path}: {error}") from None
+    try:
+        items = report["checks"]["arcs"]["items"]
+    except (KeyError, TypeError):
+        raise ScanError(901, f"{path} has no arcs check with items") from None
+    found = []
+    for item in items:
+        parts = item.get("name", "").split("/")
+        if len(parts) < 5 or parts[1] != corner or parts[2] not in ITEM_KINDS:
+            continue
+        where = f"{path} item {item['name']}"
+        if len(parts) > 6 or (len(parts) == 6 and parts[5] != "between") or parts[4] not in ("rise", "fall"):
+            raise ScanError(903, f"{where}: unparsed item name")
+        ngspice = item.get("ngspice_ps")
+        if not isinstance(ngspice, list) or len(ngspice) != 2:
+            raise ScanError(902, f"{where}: no ngspice_ps range")
+        table = ("cell_" + parts[4]) if parts[2] == "delay" else (parts[4] + "_transition")
+        found.append({"cell": parts[0], "arc": parts[3], "table": table,
+                      "index": "between" if len(parts) == 6 else "on grid",
+                      "table_ps": number(item.get("table_ps"), where),
+                      "low_ps": number(ngspice[0], where), "high_ps": number(ngspice[1], where)})
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+def kit_error_pct(own: float, kit: float) -> float:
+    return (own - kit) / abs(kit) * 100
+
+
+def direct_error_pct(table: float, low: float, high: float) -> float:
+    """Distance of the table's value from the range over side states that ngspice
+    gave, relative to the nearer end; zero inside the range."""
+    low, high = min(low, high), max(low, high)
+    if low <= table <= high:
+        return 0.0
+    nearest = low if table < low else high
+    return (table - nearest) / abs(nearest) * 100
+
+
+def worst(errors: list[Error]) -> Error | None:
+    return max(errors, key=lambda error: abs(error.pct), default=None)
+
+
+def median_magnitude(errors: list[Error]) -> float | None:
+    return statistics.median(abs(error.pct) for error in errors) if errors else None
+
+
+def classify(arcs: dict, cells: list[str], rows: list[dict], items: list[dict]) -> dict[ArcClass, ClassErrors]:
+    classes = {key: ClassErrors(arcs=labels) for key, labels in library_classes(arcs, cells).items()}
+    for row in rows:
+        if row["cell"] not in cells:
+            raise ScanError(905, f"reference row of {row['cell']}, a cell the arcs stage does not hold")
+        key = arc_class(arcs, row["cell"], row["arc"], row["table"])
+        if key.timing_type != row["timing_type"]:
+            raise ScanError(905, f"{row['cell']} {row['arc']}: signoff gives timing type "
+                                 f"{row['timing_type']}, the arcs stage {key.timing_type}")
+        classes[key].reference.append(Error(row["cell"], row["arc"], row["table"], row["index"],
+                                            kit_error_pct(row["own_ps"], row["kit_ps"])))
+    for item in items:
+        if item["cell"] not in cells:
+            raise ScanError(905, f"arcs item of {item['cell']}, a cell the arcs stage does not hold")
+        key = arc_class(arcs, item["cell"], item["arc"], item["table"])
+        classes[key].direct.append(Error(item["cell"], item["arc"], item["table"], item["index"],
+                                         direct_error_pct(item["table_ps"], item["low_ps"], item["high_ps"])))
+    return classes
+
+
+# ---------------------------------------------------------------------------
+# Histograms and report
+# ---------------------------------------------------------------------------
+def histogram(errors: list[Error], title: str, path: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    values = [error.pct for error in errors]
+    figure, axes = pyplot.subplots(figsize=(4.0, 2.4), dpi=80)
+    axes.hist(values, bins=HISTOGRAM_BINS, color="0.35")
+    axes.axvline(0, color="0.7", linewidth=0.8)
+    axes.set_title(title, fontsize=8)
+    axes.set_xlabel("own - kit, % of kit", fontsize=7)
+    axes.set_ylabel("entries", fontsize=7)
+    axes.tick_params(labelsize=7)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, metadata={"Software": None})
+    pyplot.close(figure)
+    return path
+
+
+def percent(value: float | None) -> str:
+    return "" if value is None else f"{value:.2f}"
+
+
+def place(error: Error | None) -> str:
+    return "" if error is None else f"{error.cell} {error.arc} {error.table} [{error.index}]"
+
+
+def project_commit() -> str:
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git checkout"
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def report_text(corner: str, config: Path, signoff: dict, classes: dict, pictures: dict,
+                rows: int, items: int, unbuilt: list[str]) -> str:
+    figures = signoff.get("figures", {})
+    median = figures.get(f"kit_median_error_{corner}_plain_pct")
+    lines = [
+        f"# Kit error per arc class at {corner}",
+        "",
+        "This file is generated by `impact-scan compare`. Each entry of signoff's reference file is the",
+        "written library's value against the kit's value of the same table point, as (own - kit) / kit.",
+        "Each direct-run entry is one delay or slew item of signoff's arcs check, as the table's distance",
+        "from the range that ngspice gave over the group's side states.",
+        "",
+        "## 1. Run",
+        "",
+        "The report was made from the run below.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| configuration | `{config.relative_to(ROOT) if config.is_absolute() else config}` |",
+        f"| signoff | {signoff.get('version', 'version not given')}, output in `build/signoff/{signoff.get('name', '')}` |",
+        f"| signoff verdict | {signoff.get('verdict', 'not given')} |",
+        f"| signoff kit median | {'not given' if median is None else f'{median:.2f} %'} |",
+        f"| reference entries | {rows} |",
+        f"| direct-run items | {items} |",
+        f"| cells not in the arcs stage | {', '.join(unbuilt) if unbuilt else 'none'} |",
+        f"| project commit | {project_commit()} |",
+        f"| made | {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC |",
+        "",
+        "## 2. Classes",
+        "",
+        "A class is the timing type and sense of a group and the edge and quantity of its table.",
+        "Errors are magnitudes in per cent.",
+        "",
+        "| Class | Groups | Entries | Median | Worst | Worst at | Direct items | Direct worst |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for key, errors in sorted(classes.items()):
+        far = worst(errors.reference)
+        direct = worst(errors.direct)
+        lines.append(f"| {key.label} | {len(errors.arcs)} | {len(errors.reference)} | "
+                     f"{percent(median_magnitude(errors.reference))} | "
+                     f"{'' if far is None else percent(abs(far.pct))} | {place(far)} | "
+                     f"{len(errors.direct)} | {'' if direct is None else percent(abs(direct.pct))} |")
+    empty = [key.label for key, errors in sorted(classes.items()) if not errors.reference]
+    lines += ["", "Classes without a reference entry: " + (", ".join(empty) if empty else "none") + ".",
+              "", "## 3. Histograms", ""]
+    for key, path in sorted(pictures.items()):
+        lines.append(f"![{key.label}]({path})")
+    return "\n".join(lines) + "\n"
+
+
+def compare(corner: str, config: Path, arcs: dict, out: Path) -> Path:
+    data = read_toml(config)
+    name = data.get("name", config.stem)
+    folder = ROOT / "build" / "signoff" / name
+    rows = read_reference(folder / "models" / f"reference.{corner}.csv")
+    items = read_direct_items(folder / "report.json", corner)
+    signoff = json.loads((folder / "report.json").read_text())
+    listed = data.get("library", {}).get("cells", [])
+    cells = [cell for cell in listed if cell in arcs]
+    classes = classify(arcs, cells, rows, items)
+    pictures = {}
+    for stale in (out / f"reference_{corner}").glob("*.png"):
+        stale.unlink()
+    for key, errors in classes.items():
+        if errors.reference:
+            title = f"{key.label} ({len(errors.reference)} entries)"
+            path = histogram(errors.reference, title, out / f"reference_{corner}" / f"{key.stem}.png")
+            pictures[key] = path.relative_to(out)
+    report = out / f"reference_{corner}.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(report_text(corner, config, signoff, classes, pictures, len(rows), len(items),
+                                  [cell for cell in listed if cell not in arcs]))
+    return report

@@ -1,0 +1,201 @@
+# ---------------------------------------------------------------------------
+# test_compare.py   Kit error per arc class
+# ---------------------------------------------------------------------------
+import json
+
+import pytest
+
+from impact_scan import compare
+from impact_scan.arcs import cell_arcs
+from impact_scan.errors import ScanError
+
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps"
+
+
+def cell(function, inputs, output):
+    pins = {output: {"direction": "output", "function": function}}
+    pins.update({pin: {"direction": "input"} for pin in inputs})
+    return {"ports": [output, *inputs, "VDD", "VSS"], "pins": pins}
+
+
+ARCS = {
+    "sg13g2_mux2_1": {"arcs": cell_arcs("mux2", cell("(!S*A0)+(S*A1)", ["A0", "A1", "S"], "X"))},
+    "sg13g2_buf_8": {"arcs": cell_arcs("buf", cell("A", ["A"], "X"))},
+}
+CELLS = list(ARCS)
+
+
+def write_csv(path, *rows, header=HEADER):
+    path.write_text("\n".join([header, *rows]) + "\n")
+    return path
+
+
+def classes_of(tmp_path, *rows, items=()):
+    reference = compare.read_reference(write_csv(tmp_path / "reference.csv", *rows))
+    return compare.classify(ARCS, CELLS, reference, list(items))
+
+
+BUF_DELAY_RISE = compare.ArcClass("combinational", "positive_unate", "delay", "rise")
+MUX_SELECT_RISE = compare.ArcClass("combinational", "non_unate", "delay", "rise")
+
+
+# ---------------------------------------------------------------------------
+# Signoff's files
+# ---------------------------------------------------------------------------
+def test_missing_reference_file_fails(tmp_path):
+    with pytest.raises(ScanError, match="IS-900 missing"):
+        compare.read_reference(tmp_path / "reference.csv")
+
+
+def test_missing_column_fails(tmp_path):
+    path = write_csv(tmp_path / "reference.csv", "sg13g2_buf_8,A-X,combinational,cell_rise,0 0,10",
+                     header="cell,arc,timing_type,table,index,own_ps")
+    with pytest.raises(ScanError, match="IS-901 .* no column kit_ps"):
+        compare.read_reference(path)
+
+
+@pytest.mark.parametrize("row", [
+    "sg13g2_buf_8,A-X,combinational,cell_rise,0 0,ten,10",
+    "sg13g2_buf_8,A-X,combinational,cell_rise,0 0,10",
+    "sg13g2_buf_8,A-X,combinational,cell_rise,0 0,10,nan",
+    "sg13g2_buf_8,A-X,combinational,cell_rise,0 0,10,0",
+], ids=["not-a-number", "short", "not-finite", "zero-kit"])
+def test_garbled_row_fails(tmp_path, row):
+    with pytest.raises(ScanError, match="IS-902 .*reference.csv:2"):
+        compare.read_reference(write_csv(tmp_path / "reference.csv", row))
+
+
+def test_file_with_a_header_alone_fails(tmp_path):
+    with pytest.raises(ScanError, match="holds no rows"):
+        compare.read_reference(write_csv(tmp_path / "reference.csv"))
+
+
+def test_unknown_table_fails(tmp_path):
+    with pytest.raises(ScanError, match="unknown table 'cell_sideways'"):
+        classes_of(tmp_path, "sg13g2_buf_8,A-X,combinational,cell_sideways,0 0,10,10")
+
+
+def test_row_of_a_timing_type_other_than_the_arcs_stage_fails(tmp_path):
+    with pytest.raises(ScanError, match="IS-905 .*three_state_enable"):
+        classes_of(tmp_path, "sg13g2_buf_8,A-X,three_state_enable,cell_rise,0 0,10,10")
+
+
+def report(tmp_path, items):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"arcs": {"items": items}}}))
+    return path
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(ScanError, match="IS-900 missing"):
+        compare.read_direct_items(tmp_path / "report.json", "typ_1p20V_25C")
+
+
+def test_report_without_arcs_check_fails(tmp_path):
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {}}))
+    with pytest.raises(ScanError, match="IS-901"):
+        compare.read_direct_items(tmp_path / "report.json", "typ_1p20V_25C")
+
+
+def test_direct_item_without_ngspice_range_fails(tmp_path):
+    item = {"name": "sg13g2_buf_8/typ_1p20V_25C/delay/A-X/rise", "table_ps": 30.0}
+    with pytest.raises(ScanError, match="no ngspice_ps range"):
+        compare.read_direct_items(report(tmp_path, [item]), "typ_1p20V_25C")
+
+
+def test_direct_items_are_read_per_corner_and_kind(tmp_path):
+    items = [
+        {"name": "sg13g2_buf_8/typ_1p20V_25C/capacitance/A", "text": "3 fF"},
+        {"name": "sg13g2_buf_8/typ_1p20V_25C/slew/A-X/fall/between", "table_ps": 30.0, "ngspice_ps": [29, 29]},
+        {"name": "sg13g2_buf_8/fast_1p32V_m40C/delay/A-X/rise", "table_ps": 20.0, "ngspice_ps": [20, 20]},
+    ]
+    (found,) = compare.read_direct_items(report(tmp_path, items), "typ_1p20V_25C")
+    assert (found["table"], found["index"], found["low_ps"]) == ("fall_transition", "between", 29)
+
+
+# ---------------------------------------------------------------------------
+# Classes
+# ---------------------------------------------------------------------------
+def test_mux_select_groups_take_the_sense_of_their_own_state():
+    assert compare.arc_group(ARCS, "sg13g2_mux2_1", "S-X") == ("combinational", "non_unate")
+    assert compare.arc_group(ARCS, "sg13g2_mux2_1", "S-X@(!A0&A1)") == ("combinational", "positive_unate")
+    assert compare.arc_group(ARCS, "sg13g2_mux2_1", "S-X@(A0&!A1)") == ("combinational", "negative_unate")
+    assert compare.arc_group(ARCS, "sg13g2_mux2_1", "A0-X@(A1&!S)") == ("combinational", "positive_unate")
+
+
+@pytest.mark.parametrize("label", ["S-X@(A0&A1)", "S-X@(A0)", "Q-X", "S"])
+def test_label_of_no_single_group_fails(label):
+    with pytest.raises(ScanError, match="IS-90[34]"):
+        compare.arc_group(ARCS, "sg13g2_mux2_1", label)
+
+
+def test_class_with_one_group_and_a_class_with_none(tmp_path):
+    classes = classes_of(tmp_path, "sg13g2_mux2_1,S-X@(A0&!A1),combinational,cell_rise,0 0,11,10")
+    select_inverting = compare.ArcClass("combinational", "negative_unate", "delay", "rise")
+    assert classes[select_inverting].arcs == {"sg13g2_mux2_1 S-X@(A0 * !A1)"}
+    assert compare.median_magnitude(classes[select_inverting].reference) == pytest.approx(10.0)
+    assert classes[MUX_SELECT_RISE].reference == []
+    assert compare.median_magnitude(classes[MUX_SELECT_RISE].reference) is None
+    assert compare.worst(classes[MUX_SELECT_RISE].reference) is None
+    # mux2_1 A0 and A1 (default and two states each) and S's positive state, and buf_8 A
+    assert len(classes[BUF_DELAY_RISE].arcs) == 8
+
+
+def test_median_of_an_odd_and_an_even_count_by_hand(tmp_path):
+    rows = ["sg13g2_buf_8,A-X,combinational,cell_rise,0 0,110,100",
+            "sg13g2_buf_8,A-X,combinational,cell_rise,0 1,95,100",
+            "sg13g2_buf_8,A-X,combinational,cell_rise,0 2,103,100"]
+    # 10, 5 and 3 per cent
+    assert compare.median_magnitude(classes_of(tmp_path, *rows)[BUF_DELAY_RISE].reference) == pytest.approx(5.0)
+    rows.append("sg13g2_buf_8,A-X,combinational,cell_rise,0 3,80,100")
+    # 3, 5, 10 and 20 per cent
+    assert compare.median_magnitude(classes_of(tmp_path, *rows)[BUF_DELAY_RISE].reference) == pytest.approx(7.5)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_is_the_greatest_magnitude_in_either_order(tmp_path, order):
+    rows = ["sg13g2_buf_8,A-X,combinational,cell_rise,0 0,88,100",
+            "sg13g2_buf_8,A-X,combinational,cell_rise,1 1,111,100"]
+    classes = classes_of(tmp_path, *[rows[index] for index in order])
+    far = compare.worst(classes[BUF_DELAY_RISE].reference)
+    assert (far.index, far.pct) == ("0 0", pytest.approx(-12.0))
+
+
+@pytest.mark.parametrize("low, high", [(20.0, 22.0), (22.0, 20.0)])
+def test_direct_error_is_zero_inside_the_range_and_relative_to_the_nearer_end(low, high):
+    assert compare.direct_error_pct(21.0, low, high) == 0.0
+    assert compare.direct_error_pct(24.2, low, high) == pytest.approx(10.0)
+    assert compare.direct_error_pct(19.0, low, high) == pytest.approx(-5.0)
+
+
+def test_rise_and_fall_rows_go_to_their_own_classes(tmp_path):
+    classes = classes_of(tmp_path, "sg13g2_buf_8,A-X,combinational,cell_rise,0 0,11,10",
+                         "sg13g2_buf_8,A-X,combinational,fall_transition,0 0,9,10")
+    fall_slew = compare.ArcClass("combinational", "positive_unate", "slew", "fall")
+    assert [error.pct for error in classes[BUF_DELAY_RISE].reference] == [pytest.approx(10.0)]
+    assert [error.pct for error in classes[fall_slew].reference] == [pytest.approx(-10.0)]
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+def test_report_and_histograms_are_written(tmp_path, monkeypatch):
+    monkeypatch.setattr(compare, "ROOT", tmp_path)
+    folder = tmp_path / "build" / "signoff" / "sample"
+    (folder / "models").mkdir(parents=True)
+    write_csv(folder / "models" / "reference.typ_1p20V_25C.csv",
+              "sg13g2_buf_8,A-X,combinational,cell_rise,0 0,11,10",
+              "sg13g2_mux2_1,S-X@(A0&!A1),combinational,cell_fall,0 0,20,25")
+    item = {"name": "sg13g2_buf_8/typ_1p20V_25C/delay/A-X/rise", "table_ps": 11.0, "ngspice_ps": [10.0, 10.0]}
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"arcs": {"items": [item]}}}))
+    config = tmp_path / "sample.toml"
+    config.write_text('[library]\ncells = ["sg13g2_buf_8", "sg13g2_mux2_1", "sg13g2_ebufn_2"]\n')
+    path = compare.compare("typ_1p20V_25C", config, ARCS, tmp_path / "out")
+    text = path.read_text()
+    assert "| combinational positive_unate delay rise | 8 | 1 | 10.00 | 10.00 |" in text
+    assert "| combinational negative_unate delay fall | 1 | 1 | 20.00 | 20.00 |" in text
+    assert "| cells not in the arcs stage | sg13g2_ebufn_2 |" in text
+    pictures = sorted((tmp_path / "out" / "reference_typ_1p20V_25C").glob("*.png"))
+    assert [picture.name for picture in pictures] == ["combinational.negative_unate.delay.fall.png",
+                                                     "combinational.positive_unate.delay.rise.png"]
+    assert pictures[0].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -14,9 +14,13 @@ On a fresh machine the whole set-up is these two commands, run from the project'
     $ make lib
     $ make test
 
-`make lib` builds the default corner (typ_1p20V_25C) for every cell built so far and writes
+`make lib` builds the CI sample at the default corner (typ_1p20V_25C) and writes
 `build/lib/typ_1p20V_25C/impact_scan_typ_1p20V_25C.lib`. `make test` runs the unit tests. Both
 create the virtual environment `.venv` from `requirements.lock` on first use.
+
+`make all` builds every cell of the full build under `build/full/`, and `make signoff-full` signs
+it off with `signoff/impact_scan_full.toml` and writes the kit error per arc class to `reports/`.
+Both run outside CI.
 
 The tools below must be on the path. The project installs none of them.
 
@@ -44,16 +48,33 @@ them for one corner (`CORNER=...`, default typ_1p20V_25C).
 | kit | `impact-scan kit --corner C` | `build/kit/C.json`: header, thresholds, units, templates, pins, functions, areas and index grids |
 | arcs | `impact-scan arcs` | `build/arcs.json`: arcs, side states, senses, `when` and `sdf_cond` |
 | grids | `impact-scan grids --corner C` | `grids/CELL.C.json`: refined index grids (committed) |
-| lib | `impact-scan lib --corner C` | `build/lib/C/impact_scan_C.lib`, `build/tables/C.json` |
+| lib | `impact-scan lib --corner C [--set full]` | `build/lib/C/impact_scan_C.lib` (CI sample) or `build/full/C/impact_scan_C.lib`, each with its tables as JSON |
 | map | `impact-scan map LIB ...` | mapped cell counts of each small design on each library (`make map` maps every built one) |
 | bench | `impact-scan bench --corner C --cell CELL` | seconds of one core per grid point (`make benchmark` writes `reports/benchmark.md`) |
+| compare | `impact-scan compare --corner C --config F` | `reports/reference_C.md` and a histogram per arc class from signoff's output of configuration F |
 | pending | `impact-scan pending` | prints `signoff/pending` and refuses rows that may not stand there |
 
 The kit stage reads the shipped Liberty of the corner for its header and for each cell's index
 grids, pins, directions and functions, and the kit's LEF for each cell's area. No table value of
 the kit is read into the output.
 
-## 3. Arcs
+## 3. Cells and arcs
+
+Two cell sets are written, as `data/library.toml` lists them. The full build holds the study cells
+and the support cells, and the CI sample holds the cells that CI builds at every run.
+
+| Cell | Arcs and side states | Default sense | Grid at typ_1p20V_25C | CI sample |
+|---|---|---|---|---|
+| sg13g2_inv_1 | A | negative unate | 8 x 10 | yes |
+| sg13g2_nand2_1 | A, B | negative unate | 8 x 10 | yes |
+| sg13g2_a21oi_1 | A1, A2, B1 under three states | negative unate | 10 x 10 | yes |
+| sg13g2_mux2_1 | A0 and A1 under two states each, S under two states | S non-unate | 8 x 10 | no |
+| sg13g2_xor2_1 | A and B under two states each | non-unate | 10 x 10 | no |
+| sg13g2_nor3_2 | A, B, C | negative unate | 10 x 11 | no |
+| sg13g2_buf_8 | A | positive unate | 7 x 9 | yes |
+
+sg13g2_ebufn_2 is not built yet, and it stands on `signoff/pending` for both sets.
+
 
 Arcs are derived from each cell's Liberty function. For every input pin, each assignment of the
 other inputs under which the output follows that pin is a side state, and it fixes the arc's
@@ -63,7 +84,11 @@ state gets the default group alone, as in the kit. The default group takes, at e
 the greatest delay and the greatest transition over the side states, as a worst-case default arc
 is usually written. Both tables are then continuous across the grid, also where two states tie on
 delay and the slowest one changes between neighbouring points (a21oi_1 B1 falling, at slow inputs
-and light loads). A pin whose side states differ in sense is `non_unate` in its default group.
+and light loads). A pin whose side states differ in sense is `non_unate` in its default group
+(mux2_1 S, both pins of xor2_1), and its default tables take each output edge from whichever input
+edge of each state drives it. The kit writes mux2_1 A0 and A1 as one group without `when`. The
+written library keeps one group per side state for them too, because the arc rule is the same for
+every pin.
 
 ## 4. Measurements
 
@@ -112,12 +137,11 @@ It repeats until nothing is added or an axis has 12 added points. The midpoint r
 they run only in the full build. The refined grids are committed under `grids/` with their
 generator named in each file, and `impact-scan lib` characterises on them.
 
-The refined grids differ between cells (8 by 10 for inv_1 and nand2_1, 10 by 10 for a21oi_1 and
-7 by 9 for buf_8 at typ_1p20V_25C), so the written library holds one `lu_table_template` for each
-table shape, named in the kit's pattern (`TIMING_DELAY_8x10ds1`), and each table names the template
-of its own shape. ABC reads a table's index only when its lengths match its template's, and aborts
-in its Liberty reader otherwise, while OpenSTA reads either. The writer refuses a table whose
-index does not match its template.
+The refined grids differ between cells (section 3), so the written library holds one
+`lu_table_template` for each table shape, named in the kit's pattern (`TIMING_DELAY_8x10ds1`), and
+each table names the template of its own shape. ABC reads a table's index only when its lengths
+match its template's, and aborts in its Liberty reader otherwise, while OpenSTA reads either. The
+writer refuses a table whose index does not match its template.
 
 `make sample` copies the typ_1p20V_25C library to `liberty/`, where it is committed. The sign-off
 configuration holds the copy to the library just built.
@@ -138,9 +162,16 @@ sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_ebufn_2 and sg13g2_
 the built typ_1p20V_25C library. The locked files are copied from the shared lock with
 `rsync -rl --exclude pending ../shared/lock/ .`. `.ci/run` checks that ngspice, sta and yosys are
 on the path, runs the test command above, builds the CI sample, maps the small designs onto every
-library it wrote, runs `signoff run` and prints the pending list. It fails when the mapping fails,
-when signoff fails, or when a pending row names an accuracy gate (arcs or reference at a built
-corner, the held-out fit, the timed path) or a shipped corner whose Liberty is built.
+library it wrote, runs `signoff run`, writes the kit error per arc class of the CI sample under
+`build/reports` and prints the pending list. It fails when the mapping fails, when signoff fails,
+when the compare step fails, or when a pending row names an accuracy gate (arcs or reference at a
+built corner, the held-out fit, the timed path) or a shipped corner whose Liberty is built.
+
+`signoff/impact_scan_full.toml` includes the same locked limits and lists all eight cells (the
+six study cells and the two support cells) for the libraries under `build/full`. `make
+signoff-full` builds and signs them off outside CI, because signoff's arcs check on the three
+extra cells adds several minutes. Its rows in `signoff/pending` stand under its own name
+(`impact_scan_full:`).
 
 signoff reads each library with Yosys but maps no design, so mapping is the project's own check.
 `make map` runs `yosys/map.ys` (`synth`, `abc -liberty`, `stat -liberty`) on a 4-bit equality
@@ -174,7 +205,29 @@ The Makefile exports `PYTHONPATH` for the checkout it runs in, because the edita
 the original checkout's sources by absolute path, and a fault run in a copy of the project must run
 the copy's patched sources.
 
-## 8. Packages
+## 8. Kit error per arc class
+
+signoff's reference check judges the median error of all delay and slew entries against the
+kit's tables of the same corner. `impact-scan compare` splits that error by arc class and draws a
+histogram per class. It reads signoff's `build/signoff/NAME/models/reference.CORNER.csv` (the
+written value and the kit's value of every table entry) and the delay and slew items of the arcs
+check in `report.json` (the table's value and ngspice's range over the group's side states).
+
+The class of an entry is derived from its group, never listed by hand. It is the group's timing
+type, its sense (the state's own sense in a group with `when`, the default group's sense
+otherwise) and the table's quantity (delay or slew) and edge. A group is found from signoff's
+label (`B1-Y@(!A1&!A2)`) in the arcs stage's output, and a condition must equal that of exactly one
+side state. The kit error of an entry is (own - kit) / kit. The direct-run error of an item is the
+table's distance from ngspice's range, relative to the nearer end, and zero inside it.
+
+The report gives, per class, the number of groups and entries, the median and the worst magnitude
+with its place, and the worst direct-run error. A class whose groups have no entry is named as
+such, and it gets no histogram. The command fails on a missing file, a missing column, a row that
+does not parse, a label that names no group, and a timing type that differs from the arcs stage.
+`reports/reference_typ_1p20V_25C.md` is generated from the last `make signoff-full` and names that
+run.
+
+## 9. Packages
 
 The Python packages are pinned in `requirements.lock` and come from PyPI. Liberty is read and
-written with liberty-parser 0.0.29.
+written with liberty-parser 0.0.29, and the histograms are drawn with matplotlib 3.11.2.
