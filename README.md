@@ -167,11 +167,14 @@ library it wrote, runs `signoff run`, writes the kit error per arc class of the 
 when the compare step fails, or when a pending row names an accuracy gate (arcs or reference at a
 built corner, the held-out fit, the timed path) or a shipped corner whose Liberty is built.
 
-`signoff/impact_scan_full.toml` includes the same locked limits and lists all eight cells (the
-six study cells and the two support cells) for the libraries under `build/full`. `make
-signoff-full` builds and signs them off outside CI, because signoff's arcs check on the three
-extra cells adds several minutes. Its rows in `signoff/pending` stand under its own name
-(`impact_scan_full:`).
+`signoff/impact_scan_full.toml` includes the same locked limits and lists all eight cells (the six
+study cells and the two support cells) for the libraries under `build/full`. `make signoff-full`
+builds and signs them off outside CI, because CI's time is kept for the CI sample, which is to be
+built at every shipped corner. Its rows in `signoff/pending` stand under its own name
+(`impact_scan_full:`). Its run at commit c2346db (`reports/reference_typ_1p20V_25C.md`) ended
+SIGNOFF OPEN. The logic, arcs (239 of 239 items) and reference checks passed with a kit median of
+2.59 %, and the liberty items of the seven cells built passed. The open items are ebufn_2 and the
+corners not built yet, all on the pending list.
 
 signoff reads each library with Yosys but maps no design, so mapping is the project's own check.
 `make map` runs `yosys/map.ys` (`synth`, `abc -liberty`, `stat -liberty`) on a 4-bit equality
