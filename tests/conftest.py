@@ -12,6 +12,13 @@ CASES = Path(__file__).parent / "cases"
 CELLS = ["sg13g2_inv_1", "sg13g2_a21oi_1", "sg13g2_buf_8"]
 
 
+def function_cell(function, inputs, output="Y"):
+    """Kit data of a made-up cell: its function and pins, no tables."""
+    pins = {output: {"direction": "output", "function": function}}
+    pins.update({pin: {"direction": "input"} for pin in inputs})
+    return {"ports": [output, *inputs, "VDD", "VSS"], "pins": pins}
+
+
 @pytest.fixture(scope="session")
 def typ():
     return corners.corner("typ_1p20V_25C")

@@ -3,15 +3,10 @@
 # ---------------------------------------------------------------------------
 import pytest
 
+from conftest import function_cell as cell
 from impact_scan.arcs import cell_arcs
 from impact_scan.characterise import default_tables
 from impact_scan.errors import ScanError
-
-
-def cell(function, inputs, output="Y"):
-    pins = {output: {"direction": "output", "function": function}}
-    pins.update({pin: {"direction": "input"} for pin in inputs})
-    return {"ports": [output, *inputs, "VDD", "VSS"], "pins": pins}
 
 
 def test_a21oi_has_one_state_on_a_and_three_on_b():

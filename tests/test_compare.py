@@ -5,17 +5,12 @@ import json
 
 import pytest
 
+from conftest import function_cell as cell
 from impact_scan import compare
 from impact_scan.arcs import cell_arcs
 from impact_scan.errors import ScanError
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps"
-
-
-def cell(function, inputs, output):
-    pins = {output: {"direction": "output", "function": function}}
-    pins.update({pin: {"direction": "input"} for pin in inputs})
-    return {"ports": [output, *inputs, "VDD", "VSS"], "pins": pins}
 
 
 ARCS = {
@@ -88,19 +83,29 @@ def report(tmp_path, items):
 
 def test_missing_report_fails(tmp_path):
     with pytest.raises(ScanError, match="IS-900 missing"):
-        compare.read_direct_items(tmp_path / "report.json", "typ_1p20V_25C")
+        compare.read_report(tmp_path / "report.json")
+
+
+def test_garbled_report_fails(tmp_path):
+    (tmp_path / "report.json").write_text('{"checks": ')
+    with pytest.raises(ScanError, match="IS-902 cannot read"):
+        compare.read_report(tmp_path / "report.json")
+
+
+def read_items(path):
+    return compare.direct_items(compare.read_report(path), path, "typ_1p20V_25C")
 
 
 def test_report_without_arcs_check_fails(tmp_path):
     (tmp_path / "report.json").write_text(json.dumps({"checks": {}}))
     with pytest.raises(ScanError, match="IS-901"):
-        compare.read_direct_items(tmp_path / "report.json", "typ_1p20V_25C")
+        read_items(tmp_path / "report.json")
 
 
 def test_direct_item_without_ngspice_range_fails(tmp_path):
     item = {"name": "sg13g2_buf_8/typ_1p20V_25C/delay/A-X/rise", "table_ps": 30.0}
     with pytest.raises(ScanError, match="no ngspice_ps range"):
-        compare.read_direct_items(report(tmp_path, [item]), "typ_1p20V_25C")
+        read_items(report(tmp_path, [item]))
 
 
 def test_direct_items_are_read_per_corner_and_kind(tmp_path):
@@ -109,7 +114,7 @@ def test_direct_items_are_read_per_corner_and_kind(tmp_path):
         {"name": "sg13g2_buf_8/typ_1p20V_25C/slew/A-X/fall/between", "table_ps": 30.0, "ngspice_ps": [29, 29]},
         {"name": "sg13g2_buf_8/fast_1p32V_m40C/delay/A-X/rise", "table_ps": 20.0, "ngspice_ps": [20, 20]},
     ]
-    (found,) = compare.read_direct_items(report(tmp_path, items), "typ_1p20V_25C")
+    (found,) = read_items(report(tmp_path, items))
     assert (found["table"], found["index"], found["low_ps"]) == ("fall_transition", "between", 29)
 
 
@@ -132,13 +137,13 @@ def test_label_of_no_single_group_fails(label):
 def test_class_with_one_group_and_a_class_with_none(tmp_path):
     classes = classes_of(tmp_path, "sg13g2_mux2_1,S-X@(A0&!A1),combinational,cell_rise,0 0,11,10")
     select_inverting = compare.ArcClass("combinational", "negative_unate", "delay", "rise")
-    assert classes[select_inverting].arcs == {"sg13g2_mux2_1 S-X@(A0 * !A1)"}
+    assert classes[select_inverting].groups == {"sg13g2_mux2_1 S-X@(A0 * !A1)"}
     assert compare.median_magnitude(classes[select_inverting].reference) == pytest.approx(10.0)
     assert classes[MUX_SELECT_RISE].reference == []
     assert compare.median_magnitude(classes[MUX_SELECT_RISE].reference) is None
     assert compare.worst(classes[MUX_SELECT_RISE].reference) is None
     # mux2_1 A0 and A1 (default and two states each) and S's positive state, and buf_8 A
-    assert len(classes[BUF_DELAY_RISE].arcs) == 8
+    assert len(classes[BUF_DELAY_RISE].groups) == 8
 
 
 def test_median_of_an_odd_and_an_even_count_by_hand(tmp_path):

@@ -42,6 +42,12 @@ def default_sense(states: list[dict]) -> str:
     return senses.pop() if len(senses) == 1 else "non_unate"
 
 
+def written_states(arc: dict) -> list[int]:
+    """Side states that get a timing group of their own besides the default group.
+    A pin with a single side state keeps only the default group, as the kit does."""
+    return list(range(len(arc["states"]))) if len(arc["states"]) > 1 else []
+
+
 def cell_arcs(name: str, cell: dict) -> list[dict]:
     inputs = [port for port in cell["ports"]
               if cell["pins"].get(port, {}).get("direction") == "input"]

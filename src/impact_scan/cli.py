@@ -18,10 +18,6 @@ def library_cells(arguments) -> list[str]:
     return arguments.cells or corners.library_data()["cells"]
 
 
-def set_cells(arguments) -> list[str]:
-    return arguments.cells or corners.cell_set(arguments.set).cells
-
-
 def command_kit(arguments) -> None:
     corner = corners.corner(arguments.corner)
     data = kit.read_kit(corner, library_cells(arguments), arguments.kit)
@@ -55,12 +51,13 @@ def characterise_corner(corner_name: str, cells: list[str], workers: int | None)
 
 
 def command_lib(arguments) -> None:
-    cells = set_cells(arguments)
+    cell_set = corners.cell_set(arguments.set)
+    cells = arguments.cells or cell_set.cells
     started = time.time()
     results = characterise_corner(arguments.corner, cells, arguments.jobs)
     corner = corners.corner(arguments.corner)
     name = corners.library_data()["name"].format(corner=corner.name)
-    folder = corners.cell_set(arguments.set).folder / corner.name
+    folder = cell_set.folder / corner.name
     tables = write_json(folder / f"{name}.tables.json", results)
     path = liberty.write_library(corner, name, kit.load_kit(corner.name), results, folder)
     print(f"lib: {len(cells)} cells of the {arguments.set} set at {corner.name} in "

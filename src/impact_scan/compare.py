@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import csv
 import datetime
+import itertools
 import json
 import math
 import statistics
@@ -10,6 +11,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .arcs import written_states
 from .corners import ROOT, read_toml
 from .errors import ScanError
 from .function import Function
@@ -48,7 +50,7 @@ class Error:
 
 @dataclass
 class ClassErrors:
-    arcs: set = field(default_factory=set)
+    groups: set = field(default_factory=set)
     reference: list = field(default_factory=list)
     direct: list = field(default_factory=list)
 
@@ -77,12 +79,14 @@ def arc_group(arcs: dict, cell: str, label: str) -> tuple[str, str]:
     if not when:
         return arc["timing_type"], arc["timing_sense"]
     condition = Function(when)
-    for state in arc["states"]:
+    for index in written_states(arc):
+        state = arc["states"][index]
         pins = list(state["side"])
-        if pins and set(condition.pins()) <= set(pins) and all(
-                condition(values) == (values == state["side"]) for values, _ in Function("1").truth_table(pins)):
+        assignments = (dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins)))
+        if set(condition.pins()) <= set(pins) and all(
+                condition(values) == (values == state["side"]) for values in assignments):
             return arc["timing_type"], state["sense"]
-    raise ScanError(904, f"{cell} arc {label}: the condition is not that of one side state")
+    raise ScanError(904, f"{cell} arc {label}: the condition is not that of one written side state")
 
 
 def arc_class(arcs: dict, cell: str, label: str, table: str) -> ArcClass:
@@ -98,8 +102,7 @@ def library_classes(arcs: dict, cells: list[str]) -> dict[ArcClass, set]:
     for cell in cells:
         for arc in arcs[cell]["arcs"]:
             groups = [("", arc["timing_sense"])]
-            if len(arc["states"]) > 1:
-                groups += [(state["when"], state["sense"]) for state in arc["states"]]
+            groups += [(arc["states"][index]["when"], arc["states"][index]["sense"]) for index in written_states(arc)]
             for when, sense in groups:
                 label = f"{arc['related_pin']}-{arc['output']}" + (f"@{when}" if when else "")
                 for quantity, edge in TABLE_EDGES.values():
@@ -147,14 +150,17 @@ def read_reference(path: Path) -> list[dict]:
     return rows
 
 
-def read_direct_items(path: Path, corner: str) -> list[dict]:
-    """Delay and slew items of signoff's arcs check at one corner."""
+def read_report(path: Path) -> dict:
     try:
-        report = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except FileNotFoundError:
         raise ScanError(900, f"missing {path}; run signoff first") from None
     except json.JSONDecodeError as error:
         raise ScanError(902, f"cannot read {path}: {error}") from None
+
+
+def direct_items(report: dict, path: Path, corner: str) -> list[dict]:
+    """Delay and slew items of signoff's arcs check at one corner."""
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
@@ -203,21 +209,23 @@ def median_magnitude(errors: list[Error]) -> float | None:
     return statistics.median(abs(error.pct) for error in errors) if errors else None
 
 
+def entry_class(arcs: dict, cells: list[str], entry: dict, source: str) -> ArcClass:
+    if entry["cell"] not in cells:
+        raise ScanError(905, f"{source} of {entry['cell']}, a cell the arcs stage does not hold")
+    return arc_class(arcs, entry["cell"], entry["arc"], entry["table"])
+
+
 def classify(arcs: dict, cells: list[str], rows: list[dict], items: list[dict]) -> dict[ArcClass, ClassErrors]:
-    classes = {key: ClassErrors(arcs=labels) for key, labels in library_classes(arcs, cells).items()}
+    classes = {key: ClassErrors(groups=labels) for key, labels in library_classes(arcs, cells).items()}
     for row in rows:
-        if row["cell"] not in cells:
-            raise ScanError(905, f"reference row of {row['cell']}, a cell the arcs stage does not hold")
-        key = arc_class(arcs, row["cell"], row["arc"], row["table"])
+        key = entry_class(arcs, cells, row, "reference row")
         if key.timing_type != row["timing_type"]:
             raise ScanError(905, f"{row['cell']} {row['arc']}: signoff gives timing type "
                                  f"{row['timing_type']}, the arcs stage {key.timing_type}")
         classes[key].reference.append(Error(row["cell"], row["arc"], row["table"], row["index"],
                                             kit_error_pct(row["own_ps"], row["kit_ps"])))
     for item in items:
-        if item["cell"] not in cells:
-            raise ScanError(905, f"arcs item of {item['cell']}, a cell the arcs stage does not hold")
-        key = arc_class(arcs, item["cell"], item["arc"], item["table"])
+        key = entry_class(arcs, cells, item, "arcs item")
         classes[key].direct.append(Error(item["cell"], item["arc"], item["table"], item["index"],
                                          direct_error_pct(item["table_ps"], item["low_ps"], item["high_ps"])))
     return classes
@@ -304,7 +312,7 @@ def report_text(corner: str, config: Path, signoff: dict, classes: dict, picture
     for key, errors in sorted(classes.items()):
         far = worst(errors.reference)
         direct = worst(errors.direct)
-        lines.append(f"| {key.label} | {len(errors.arcs)} | {len(errors.reference)} | "
+        lines.append(f"| {key.label} | {len(errors.groups)} | {len(errors.reference)} | "
                      f"{percent(median_magnitude(errors.reference))} | "
                      f"{'' if far is None else percent(abs(far.pct))} | {place(far)} | "
                      f"{len(errors.direct)} | {'' if direct is None else percent(abs(direct.pct))} |")
@@ -321,8 +329,8 @@ def compare(corner: str, config: Path, arcs: dict, out: Path) -> Path:
     name = data.get("name", config.stem)
     folder = ROOT / "build" / "signoff" / name
     rows = read_reference(folder / "models" / f"reference.{corner}.csv")
-    items = read_direct_items(folder / "report.json", corner)
-    signoff = json.loads((folder / "report.json").read_text())
+    signoff = read_report(folder / "report.json")
+    items = direct_items(signoff, folder / "report.json", corner)
     listed = data.get("library", {}).get("cells", [])
     cells = [cell for cell in listed if cell in arcs]
     classes = classify(arcs, cells, rows, items)

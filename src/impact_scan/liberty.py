@@ -8,6 +8,7 @@ from pathlib import Path
 from liberty.types import Attribute, EscapedString, Group
 
 from . import __version__
+from .arcs import written_states
 from .corners import BUILD, Corner, kit_data
 from .errors import ScanError
 from .kit import TABLES
@@ -75,12 +76,11 @@ def timing_group(arc: dict, tables: dict, sense: str, state: dict | None,
 
 
 def arc_groups(arc: dict, template: Template, slews: list, loads: list) -> list[Group]:
-    """One group per side state with its condition, then the default group.
-    A pin with a single side state keeps only the default group, as the kit does."""
+    """The written side states' groups with their conditions, then the default group."""
     groups = []
-    if len(arc["states"]) > 1:
-        for state, tables in zip(arc["states"], arc["state_tables"]):
-            groups.append(timing_group(arc, tables, state["sense"], state, template, slews, loads))
+    for index in written_states(arc):
+        state = arc["states"][index]
+        groups.append(timing_group(arc, arc["state_tables"][index], state["sense"], state, template, slews, loads))
     groups.append(timing_group(arc, arc["default"], arc["timing_sense"], None, template, slews, loads))
     return groups
 
