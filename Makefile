@@ -14,7 +14,7 @@ SAMPLE  := liberty/impact_scan_typ_1p20V_25C.lib
 # copy of the project (a planted-fault run) would import the original's.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all lib kit arcs grids map sample test benchmark signoff signoff-full compare clean
+.PHONY: all lib kit arcs grids map direct direct-full sample test benchmark signoff signoff-full compare clean
 
 # The CI sample at one corner
 lib: arcs
@@ -37,6 +37,16 @@ arcs: kit
 map: $(STAMP)
 	$(SCAN) map $(wildcard build/lib/*/*.lib build/full/*/*.lib)
 
+# signoff loads a three-state output at its full index, so the written
+# three-state tables are checked against direct runs at their external loads
+direct: $(STAMP)
+	$(SCAN) direct --corner $(CORNER)
+
+direct-full: $(STAMP)
+	for corner in $(CORNERS); do \
+	    $(SCAN) direct --set full --corner $$corner || exit 1; \
+	done
+
 # Midpoint refinement of the index grids. It runs only in the full build,
 # and its results are committed under grids/.
 grids: arcs
@@ -54,10 +64,12 @@ benchmark: arcs
 	$(SCAN) bench --corner $(CORNER) --cell sg13g2_a21oi_1 > reports/benchmark.md
 
 signoff: lib
+	$(MAKE) direct
 	signoff run signoff/impact_scan.toml
 
 # Outside CI: sign off the full build and write the kit error per arc class
 signoff-full: all
+	$(MAKE) direct-full
 	signoff run signoff/impact_scan_full.toml
 	$(SCAN) pending --config signoff/impact_scan_full.toml
 	$(MAKE) compare

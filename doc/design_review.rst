@@ -37,9 +37,13 @@ The first table holds the findings on normal operation.
      - ebufn_2 tables count the Z capacitance twice, and header grids cut off buf_8 (2.4 pF) and
        nor3_2 (0.6 pF).
      - high
-     - Grids are read per cell from the kit's own tables. The three-state load rule waits for
-       ebufn_2.
-     - ``test_cell_pins_area_and_grid``; ``impact_scan:liberty:sg13g2_ebufn_2/...``
+     - Grids are read per cell from the kit's own tables. A three-state output is simulated at
+       the kit's index less the kit's Z capacitance of each edge, and written at those loads plus
+       its own Z capacitance.
+     - ``test_cell_pins_area_and_grid``,
+       ``test_z_loads_are_the_kit_index_less_the_kit_capacitance_of_each_edge``,
+       ``test_sta_looks_z_up_at_the_set_load_plus_its_written_capacitance``; the fault
+       ``z_index_without_own_capacitance``
    * - O4
      - The timed path compares worst-state STA with an arbitrary side-input vector.
      - medium
@@ -230,20 +234,25 @@ the CI sample, templates per table shape, the default transition, the three-stat
        first index (5.50 fF), 1.02 fF of external load gives 55.2 ps and the full index
        71.1 ps, 22 % apart.
      - high
-     - The project's rule is kept, because OpenSTA adds Z's capacitance to the net. If the first
-       run with ebufn_2 shows signoff loading at the full index, its item stays open in a
-       'tool:' row and the project's own direct-run check of those tables stands in and runs in
-       CI. Not built yet (ebufn_2).
-     - ``impact_scan:liberty:sg13g2_ebufn_2/typ_1p20V_25C/present``
+     - The project's rule is kept, because OpenSTA adds Z's capacitance to the net. The first
+       ``signoff run`` with ebufn_2 loaded Z at the full index (51.87 fF for an external
+       46.8 fF, 6.718 fF for 1 fF) and left the disable arcs unsimulated. Its A and enable items
+       stand in two 'tool:' rows, and ``impact-scan direct`` checks every written three-state
+       table at its external loads, on and between grid points, in CI. The pending guard
+       accepts the rows only while that check passes on the library as built.
+     - ``make direct`` in ``.ci/run``; ``test_table_just_past_five_percent_fails``,
+       ``test_tool_row_without_a_passing_check_of_its_cell_is_refused``
    * - C2
      - Z's capacitance with the driver off depends on A (4.47 fF with A low, 5.72 fF with A
        high, rising), and subtracting 5.72 fF from the first rising index (5.50 fF) leaves a
        negative load.
      - medium
      - Z's index is the kit's external loads plus the project's own Z capacitance of that edge,
-       so the first external load is 1 fF. The greater value over A's levels is written. Not
-       built yet (ebufn_2).
-     - ``impact_scan:liberty:sg13g2_ebufn_2/typ_1p20V_25C/present``
+       so the first external load is 1 fF. The greater value over A's levels is written, and
+       both are reported (4.36 and 5.72 fF rising, 4.86 and 5.07 fF falling).
+     - ``test_z_loads_are_the_kit_index_less_the_kit_capacitance_of_each_edge``,
+       ``test_greater_z_capacitance_of_each_edge_is_written``,
+       ``test_z_charge_over_swing_agrees_with_its_small_signal_value``
    * - C3
      - A four-cell CI sample without buf_8 cannot be mapped by ABC at any corner.
      - high
@@ -363,3 +372,49 @@ The last table holds the findings made while release 1 was built.
      - None. The two states differ in the cell itself, each state group carries its own direct
        runs, and the default rule is the worst case over the states. The class table shows it.
      - ``make signoff-full`` (arcs 239 of 239); ``reports/reference_typ_1p20V_25C.md``
+   * - D11
+     - The enable arc depends on the floating Z's history. signoff pulls Z to 0 V after a disable
+       in the same transient, which leaves the node between XP2 and XP3 at 0.368 V, while the
+       project's operating point with Z held there puts it at 0.189 V. At 2.5074 ns and
+       6.718 fF, Z rising reads -29.2 ps after signoff's sequence and -12.6 ps from the
+       operating point.
+     - low
+     - None. Both are releases of a Z held at the other rail. The operating point is the state
+       after a long float, and it gives the later crossing, which is the one a maximum delay
+       wants.
+     - ``probes/enable_history``; the 'tool:' row of the enable items
+   * - D12
+     - The disable delay as the time until Z, pulled through 10 kΩ, moves 10 % of the swing
+       reads negative at slow inputs (1 to Z, -186.3 ps at 0.6408 ns), because Z sags while the
+       weakening pull-up still conducts. With Z held 10 % off its rail, the current that
+       TE_B's edge couples through the output stage stood near the 10 % level, and 1 to Z
+       jumped from 87.9 ps to 44.3 ps between slews of 0.131 and 0.1353 ns.
+     - high
+     - Z is held at half the supply, and the delay runs until the output's current has fallen
+       to 10 % of its driven value. The drain current of the output transistor agrees within
+       4 % at the first slew.
+     - ``test_disable_delay_agrees_with_the_output_transistor_current``,
+       ``test_pull_resistor_definition_reads_early_where_the_driver_weakens``; the grid file of
+       ebufn_2
+   * - D13
+     - The disable transition written as the release's own duration (80 % to 20 % of the
+       driven current) reached 1.195 ns for 1 to Z at a TE_B slew of 2.5074 ns. OpenSTA gives
+       Z the greatest slew over all its arcs, so on that library a path from A through an
+       inverter on Z also carried a 1.195 ns fall slew at Z.
+     - medium
+     - The disable transition repeats the disable delay, as the kit's tables do, and a
+       disable delay that is not positive fails its point.
+     - ``test_each_disable_key_holds_its_own_edge``,
+       ``test_disable_point_that_is_not_a_release_fails``
+   * - D14
+     - The kit's enable rise at the lightest load stops at 79.3 ps for slews from 0.3294 ns up,
+       while Z, released into 1 fF, rises before TE_B's threshold (-188.5 ps at 2.5074 ns). The
+       enable rise entry there reads 307 % off the kit. The table bends sharply at light loads
+       and slow slews, and the kit grid missed the midpoints by up to 14.6 times the arc bound.
+     - low
+     - None for the kit error, because the negative delay of a complete edge is the cell's own
+       response. The refinement added loads down to 1.7 fF, and the last pass's worst midpoint
+       is 0.63 of the bound.
+     - ``reports/reference_typ_1p20V_25C.md``; the passes in
+       ``grids/sg13g2_ebufn_2.typ_1p20V_25C.json``
+

@@ -197,10 +197,134 @@ def test_report_and_histograms_are_written(tmp_path, monkeypatch):
     config.write_text('[library]\ncells = ["sg13g2_buf_8", "sg13g2_mux2_1", "sg13g2_ebufn_2"]\n')
     path = compare.compare("typ_1p20V_25C", config, ARCS, tmp_path / "out")
     text = path.read_text()
-    assert "| combinational positive_unate delay rise | 8 | 1 | 10.00 | 10.00 |" in text
-    assert "| combinational negative_unate delay fall | 1 | 1 | 20.00 | 20.00 |" in text
+    assert "| combinational positive_unate delay rise | signoff | 8 | 1 | 10.00 | 10.00 |" in text
+    assert "| combinational negative_unate delay fall | signoff | 1 | 1 | 20.00 | 20.00 |" in text
     assert "| cells not in the arcs stage | sg13g2_ebufn_2 |" in text
     pictures = sorted((tmp_path / "out" / "reference_typ_1p20V_25C").glob("*.png"))
     assert [picture.name for picture in pictures] == ["combinational.negative_unate.delay.fall.png",
                                                      "combinational.positive_unate.delay.rise.png"]
     assert pictures[0].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# ---------------------------------------------------------------------------
+# Three-state classes
+# ---------------------------------------------------------------------------
+EBUFN = cell("A", ["A", "TE_B"], "Z")
+EBUFN["pins"]["Z"]["three_state"] = "TE_B"
+THREE_STATE = {"sg13g2_ebufn_2": {"arcs": cell_arcs("ebufn", EBUFN)}}
+
+
+def test_sense_tag_parts_the_enable_from_the_disable_arc():
+    assert compare.arc_group(THREE_STATE, "sg13g2_ebufn_2", "TE_B-Z~neg") == ("three_state_enable", "negative_unate")
+    assert compare.arc_group(THREE_STATE, "sg13g2_ebufn_2", "TE_B-Z~pos") == ("three_state_disable", "positive_unate")
+    assert compare.arc_group(THREE_STATE, "sg13g2_ebufn_2", "A-Z") == ("combinational", "positive_unate")
+
+
+@pytest.mark.parametrize("timing_type, sense", [("three_state_enable", "negative_unate"),
+                                                ("three_state_disable", "positive_unate")])
+def test_reference_timing_type_parts_the_enable_from_the_disable_arc(timing_type, sense):
+    assert compare.arc_group(THREE_STATE, "sg13g2_ebufn_2", "TE_B-Z", timing_type) == (timing_type, sense)
+
+
+@pytest.mark.parametrize("label", ["TE_B-Z", "TE_B-Z~sideways"])
+def test_three_state_label_of_no_single_arc_fails(label):
+    with pytest.raises(ScanError, match="IS-90[34]"):
+        compare.arc_group(THREE_STATE, "sg13g2_ebufn_2", label)
+
+
+def test_three_state_classes_come_from_the_timing_type():
+    classes = compare.library_classes(THREE_STATE, ["sg13g2_ebufn_2"])
+    kinds = {(key.timing_type, key.sense) for key in classes}
+    assert kinds == {("combinational", "positive_unate"), ("three_state_enable", "negative_unate"),
+                     ("three_state_disable", "positive_unate")}
+    assert len(classes) == 12
+
+
+@pytest.mark.parametrize("index", ["bend1", "bend12"])
+def test_item_at_a_sharp_bend_is_read(tmp_path, index):
+    report = {"checks": {"arcs": {"items": [
+        {"name": f"sg13g2_ebufn_2/typ_1p20V_25C/delay/TE_B-Z~neg/rise/{index}", "table_ps": -188.5,
+         "ngspice_ps": [-30.9, -29.7]}]}}}
+    (found,) = compare.direct_items(report, tmp_path / "report.json", "typ_1p20V_25C")
+    assert (found["arc"], found["table"], found["index"]) == ("TE_B-Z~neg", "cell_rise", index)
+
+
+@pytest.mark.parametrize("index", ["bend", "bendx", "near"])
+def test_item_with_an_unknown_index_fails(tmp_path, index):
+    report = {"checks": {"arcs": {"items": [
+        {"name": f"sg13g2_ebufn_2/typ_1p20V_25C/delay/A-Z/rise/{index}", "table_ps": 1, "ngspice_ps": [1, 1]}]}}}
+    with pytest.raises(ScanError, match="IS-903"):
+        compare.direct_items(report, tmp_path / "report.json", "typ_1p20V_25C")
+
+
+# ---------------------------------------------------------------------------
+# The project's own kit error where signoff's reference file has none
+# ---------------------------------------------------------------------------
+DISABLE_LIBRARY = """library (own) {
+  time_unit : "1ns";
+  cell (sg13g2_ebufn_2) {
+    pin (Z) {
+      direction : output;
+      timing () {
+        related_pin : "TE_B";
+        timing_type : three_state_disable;
+        timing_sense : positive_unate;
+        cell_rise (t) { index_1 ("0.0186, 2.5074"); index_2 ("0.006, 0.3"); values ("0.05, 0.05", "0.2, 0.2"); }
+        cell_fall (t) { index_1 ("0.0186, 2.5074"); index_2 ("0.006, 0.3"); values ("0.03, 0.03", "0.1, 0.1"); }
+        rise_transition (t) { index_1 ("0.0186, 2.5074"); index_2 ("0.006, 0.3"); values ("0.05, 0.05", "0.2, 0.2"); }
+        fall_transition (t) { index_1 ("0.0186, 2.5074"); index_2 ("0.006, 0.3"); values ("0.03, 0.03", "0.1, 0.1"); }
+      }
+    }
+  }
+}
+"""
+
+
+def kit_disable_rise(slew, load):
+    from liberty.parser import parse_liberty
+    from impact_scan.corners import kit_file
+    from impact_scan.grids import interpolate
+    kit = parse_liberty(kit_file("liberty", corner="typ_1p20V_25C").read_text())
+    pin = kit.get_groups("cell", "sg13g2_ebufn_2")[0].get_groups("pin", "Z")[0]
+    timing = next(group for group in pin.get_groups("timing") if group["timing_type"] == "three_state_disable")
+    table = timing.get_group("cell_rise")
+    return interpolate(table.get_array("index_1")[0].tolist(), table.get_array("index_2")[0].tolist(),
+                       table.get_array("values").tolist(), slew, load)
+
+
+def test_own_kit_error_of_a_disable_entry_against_a_hand_calculation(tmp_path):
+    path = tmp_path / "own.lib"
+    path.write_text(DISABLE_LIBRARY)
+    rows = compare.own_reference("typ_1p20V_25C", path, ["sg13g2_ebufn_2"], {"three_state_disable"})
+    assert len(rows) == 16
+    (corner,) = [row for row in rows if row["table"] == "cell_rise" and row["index"] == "1 0"]
+    kit = kit_disable_rise(2.5074, 0.006)
+    assert corner["own_ps"] == pytest.approx(200.0) and corner["kit_ps"] == pytest.approx(kit * 1000)
+    # the same point by hand, with the kit's value read from its own table
+    assert compare.kit_error_pct(corner["own_ps"], corner["kit_ps"]) == pytest.approx((0.2 - kit) / kit * 100)
+    assert {row["timing_type"] for row in rows} == {"three_state_disable"}
+
+
+def test_own_kit_error_needs_the_kit_group_and_the_written_library(tmp_path):
+    path = tmp_path / "own.lib"
+    path.write_text(DISABLE_LIBRARY.replace("three_state_disable", "three_state_enable"))
+    rows = compare.own_reference("typ_1p20V_25C", path, ["sg13g2_ebufn_2"], {"three_state_enable"})
+    assert len(rows) == 16
+    with pytest.raises(ScanError, match="IS-508 missing library"):
+        compare.own_reference("typ_1p20V_25C", tmp_path / "none.lib", ["sg13g2_ebufn_2"], {"three_state_disable"})
+    path.write_text(DISABLE_LIBRARY.replace('related_pin : "TE_B"', 'related_pin : "A"'))
+    with pytest.raises(ScanError, match="IS-906 .*no three_state_disable group of A to Z"):
+        compare.own_reference("typ_1p20V_25C", path, ["sg13g2_ebufn_2"], {"three_state_disable"})
+
+
+def test_no_left_out_timing_type_reads_nothing(tmp_path):
+    assert compare.own_reference("typ_1p20V_25C", tmp_path / "none.lib", ["sg13g2_ebufn_2"], set()) == []
+
+
+@pytest.mark.parametrize("patterns, message", [([], "names 0 built"), (["*.lib", "*.lib"], "names 2 built")])
+def test_corner_must_name_one_built_library(patterns, message):
+    data = {"corner": [{"name": "typ_1p20V_25C", "lib": [f"liberty/{pattern}" for pattern in patterns]}]}
+    with pytest.raises(ScanError, match=message):
+        compare.library_of(data, "typ_1p20V_25C")
+    with pytest.raises(ScanError, match="no corner"):
+        compare.library_of(data, "typ_1p50V_25C")

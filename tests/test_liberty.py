@@ -33,7 +33,7 @@ def result(name, cell, slews, loads):
             states.append({"arc": arc_index, "state": state_index,
                            "tables": state_tables(arc_index + 0.01 * state_index, len(slews), len(loads)),
                            "capacitance": capacitance(0.003 + 0.0001 * arc_index)})
-    return cell_result({"arcs": arcs}, {"slews": slews, "loads": loads, "states": states})
+    return cell_result({"arcs": arcs}, [{"slews": slews, "loads": loads, "states": states}])
 
 
 @pytest.fixture
@@ -95,7 +95,7 @@ def test_default_group_of_a_mixed_sense_pin_is_non_unate(kit_typ, typ, tmp_path)
     arcs = cell_arcs("mux", cell)
     states = [{"arc": arc_index, "state": state_index, "tables": state_tables(0.1), "capacitance": capacitance(0.003)}
               for arc_index, arc in enumerate(arcs) for state_index, _ in enumerate(arc["states"])]
-    result = cell_result({"arcs": arcs}, {"slews": SLEWS, "loads": LOADS, "states": states})
+    result = cell_result({"arcs": arcs}, [{"slews": SLEWS, "loads": LOADS, "states": states}])
     kit = {**kit_typ, "cells": {"sg13g2_mux2_1": cell}}
     path = liberty.write_library(typ, "mux", kit, {"sg13g2_mux2_1": result}, tmp_path)
     output = parse_liberty(path.read_text()).get_group("cell", "sg13g2_mux2_1").get_group("pin", "X")

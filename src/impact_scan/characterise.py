@@ -57,18 +57,31 @@ def shares(thresholds: dict) -> dict:
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-def flat_states(arcs: list[dict]) -> list[tuple[int, int, dict]]:
+def flat_states(arcs: list[dict], kinds: tuple[str, ...] = ("combinational",)) -> list[tuple[int, int, dict]]:
     return [(arc_index, state_index, state) for arc_index, arc in enumerate(arcs)
-            for state_index, state in enumerate(arc["states"])]
+            if arc["timing_type"] in kinds for state_index, state in enumerate(arc["states"])]
 
 
 def cell_grid(name: str, cell: dict, output: str) -> tuple[list[float], list[float]]:
+    """Slews and the loads that are simulated. A three-state output's kit index
+    holds its own capacitance, so its loads are the kit's index less the kit's
+    capacitance of that edge (the external loads)."""
     tables = cell["grids"].get(output, {}).get("combinational", {})
-    grids = {(tuple(tables[table]["index_1"]), tuple(tables[table]["index_2"]))
-             for table in TABLES if table in tables}
-    if len(grids) != 1 or set(tables) != set(TABLES):
+    if set(tables) != set(TABLES):
+        raise ScanError(404, f"{name} pin {output}: the kit's delay and transition grids are missing or differ")
+    own = cell["pins"][output].get("kit_capacitance")
+    grids = set()
+    for table in TABLES:
+        index_2 = tables[table]["index_2"]
+        if own:
+            edge = "rise" if "rise" in table else "fall"
+            index_2 = [float(f"{load - own[edge]:.5g}") for load in index_2]
+        grids.add((tuple(tables[table]["index_1"]), tuple(index_2)))
+    if len(grids) != 1:
         raise ScanError(404, f"{name} pin {output}: the kit's delay and transition grids are missing or differ")
     slews, loads = grids.pop()
+    if loads[0] <= 0:
+        raise ScanError(407, f"{name} pin {output}: first external load {loads[0]:g} is not positive")
     return list(slews), list(loads)
 
 
@@ -76,16 +89,21 @@ def spare(items) -> str:
     return " ".join(list(items) + ["0"])
 
 
-def arc_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,
-             grid: tuple[list[float], list[float]] | None = None) -> Deck:
+def cell_output(name: str, cell_arcs: dict) -> str:
+    outputs = {arc["output"] for arc in cell_arcs["arcs"]}
+    if len(outputs) != 1:
+        raise ScanError(406, f"{name} has arcs to {sorted(outputs)}; the decks load one output")
+    return outputs.pop()
+
+
+def deck_setup(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,
+               grid: tuple[list[float], list[float]] | None, kinds: tuple[str, ...]) -> tuple[dict, dict]:
+    """Values that every arc template takes, and the context its reduction needs."""
     inputs = cell_arcs["inputs"]
     arcs = cell_arcs["arcs"]
     if len(inputs) > SLOTS:
-        raise ScanError(405, f"{name} has {len(inputs)} inputs; the arc deck drives {SLOTS}")
-    outputs = {arc["output"] for arc in arcs}
-    if len(outputs) != 1:
-        raise ScanError(406, f"{name} has arcs to {sorted(outputs)}; the arc deck loads one output")
-    output = outputs.pop()
+        raise ScanError(405, f"{name} has {len(inputs)} inputs; the arc decks drive {SLOTS}")
+    output = cell_output(name, cell_arcs)
     slews, loads = grid or cell_grid(name, cell, output)
     time_scale, load_scale = units(header)
     share = shares(header["thresholds"])
@@ -93,15 +111,13 @@ def arc_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dic
 
     nodes = {output: "zz_out", "VDD": "zz_vdd", "VSS": "zz_vss"}
     nodes.update({pin: f"zz_in{slot}" for slot, pin in enumerate(inputs)})
-    states = flat_states(arcs)
+    states = flat_states(arcs, kinds)
     levels = [[0] * len(states) for _ in range(SLOTS)]
     switches = [[0] * len(states) for _ in range(SLOTS)]
-    rises = []
     for index, (arc_index, _, state) in enumerate(states):
         switches[inputs.index(arcs[arc_index]["related_pin"])][index] = 1
         for pin, level in state["side"].items():
             levels[inputs.index(pin)][index] = level
-        rises.append(1 if state["sense"] == "positive_unate" else 0)
 
     values = {
         "cell": name, "corner": corner.name, "section": corner.section, "temp": f"{corner.temp:g}",
@@ -109,24 +125,36 @@ def arc_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dic
         "ports": " ".join(nodes[port] for port in cell["ports"]),
         "slews": spare(f"{slew:g}" for slew in slews),
         "loads": spare(f"{load * load_scale:g}" for load in loads),
-        "rises": spare(map(str, rises)),
         "output_rise": f"{share['output_threshold_pct_rise']:g}",
         "output_fall": f"{share['output_threshold_pct_fall']:g}",
         "lower_rise": f"{share['slew_lower_threshold_pct_rise']:g}",
         "upper_rise": f"{share['slew_upper_threshold_pct_rise']:g}",
         "lower_fall": f"{share['slew_lower_threshold_pct_fall']:g}",
         "upper_fall": f"{share['slew_upper_threshold_pct_fall']:g}",
-        "ramp_per_slew": f"{time_scale * derate / (share['slew_upper_threshold_pct_rise'] - share['slew_lower_threshold_pct_rise']):g}",
+        "ramp_per_slew": f"{ramp_per_slew(time_scale, derate, share):g}",
         "lead": f"{LEAD_S:g}", "settle": f"{SETTLE_S_V_PER_F:g}", "points_per_window": POINTS_PER_WINDOW,
         "steps_per_edge": STEPS_PER_EDGE,
     }
     for slot in range(SLOTS):
         values[f"level{slot}"] = spare(map(str, levels[slot]))
         values[f"switch{slot}"] = spare(map(str, switches[slot]))
-    text = fill("arc.sp", values)
     context = {"cell": name, "corner": corner, "arcs": arcs, "states": states, "slews": slews,
                "loads": loads, "time_scale": time_scale, "load_scale": load_scale,
-               "share": share, "derate": derate}
+               "share": share, "derate": derate, "nodes": nodes, "inputs": inputs}
+    return values, context
+
+
+def ramp_per_slew(time_scale: float, derate: float, share: dict) -> float:
+    """Seconds of rail-to-rail ramp per library unit of 20 to 80 % slew."""
+    return time_scale * derate / (share["slew_upper_threshold_pct_rise"] - share["slew_lower_threshold_pct_rise"])
+
+
+def arc_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,
+             grid: tuple[list[float], list[float]] | None = None) -> Deck:
+    values, context = deck_setup(name, cell, cell_arcs, corner, header, grid, ("combinational",))
+    rises = [1 if state["sense"] == "positive_unate" else 0 for _, _, state in context["states"]]
+    values["rises"] = spare(map(str, rises))
+    text = fill("arc.sp", values)
     return Deck(name=f"{name} at {corner.name}", text=text,
                 check=lambda measured: reduce_session(measured, context))
 
@@ -165,6 +193,25 @@ def point_edges(values: dict, rises: bool, vdd: float, context: dict, label: str
             "capacitance": {"rise": -values["charge_1"] / vdd, "fall": values["charge_2"] / vdd}}
 
 
+def read_point(measured: dict, index: int, i: int, j: int, names, label: str) -> dict:
+    values = {}
+    for name in names:
+        key = f"point/{index}/{i}/{j}/{name}"
+        if key not in measured:
+            raise ScanError(413, f"{label}: missing measurement {name}")
+        if not math.isfinite(measured[key]):
+            raise ScanError(414, f"{label}: {name} is not finite")
+        values[name] = measured[key]
+    return values
+
+
+def point_label(context: dict, arc: dict, state: dict, slew: float, load: float | None) -> str:
+    where = f"slew {slew:g}" + ("" if load is None else f" load {load:g}")
+    kind = "" if arc["timing_type"] == "combinational" else f"{arc['timing_type']} "
+    return (f"{context['cell']} at {context['corner'].name}, {kind}arc {arc['related_pin']} "
+            f"{state['when'] or '(no side inputs)'}, {where}")
+
+
 def reduce_session(measured: dict, context: dict) -> dict:
     """Tables per side state in library units from one session's measurements."""
     vdd = context["corner"].vdd
@@ -179,16 +226,8 @@ def reduce_session(measured: dict, context: dict) -> dict:
         capacitance = {"rise": [row[:] for row in empty], "fall": [row[:] for row in empty]}
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
-                label = (f"{context['cell']} at {context['corner'].name}, arc {arc['related_pin']} "
-                         f"{state['when'] or '(no side inputs)'}, slew {slew:g} load {load:g}")
-                values = {}
-                for name in MEASURES:
-                    key = f"point/{index}/{i}/{j}/{name}"
-                    if key not in measured:
-                        raise ScanError(413, f"{label}: missing measurement {name}")
-                    if not math.isfinite(measured[key]):
-                        raise ScanError(414, f"{label}: {name} is not finite")
-                    values[name] = measured[key]
+                label = point_label(context, arc, state, slew, load)
+                values = read_point(measured, index, i, j, MEASURES, label)
                 edges = point_edges(values, rises, vdd, context, label)
                 for edge in ("rise", "fall"):
                     if edges[edge]["slew"] <= 0:
@@ -218,28 +257,61 @@ def default_tables(states: list[dict]) -> dict:
 
 
 def pin_capacitance(states: list[dict]) -> dict:
-    """Mean over side states of charge over swing at the first grid point."""
-    values = {edge: sum(state["capacitance"][edge][0][0] for state in states) / len(states)
-              for edge in ("rise", "fall")}
+    """Mean over side states of charge over swing at the first grid point. An
+    enabling pin moves one way in each kind of three-state arc, so each edge
+    is the mean over the states that hold it."""
+    values = {}
+    for edge in ("rise", "fall"):
+        found = [state["capacitance"][edge][0][0] for state in states if edge in state["capacitance"]]
+        if not found:
+            raise ScanError(417, f"no side state drives the {edge} edge of the pin, so it has no {edge} capacitance")
+        values[edge] = sum(found) / len(found)
     values["capacitance"] = (values["rise"] + values["fall"]) / 2
     return values
+
+
+def three_state_tables(arc: dict, entries: list[dict], columns: int) -> dict:
+    """One group's tables from the state of each edge. A table of one column
+    (the disable arc's, which does not depend on the load) fills every column."""
+    tables = {}
+    for entry in entries:
+        edge = arc["states"][entry["state"]]["edge"]
+        for kind in (f"cell_{edge}", f"{edge}_transition"):
+            if kind in tables:
+                raise ScanError(418, f"{arc['timing_type']} arc of {arc['related_pin']} has two states for {kind}")
+            tables[kind] = [row * columns if len(row) == 1 else row for row in entry["tables"][kind]]
+    missing = [kind for kind in TABLES if kind not in tables]
+    if missing:
+        raise ScanError(418, f"{arc['timing_type']} arc of {arc['related_pin']} has no state for {', '.join(missing)}")
+    return {kind: tables[kind] for kind in TABLES}
 
 
 # ---------------------------------------------------------------------------
 # Cell results
 # ---------------------------------------------------------------------------
-def cell_result(cell_arcs: dict, session: dict) -> dict:
+def cell_result(cell_arcs: dict, sessions: list[dict]) -> dict:
+    """Tables of every arc and the pin capacitances from a cell's sessions."""
     arcs = []
     by_arc: dict[int, list] = {}
-    for entry in session["states"]:
-        by_arc.setdefault(entry["arc"], []).append(entry)
+    for session in sessions:
+        for entry in session.get("states", []):
+            by_arc.setdefault(entry["arc"], []).append(entry)
+    loads = sessions[0]["loads"]
     capacitance_states: dict[str, list] = {}
     for arc_index, arc in enumerate(cell_arcs["arcs"]):
-        entries = sorted(by_arc[arc_index], key=lambda entry: entry["state"])
-        states = [entry["tables"] for entry in entries]
+        entries = sorted(by_arc.get(arc_index, []), key=lambda entry: entry["state"])
+        if [entry["state"] for entry in entries] != list(range(len(arc["states"]))):
+            raise ScanError(419, f"{arc['timing_type']} arc of {arc['related_pin']}: sessions hold states "
+                                 f"{[entry['state'] for entry in entries]} of {len(arc['states'])}")
         capacitance_states.setdefault(arc["related_pin"], []).extend(entries)
-        arcs.append({**arc, "state_tables": states, "default": default_tables(states)})
-    capacitances = {pin: pin_capacitance(entries) for pin, entries in capacitance_states.items()}
-    return {"slews": session["slews"], "loads": session["loads"], "arcs": arcs,
-            "capacitance": capacitances}
-
+        if arc["timing_type"] == "combinational":
+            states = [entry["tables"] for entry in entries]
+            arcs.append({**arc, "state_tables": states, "default": default_tables(states)})
+        else:
+            arcs.append({**arc, "state_tables": [], "default": three_state_tables(arc, entries, len(loads))})
+    result = {"slews": sessions[0]["slews"], "loads": loads, "arcs": arcs,
+              "capacitance": {pin: pin_capacitance(entries) for pin, entries in capacitance_states.items()}}
+    outputs = [session["output"] for session in sessions if "output" in session]
+    if outputs:
+        result["output_capacitance"] = outputs[0]
+    return result

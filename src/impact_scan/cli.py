@@ -9,7 +9,8 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import __version__, arcs, characterise, compare, corners, grids, kit, liberty, mapping, pending, runner, spice
+from . import (__version__, arcs, characterise, compare, corners, direct, grids, kit, liberty, mapping, pending,
+               runner, spice, threestate)
 from .errors import ScanError
 from .files import write_json
 
@@ -39,15 +40,16 @@ def characterise_corner(corner_name: str, cells: list[str], workers: int | None)
     missing = [name for name in cells if name not in kit_data["cells"] or name not in arc_data]
     if missing:
         raise ScanError(600, f"cells {missing} are not in the kit or arcs stage; rerun those stages")
-    decks = []
+    decks = {}
     for name in cells:
         grid = grids.load_grid(name, kit_data["cells"][name], corner.name)
         print(f"lib: {name} at {corner.name} on the {'refined' if grid else 'kit'} grid")
-        decks.append(characterise.arc_deck(name, kit_data["cells"][name], arc_data[name], corner,
-                                           kit_data["header"], grid))
-    sessions = runner.run_all(decks, workers=workers)
-    return {name: characterise.cell_result(arc_data[name], session)
-            for name, session in zip(cells, sessions)}
+        decks[name] = threestate.cell_decks(name, kit_data["cells"][name], arc_data[name], corner,
+                                            kit_data["header"], grid)
+    sessions = iter(runner.run_all([deck for cell_decks in decks.values() for deck in cell_decks],
+                                   workers=workers))
+    return {name: characterise.cell_result(arc_data[name], [next(sessions) for _ in cell_decks])
+            for name, cell_decks in decks.items()}
 
 
 def command_lib(arguments) -> None:
@@ -62,6 +64,27 @@ def command_lib(arguments) -> None:
     path = liberty.write_library(corner, name, kit.load_kit(corner.name), results, folder)
     print(f"lib: {len(cells)} cells of the {arguments.set} set at {corner.name} in "
           f"{time.time() - started:.1f} s -> {path}, {tables}")
+
+
+def command_direct(arguments) -> None:
+    corner = corners.corner(arguments.corner)
+    cell_set = corners.cell_set(arguments.set)
+    kit_data = kit.load_kit(corner.name)
+    cells = [name for name in cell_set.cells
+             if any("three_state" in pin for pin in kit_data["cells"][name]["pins"].values())]
+    path = cell_set.folder / corner.name / (corners.library_data()["name"].format(corner=corner.name) + ".lib")
+    report = direct.check_library(path, cells, kit_data, arcs.load_arcs(), corner, arguments.jobs)
+    misses = []
+    for name, cell in report["cells"].items():
+        for item in cell["items"]:
+            verdict = "pass" if item["passed"] else "MISS"
+            print(f"direct: {verdict} {name}/{corner.name}/{item['name']}: table {item['table_ps']:.2f} ps, "
+                  f"direct run {item['direct_ps']:.2f} ps, allowed {item['allowed_ps']:.2f} ps")
+            if not item["passed"]:
+                misses.append(f"{name}/{corner.name}/{item['name']}")
+    print(f"direct: {len(cells)} three-state cells of {path} -> {path.parent / direct.REPORT}")
+    if misses:
+        raise ScanError(610, f"{len(misses)} three-state table entries miss their direct runs: {', '.join(misses)}")
 
 
 def command_grids(arguments) -> None:
@@ -174,6 +197,8 @@ def parser() -> argparse.ArgumentParser:
     stage("grids", "refine the index grids against midpoint runs", command_grids, cells=True, jobs=True)
     stage("lib", "characterise the cells and write Liberty", command_lib, cells=True, jobs=True) \
         .add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
+    command = stage("direct", "check written three-state tables against direct runs", command_direct, jobs=True)
+    command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
     stage("bench", "time one uncached arc session", command_bench) \
         .add_argument("--cell", default="sg13g2_a21oi_1")
 

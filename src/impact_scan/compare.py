@@ -12,9 +12,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .arcs import written_states
-from .corners import ROOT, read_toml
+from .characterise import TIME_UNITS
+from .corners import ROOT, kit_file, read_toml
 from .errors import ScanError
 from .function import Function
+from .grids import interpolate
+from .kit import read_liberty
+from .liberty import read_library
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLE_EDGES = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
@@ -53,28 +57,40 @@ class ClassErrors:
     groups: set = field(default_factory=set)
     reference: list = field(default_factory=list)
     direct: list = field(default_factory=list)
+    source: str = "signoff"
 
 
 # ---------------------------------------------------------------------------
 # Arc labels and classes
 # ---------------------------------------------------------------------------
-def split_label(label: str) -> tuple[str, str, str]:
-    """Related pin, output and condition of a label such as B1-Y@(!A1&!A2)."""
+SENSE_TAGS = {"pos": "positive_unate", "neg": "negative_unate", "non": "non_unate"}
+
+
+def split_label(label: str) -> tuple[str, str, str, str]:
+    """Related pin, output, sense tag and condition of a label such as
+    B1-Y@(!A1&!A2). signoff tags a pin's arcs with their sense where the pin
+    has two groups of different timing types (TE_B-Z~neg)."""
     arc, _, when = label.partition("@")
+    arc, _, tag = arc.partition("~")
     related, _, output = arc.partition("-")
-    if not related or not output:
+    if not related or not output or (tag and tag not in SENSE_TAGS):
         raise ScanError(903, f"unparsed arc label '{label}'")
-    return related, output, when
+    return related, output, tag, when
 
 
-def arc_group(arcs: dict, cell: str, label: str) -> tuple[str, str]:
+def arc_group(arcs: dict, cell: str, label: str, timing_type: str | None = None) -> tuple[str, str]:
     """Timing type and sense of the group that a label names: the default group
-    without a condition, else the one side state that the condition holds for."""
-    related, output, when = split_label(label)
+    without a condition, else the one side state that the condition holds for.
+    A timing type, where the source gives one, parts a pin's enable and disable arcs."""
+    related, output, tag, when = split_label(label)
     matches = [arc for arc in arcs.get(cell, {}).get("arcs", [])
-               if arc["related_pin"] == related and arc["output"] == output]
-    if not matches:
-        raise ScanError(904, f"{cell} has no arc {related} to {output} in the arcs stage")
+               if arc["related_pin"] == related and arc["output"] == output
+               and (not tag or arc["timing_sense"] == SENSE_TAGS[tag])]
+    if len(matches) > 1 and timing_type:
+        matches = [arc for arc in matches if arc["timing_type"] == timing_type]
+    if len(matches) != 1:
+        raise ScanError(904, f"{cell} has {len(matches)} arcs {related} to {output} that label {label} "
+                             "can name in the arcs stage, not one")
     arc = matches[0]
     if not when:
         return arc["timing_type"], arc["timing_sense"]
@@ -89,10 +105,10 @@ def arc_group(arcs: dict, cell: str, label: str) -> tuple[str, str]:
     raise ScanError(904, f"{cell} arc {label}: the condition is not that of one written side state")
 
 
-def arc_class(arcs: dict, cell: str, label: str, table: str) -> ArcClass:
+def arc_class(arcs: dict, cell: str, label: str, table: str, timing_type: str | None = None) -> ArcClass:
     if table not in TABLE_EDGES:
         raise ScanError(903, f"{cell} arc {label}: unknown table '{table}'")
-    timing_type, sense = arc_group(arcs, cell, label)
+    timing_type, sense = arc_group(arcs, cell, label, timing_type)
     return ArcClass(timing_type, sense, *TABLE_EDGES[table])
 
 
@@ -159,6 +175,11 @@ def read_report(path: Path) -> dict:
         raise ScanError(902, f"cannot read {path}: {error}") from None
 
 
+def is_index(word: str) -> bool:
+    """Between grid points, or at signoff's numbered sharp bends (bend1)."""
+    return word == "between" or (word.startswith("bend") and word[4:].isdigit())
+
+
 def direct_items(report: dict, path: Path, corner: str) -> list[dict]:
     """Delay and slew items of signoff's arcs check at one corner."""
     try:
@@ -171,17 +192,88 @@ def direct_items(report: dict, path: Path, corner: str) -> list[dict]:
         if len(parts) < 5 or parts[1] != corner or parts[2] not in ITEM_KINDS:
             continue
         where = f"{path} item {item['name']}"
-        if len(parts) > 6 or (len(parts) == 6 and parts[5] != "between") or parts[4] not in ("rise", "fall"):
+        if len(parts) > 6 or (len(parts) == 6 and not is_index(parts[5])) or parts[4] not in ("rise", "fall"):
             raise ScanError(903, f"{where}: unparsed item name")
         ngspice = item.get("ngspice_ps")
         if not isinstance(ngspice, list) or len(ngspice) != 2:
             raise ScanError(902, f"{where}: no ngspice_ps range")
         table = ("cell_" + parts[4]) if parts[2] == "delay" else (parts[4] + "_transition")
         found.append({"cell": parts[0], "arc": parts[3], "table": table,
-                      "index": "between" if len(parts) == 6 else "on grid",
+                      "index": parts[5] if len(parts) == 6 else "on grid",
                       "table_ps": number(item.get("table_ps"), where),
                       "low_ps": number(ngspice[0], where), "high_ps": number(ngspice[1], where)})
     return found
+
+
+# ---------------------------------------------------------------------------
+# Timing types that signoff's reference file leaves out
+# ---------------------------------------------------------------------------
+def default_groups(library, cell: str, timing_types: set[str]) -> dict[tuple[str, str, str], object]:
+    """Groups without a condition of the given timing types, by output, related pin and type."""
+    found = {}
+    for group in library.get_groups("cell", cell):
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                timing_type = str(timing.get("timing_type", "combinational"))
+                if timing_type in timing_types and "when" not in timing:
+                    key = (str(pin.args[0]), str(timing["related_pin"]).strip('"'), timing_type)
+                    found[key] = timing
+    return found
+
+
+def table_of(timing, kind: str, where: str) -> tuple[list, list, list]:
+    if not timing.get_groups(kind):
+        raise ScanError(906, f"{where} has no {kind}")
+    table = timing.get_group(kind)
+    return (table.get_array("index_1")[0].tolist(), table.get_array("index_2")[0].tolist(),
+            table.get_array("values").tolist())
+
+
+def time_scale_ps(library, where: str) -> float:
+    unit = str(library.get("time_unit", "")).strip('"')
+    if unit not in TIME_UNITS:
+        raise ScanError(906, f"{where} has no known time_unit ('{unit}')")
+    return TIME_UNITS[unit] * 1e12
+
+
+def own_reference(corner: str, library_path: Path, cells: list[str], timing_types: set[str]) -> list[dict]:
+    """Rows in the reference file's form for the given timing types: every point
+    of each written table against the kit's table of the same group at that
+    corner, interpolated at the written index."""
+    if not timing_types:
+        return []
+    ours = read_library(library_path)
+    kit = read_liberty(kit_file("liberty", corner=corner))
+    own_scale, kit_scale = time_scale_ps(ours, str(library_path)), time_scale_ps(kit, f"kit Liberty at {corner}")
+    rows = []
+    for cell in cells:
+        kit_groups = default_groups(kit, cell, timing_types)
+        for key, timing in default_groups(ours, cell, timing_types).items():
+            output, related, timing_type = key
+            if key not in kit_groups:
+                raise ScanError(906, f"{cell}: the kit has no {timing_type} group of {related} to {output}")
+            for kind in TABLE_EDGES:
+                slews, loads, values = table_of(timing, kind, f"{library_path} {cell} {related}-{output}")
+                kit_table = table_of(kit_groups[key], kind, f"kit {cell} {related}-{output}")
+                for i, slew in enumerate(slews):
+                    for j, load in enumerate(loads):
+                        kit_value = interpolate(*kit_table, slew, load) * kit_scale
+                        if kit_value == 0:
+                            raise ScanError(902, f"kit {cell} {related}-{output} {kind} is zero at {slew:g}, {load:g}")
+                        rows.append({"cell": cell, "arc": f"{related}-{output}", "timing_type": timing_type,
+                                     "table": kind, "index": f"{i} {j}", "own_ps": values[i][j] * own_scale,
+                                     "kit_ps": kit_value})
+    return rows
+
+
+def library_of(data: dict, corner: str) -> Path:
+    for entry in data.get("corner", []):
+        if entry.get("name") == corner:
+            found = [path for pattern in entry.get("lib", []) for path in sorted(ROOT.glob(pattern))]
+            if len(found) == 1:
+                return found[0]
+            raise ScanError(907, f"corner {corner} names {len(found)} built libraries, not one")
+    raise ScanError(907, f"the configuration has no corner {corner}")
 
 
 # ---------------------------------------------------------------------------
@@ -212,7 +304,7 @@ def median_magnitude(errors: list[Error]) -> float | None:
 def entry_class(arcs: dict, cells: list[str], entry: dict, source: str) -> ArcClass:
     if entry["cell"] not in cells:
         raise ScanError(905, f"{source} of {entry['cell']}, a cell the arcs stage does not hold")
-    return arc_class(arcs, entry["cell"], entry["arc"], entry["table"])
+    return arc_class(arcs, entry["cell"], entry["arc"], entry["table"], entry.get("timing_type"))
 
 
 def classify(arcs: dict, cells: list[str], rows: list[dict], items: list[dict]) -> dict[ArcClass, ClassErrors]:
@@ -274,7 +366,7 @@ def project_commit() -> str:
 
 
 def report_text(corner: str, config: Path, signoff: dict, classes: dict, pictures: dict,
-                rows: int, items: int, unbuilt: list[str]) -> str:
+                rows: int, own: int, items: int, unbuilt: list[str], commit: str) -> str:
     figures = signoff.get("figures", {})
     median = figures.get(f"kit_median_error_{corner}_plain_pct")
     lines = [
@@ -295,24 +387,27 @@ def report_text(corner: str, config: Path, signoff: dict, classes: dict, picture
         f"| signoff | {signoff.get('version', 'version not given')}, output in `build/signoff/{signoff.get('name', '')}` |",
         f"| signoff verdict | {signoff.get('verdict', 'not given')} |",
         f"| signoff kit median | {'not given' if median is None else f'{median:.2f} %'} |",
-        f"| reference entries | {rows} |",
+        f"| reference entries | {rows} from signoff, {own} of the project's own |",
         f"| direct-run items | {items} |",
         f"| cells not in the arcs stage | {', '.join(unbuilt) if unbuilt else 'none'} |",
-        f"| project commit | {project_commit()} |",
+        f"| project commit | {commit} |",
         f"| made | {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC |",
         "",
         "## 2. Classes",
         "",
         "A class is the timing type and sense of a group and the edge and quantity of its table.",
-        "Errors are magnitudes in per cent.",
+        "Errors are magnitudes in per cent. A class of source 'own' has a timing type that signoff's",
+        "reference file holds no entry for. Each of its entries is a point of the written table",
+        "against the kit's table of the same group, interpolated at the written index. signoff's kit",
+        "median does not count them.",
         "",
-        "| Class | Groups | Entries | Median | Worst | Worst at | Direct items | Direct worst |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Class | Source | Groups | Entries | Median | Worst | Worst at | Direct items | Direct worst |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for key, errors in sorted(classes.items()):
         far = worst(errors.reference)
         direct = worst(errors.direct)
-        lines.append(f"| {key.label} | {len(errors.groups)} | {len(errors.reference)} | "
+        lines.append(f"| {key.label} | {errors.source} | {len(errors.groups)} | {len(errors.reference)} | "
                      f"{percent(median_magnitude(errors.reference))} | "
                      f"{'' if far is None else percent(abs(far.pct))} | {place(far)} | "
                      f"{len(errors.direct)} | {'' if direct is None else percent(abs(direct.pct))} |")
@@ -325,6 +420,8 @@ def report_text(corner: str, config: Path, signoff: dict, classes: dict, picture
 
 
 def compare(corner: str, config: Path, arcs: dict, out: Path) -> Path:
+    # the commit is read before this run rewrites its own histograms
+    commit = project_commit()
     data = read_toml(config)
     name = data.get("name", config.stem)
     folder = ROOT / "build" / "signoff" / name
@@ -333,7 +430,12 @@ def compare(corner: str, config: Path, arcs: dict, out: Path) -> Path:
     items = direct_items(signoff, folder / "report.json", corner)
     listed = data.get("library", {}).get("cells", [])
     cells = [cell for cell in listed if cell in arcs]
-    classes = classify(arcs, cells, rows, items)
+    left_out = {key.timing_type for key in library_classes(arcs, cells)} - {row["timing_type"] for row in rows}
+    own_rows = own_reference(corner, library_of(data, corner), cells, left_out) if left_out else []
+    classes = classify(arcs, cells, rows + own_rows, items)
+    for key, errors in classes.items():
+        if key.timing_type in left_out:
+            errors.source = "own"
     pictures = {}
     for stale in (out / f"reference_{corner}").glob("*.png"):
         stale.unlink()
@@ -344,6 +446,6 @@ def compare(corner: str, config: Path, arcs: dict, out: Path) -> Path:
             pictures[key] = path.relative_to(out)
     report = out / f"reference_{corner}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(corner, config, signoff, classes, pictures, len(rows), len(items),
-                                  [cell for cell in listed if cell not in arcs]))
+    report.write_text(report_text(corner, config, signoff, classes, pictures, len(rows), len(own_rows),
+                                  len(items), [cell for cell in listed if cell not in arcs], commit))
     return report

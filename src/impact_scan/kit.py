@@ -158,6 +158,14 @@ def cell_pins(cell) -> dict:
         for key in ("function", "three_state"):
             if key in pin:
                 entry[key] = str(plain(encode(pin[key])))
+        if "three_state" in entry:
+            # the kit's index of a three-state output holds these, so they are read
+            # to recover its external loads
+            try:
+                entry["kit_capacitance"] = {edge: float(pin[f"{edge}_capacitance"]) for edge in ("rise", "fall")}
+            except (KeyError, TypeError, ValueError):
+                raise ScanError(123, f"{cell.args[0]} pin {pin.args[0]}: three-state output without "
+                                     "rise_capacitance and fall_capacitance") from None
         pins[str(pin.args[0])] = entry
     return pins
 

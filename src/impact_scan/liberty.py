@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from . import __version__
@@ -64,18 +65,22 @@ def table(kind: str, template: Template, slews: list, loads: list, values: list)
 
 
 def timing_group(arc: dict, tables: dict, sense: str, state: dict | None,
-                 template: Template, slews: list, loads: list) -> Group:
+                 template: Template, slews: list, loads: dict) -> Group:
     attributes = [Attribute("related_pin", quoted(arc["related_pin"]))]
     if state:
         attributes.append(Attribute("sdf_cond", quoted(state["sdf_cond"])))
     attributes += [Attribute("timing_sense", sense), Attribute("timing_type", arc["timing_type"])]
     if state:
         attributes.append(Attribute("when", quoted(state["when"])))
-    groups = [table(kind, template, slews, loads, tables[kind]) for kind in TABLES]
+    groups = [table(kind, template, slews, loads[edge_of(kind)], tables[kind]) for kind in TABLES]
     return Group("timing", [], attributes, groups)
 
 
-def arc_groups(arc: dict, template: Template, slews: list, loads: list) -> list[Group]:
+def edge_of(kind: str) -> str:
+    return "rise" if kind.startswith(("cell_rise", "rise_")) else "fall"
+
+
+def arc_groups(arc: dict, template: Template, slews: list, loads: dict) -> list[Group]:
     """The written side states' groups with their conditions, then the default group."""
     groups = []
     for index in written_states(arc):
@@ -83,6 +88,25 @@ def arc_groups(arc: dict, template: Template, slews: list, loads: list) -> list[
         groups.append(timing_group(arc, arc["state_tables"][index], state["sense"], state, template, slews, loads))
     groups.append(timing_group(arc, arc["default"], arc["timing_sense"], None, template, slews, loads))
     return groups
+
+
+def output_index(result: dict, pin_name: str, three_state: bool) -> dict:
+    """The load index per edge. A three-state output's index is the total net
+    capacitance, its external loads plus its own capacitance of that edge,
+    because that is what OpenSTA looks its tables up at."""
+    loads = result["loads"]
+    if not three_state:
+        return {"rise": loads, "fall": loads}
+    own = result.get("output_capacitance")
+    if own is None:
+        raise ScanError(507, f"three-state pin {pin_name} has no measured capacitance")
+    return {edge: [load + own[edge] for load in loads] for edge in ("rise", "fall")}
+
+
+def capacitance_attributes(values: dict) -> list[Attribute]:
+    return [Attribute("capacitance", number(values["capacitance"])),
+            Attribute("rise_capacitance", number(values["rise"])),
+            Attribute("fall_capacitance", number(values["fall"]))]
 
 
 def cell_group(name: str, kit_cell: dict, result: dict, templates: dict) -> Group:
@@ -102,15 +126,19 @@ def cell_group(name: str, kit_cell: dict, result: dict, templates: dict) -> Grou
             capacitance = result["capacitance"].get(pin_name)
             if capacitance is None:
                 raise ScanError(501, f"{name} pin {pin_name} has no measured capacitance")
-            attributes += [Attribute("capacitance", number(capacitance["capacitance"])),
-                           Attribute("rise_capacitance", number(capacitance["rise"])),
-                           Attribute("fall_capacitance", number(capacitance["fall"]))]
+            attributes += capacitance_attributes(capacitance)
         else:
-            attributes += [Attribute("function", quoted(pin["function"])),
-                           Attribute("max_capacitance", number(result["loads"][-1]))]
+            three_state = "three_state" in pin
+            attributes.append(Attribute("function", quoted(pin["function"])))
+            if three_state:
+                attributes.append(Attribute("three_state", quoted(pin["three_state"])))
+            index = output_index(result, pin_name, three_state)
+            if three_state:
+                attributes += capacitance_attributes(result["output_capacitance"])
+            attributes.append(Attribute("max_capacitance", number(result["loads"][-1])))
             for arc in result["arcs"]:
                 if arc["output"] == pin_name:
-                    pin_groups += arc_groups(arc, templates[shape(result)], result["slews"], result["loads"])
+                    pin_groups += arc_groups(arc, templates[shape(result)], result["slews"], index)
         groups.append(Group("pin", [pin_name], attributes, pin_groups))
     return Group("cell", [name], [Attribute("area", number(kit_cell["area"]))], groups)
 
@@ -173,6 +201,16 @@ def library_group(corner: Corner, library_name: str, kit: dict, cells: dict) -> 
     attributes += [Attribute("voltage_map", ["VDD", number(corner.vdd)]),
                    Attribute("voltage_map", ["VSS", "0"])]
     return Group("library", [library_name], attributes, groups)
+
+
+def read_library(path: Path):
+    """A written library, parsed, for the checks that read it back."""
+    try:
+        return parse_liberty(path.read_text())
+    except FileNotFoundError:
+        raise ScanError(508, f"missing library {path}") from None
+    except Exception as error:
+        raise ScanError(509, f"cannot parse {path}: {type(error).__name__}") from None
 
 
 def write_library(corner: Corner, library_name: str, kit: dict, cells: dict,

@@ -6,6 +6,7 @@ import glob
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import direct
 from .corners import ROOT, corners, read_toml
 from .errors import ScanError
 
@@ -52,7 +53,32 @@ def built_corners(config: Path) -> set[str]:
     return built
 
 
-def violations(rows: list[Row], name: str, built: set[str], shipped: set[str]) -> list[str]:
+def stand_ins(config: Path) -> dict[tuple[str, str], bool]:
+    """Verdicts of the direct-run check per cell and corner, for the libraries
+    that the configuration names, where the report is of the library as built."""
+    found = {}
+    for entry in read_toml(config).get("corner", []):
+        for pattern in entry.get("lib", []):
+            for library in glob.glob(str(ROOT / pattern)):
+                report = direct.read_report(Path(library).parent)
+                if not report or report.get("digest") != direct.digest(Path(library)):
+                    continue
+                for cell, verdict in report.get("cells", {}).items():
+                    found[(cell, report["corner"])] = verdict.get("passed") is True
+    return found
+
+
+def tool_row_stands(row: Row, item: str, checks: dict[tuple[str, str], bool]) -> bool:
+    """A 'tool:' row on an accuracy gate stands while the project's own direct
+    check of the same cell and corner passes."""
+    parts = item.split("/")
+    if not row.reason.startswith("tool:") or len(parts) < 2 or "*" in parts[0] + parts[1]:
+        return False
+    return checks.get((parts[0], parts[1]), False)
+
+
+def violations(rows: list[Row], name: str, built: set[str], shipped: set[str],
+               checks: dict[tuple[str, str], bool] | None = None) -> list[str]:
     found = []
     for row in rows:
         parts = row.key.split(":")
@@ -61,7 +87,11 @@ def violations(rows: list[Row], name: str, built: set[str], shipped: set[str]) -
         check = parts[1] if len(parts) > 1 else ""
         item = parts[2] if len(parts) > 2 else "*"
         at_built = "*" in item or any(corner in item for corner in built)
-        if check in GATE_CHECKS and at_built:
+        if check in GATE_CHECKS and at_built and row.reason.startswith("tool:"):
+            if not tool_row_stands(row, item, checks or {}):
+                found.append(f"line {row.line}: {row.key} is a 'tool:' row without a passing direct-run "
+                             "check of its cell and corner on the library as built")
+        elif check in GATE_CHECKS and at_built:
             found.append(f"line {row.line}: {row.key} names the accuracy gate '{check}' at a built corner")
         if check == "spec" and any(fnmatch.fnmatch(item, pattern) for pattern in GATE_SPEC_ROWS):
             found.append(f"line {row.line}: {row.key} names an accuracy gate of the specification")
@@ -76,7 +106,7 @@ def check(config: Path, path: Path = PENDING) -> list[Row]:
     rows = read_rows(path)
     name = read_toml(config).get("name", config.stem)
     shipped = {corner.name for corner in corners().values() if corner.shipped}
-    found = violations(rows, name, built_corners(config), shipped)
+    found = violations(rows, name, built_corners(config), shipped, stand_ins(config))
     if found:
         raise ScanError(702, f"{path} holds rows that may not stand there:\n  " + "\n  ".join(found))
     return rows

@@ -49,6 +49,7 @@ them for one corner (`CORNER=...`, default typ_1p20V_25C).
 | arcs | `impact-scan arcs` | `build/arcs.json`: arcs, side states, senses, `when` and `sdf_cond` |
 | grids | `impact-scan grids --corner C` | `grids/CELL.C.json`: refined index grids (committed) |
 | lib | `impact-scan lib --corner C [--set full]` | `build/lib/C/impact_scan_C.lib` (CI sample) or `build/full/C/impact_scan_C.lib`, each with its tables as JSON |
+| direct | `impact-scan direct --corner C [--set full]` | `direct.json` beside the library: its three-state tables against direct runs at their external loads |
 | map | `impact-scan map LIB ...` | mapped cell counts of each small design on each library (`make map` maps every built one) |
 | bench | `impact-scan bench --corner C --cell CELL` | seconds of one core per grid point (`make benchmark` writes `reports/benchmark.md`) |
 | compare | `impact-scan compare --corner C --config F` | `reports/reference_C.md` and a histogram per arc class from signoff's output of configuration F |
@@ -71,10 +72,8 @@ and the support cells, and the CI sample holds the cells that CI builds at every
 | sg13g2_mux2_1 | A0 and A1 under two states each, S under two states | S non-unate | 8 x 10 | no |
 | sg13g2_xor2_1 | A and B under two states each | non-unate | 10 x 10 | no |
 | sg13g2_nor3_2 | A, B, C | negative unate | 10 x 11 | no |
+| sg13g2_ebufn_2 | A with TE_B low; TE_B enable (Z to 1 with A high, Z to 0 with A low); TE_B disable (0 to Z with A low, 1 to Z with A high) | A positive unate, enable negative unate, disable positive unate | 16 x 17 | yes |
 | sg13g2_buf_8 | A | positive unate | 7 x 9 | yes |
-
-sg13g2_ebufn_2 is not built yet, and it stands on `signoff/pending` for both sets.
-
 
 Arcs are derived from each cell's Liberty function. For every input pin, each assignment of the
 other inputs under which the output follows that pin is a side state, and it fixes the arc's
@@ -90,6 +89,24 @@ edge of each state drives it. The kit writes mux2_1 A0 and A1 as one group witho
 written library keeps one group per side state for them too, because the arc rule is the same for
 every pin.
 
+A three-state output (sg13g2_ebufn_2 Z, floating while `three_state : "TE_B"` holds) keeps its
+data arcs only where the output is driven, so A has the single state TE_B low and gets the default
+group alone. Every pin of the `three_state` condition gets a `three_state_enable` and a
+`three_state_disable` group, one each without `when`, as in the kit. Each group holds one state
+per output edge. An enable group's rise table comes from the state that drives 1 (A high) and its
+fall table from the state that drives 0. A disable group's rise table is 0 to Z (A low) and its
+fall table 1 to Z (A high), as OpenSTA reads them. The senses follow from the condition: TE_B
+floats Z when high, so enabling is a falling TE_B (negative unate) and disabling a rising one
+(positive unate).
+
+The kit indexes Z's tables by total net capacitance, which holds Z's own capacitance, and OpenSTA
+adds Z's `rise_capacitance` or `fall_capacitance` to the net before it looks a table up. Z is
+therefore simulated at the kit's external loads (the kit's index less the kit's Z capacitance of
+that edge, 1 fF to 600 fF), and the written index of each edge is those loads plus the project's
+own Z capacitance of that edge. The rise and fall tables of one group share their external loads
+and differ in their index by the two capacitances. `tests/test_sta_load.py` sets 1 fF on Z in
+OpenSTA and reads back the load and the delay of each edge at 1 fF plus the written capacitance.
+
 ## 4. Measurements
 
 Thresholds, slew derate and units come from the shipped Liberty header of the corner (50 % for
@@ -102,6 +119,9 @@ delay, 20 % and 80 % for slew, derate 1, ns and pF at every kit corner).
 | slew | output 20 to 80 % time divided by the derate |
 | load | ideal capacitor on the output equal to the table's `total_output_net_capacitance` |
 | pin capacitance | charge drawn from the switching input's source over the edge's window, over the supply, per edge, at the first grid point, averaged over the pin's side states |
+| three-state enable | TE_B moves from its floating level to its driving level with Z at the rail opposite to the level it is driven to; delay and transition as above, at the table's external load |
+| three-state disable | TE_B moves from its driving level to its floating level while a source holds Z at half the supply; delay from TE_B's threshold crossing until the current through Z has fallen to 10 % of its driven value, independent of the load; the transition table repeats the delay |
+| floating output capacitance | charge drawn from a source that ramps Z over the full swing with TE_B high, over the supply, per edge and per level of A; the greater over A's levels is written per edge, and `capacitance` is the mean of the two |
 
 Each edge of each table point is a transient of its own that starts from the DC operating
 point. Internal nodes of a stack do not settle after an earlier edge (a21oi_1's net2 is held
@@ -127,13 +147,57 @@ line. A session fails as a whole, and nothing is written for its cell, on an `Er
 non-zero exit, an unparsed or missing result line, or a point that misses the rules above. The
 message names the cell, the arc and the point.
 
+A three-state cell has three more sessions, each with the same rules. `decks/enable.sp` holds the
+floating Z at the other rail with `.ic`, which acts on the operating point alone, so the transient
+starts with Z free and every internal node at its DC level, and TE_B moves one lead time (100 ps)
+later. An enable point counts only when Z starts within 1 % of the other rail. `decks/disable.sp`
+holds Z at half the supply, where a contending driver would meet it, and reads the release from
+the holding source's current. The current that TE_B's own edge couples through the output stage is
+a few percent of the driven current, so the release is read where the driven current is the stage's
+saturation current. With Z held 10 % of the swing off its rail instead, that coupled current stood
+near the 10 % level while TE_B ramped, and the crossing jumped by 44 ps between neighbouring slews
+(1 to Z at 0.1305 ns). A disable point counts only when the driven current flows in the direction
+of the driven level and has fallen below 1 % of its driven value at the window's end. A released Z
+has no voltage edge of its own, and OpenSTA gives Z the greatest slew over all its arcs on every
+path through it, so the disable transition repeats the delay, as the kit's tables do (design review D13).
+`decks/output_capacitance.sp` ramps the floating Z up and down from a source at the first slew of
+the grid, for each level of A.
+
+A voltage definition of the disable delay, the time until Z, pulled through 10 kΩ toward the other
+rail, has moved 10 % of the swing, was not kept. At slow inputs Z sags by that share while the
+weakening pull-up still conducts, and 1 to Z read negative. The table gives both definitions and
+the second method, the drain current of the output transistor that drives each edge (XN2 for 0 to
+Z, XP3 for 1 to Z) under the same hold, at typ_1p20V_25C. The figures come from the runs of
+`tests/test_threestate.py` (`test_disable_delay_agrees_with_the_output_transistor_current`,
+`test_pull_resistor_definition_reads_early_where_the_driver_weakens`).
+
+| Disable delay (ps) | Input slew | 0 to Z (rise) | 1 to Z (fall) |
+|---|---|---|---|
+| written: current through Z held at half the supply falls to 10 % | 18.6 ps | 39.19 | 25.54 |
+| second method: drain current of XN2 or XP3 falls to 10 % | 18.6 ps | 37.83 | 24.82 |
+| voltage definition, not kept: Z pulled through 10 kΩ moves 10 % | 18.6 ps | 33.52 | 16.80 |
+| voltage definition, not kept | 640.8 ps | 101.6 | -186.3 |
+
+The floating output's capacitance is compared with a small-signal value at half the supply
+(`decks/output_ac.sp`, 100 MHz). The figures below come from the run of
+`test_z_charge_over_swing_agrees_with_its_small_signal_value` at the first slew (18.6 ps), and the
+written values are the greater of each edge. The two levels of A differ because the output
+transistor that A turns on joins its inner node to Z (XP3 with A high, XN2 with A low).
+
+| Z capacitance (fF) | A low | A high | Written |
+|---|---|---|---|
+| rise, charge over swing | 4.36 | 5.72 | 5.72 |
+| fall, charge over swing | 4.86 | 5.07 | 5.07 |
+| small signal at half the supply | 5.27 | 6.41 | |
+
 ## 5. Index grids
 
 Each cell starts from the kit's own grid of that cell. `impact-scan grids` runs every side state
 at the midpoint of each interval on each axis and at each cell centre, compares the direct value
 with bilinear interpolation of the grid, and adds the midpoint where the difference passes three
 quarters of the arc bound (5 % or 2 ps). Every state table and every default table is compared.
-It repeats until nothing is added or an axis has 12 added points. The midpoint runs are costly, so
+It repeats until nothing is added or an axis has 12 added points. A three-state output's load axis
+is refined in external loads, and its grid file holds them. The midpoint runs are costly, so
 they run only in the full build. The refined grids are committed under `grids/` with their
 generator named in each file, and `impact-scan lib` characterises on them.
 
@@ -162,10 +226,27 @@ sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_ebufn_2 and sg13g2_
 the built typ_1p20V_25C library. The locked files are copied from the shared lock with
 `rsync -rl --exclude pending ../shared/lock/ .`. `.ci/run` checks that ngspice, sta and yosys are
 on the path, runs the test command above, builds the CI sample, maps the small designs onto every
-library it wrote, runs `signoff run`, writes the kit error per arc class of the CI sample under
-`build/reports` and prints the pending list. It fails when the mapping fails, when signoff fails,
-when the compare step fails, or when a pending row names an accuracy gate (arcs or reference at a
-built corner, the held-out fit, the timed path) or a shipped corner whose Liberty is built.
+library it wrote, checks the three-state tables against direct runs (`make direct`), runs
+`signoff run`, writes the kit error per arc class of the CI sample under `build/reports` and prints
+the pending list. It fails when the mapping or the direct-run check fails, when signoff fails, when
+the compare step fails, or when a pending row names an accuracy gate (arcs or reference at a built
+corner, the held-out fit, the timed path) or a shipped corner whose Liberty is built.
+
+signoff's arcs check simulates a three-state output at the written index, which holds Z's own
+capacitance, so it loads Z 5 to 6 fF above the external load that the table was written for and
+that OpenSTA's lookup stands for (section 3). The first `signoff run` with ebufn_2 showed it on
+the A and enable items (A-Z fall slew 24.42 ps in the table against 36.27 ps at 7.501 fF, for an
+external 2.431 fF), and it left the disable arcs unsimulated. These items stand in `signoff/pending`
+in rows whose reason starts with 'tool:', and such a row blocks a release. `impact-scan direct`
+stands in for them and for the disable arcs. It reads the written library, and for every timing
+group of each three-state output it runs each table at three grid points (first, middle and last)
+and at the centres of the first, middle and last intervals of both axes, at the external load
+(the index less the written capacitance of that edge). Each entry must lie within the arc bound
+(5 % or 2 ps) of its run. It writes `direct.json` beside the library with the library's SHA-256,
+and `impact-scan pending` accepts a 'tool:' row on the arcs or reference check only while that
+report, for the library as built, passes for the row's cell and corner. The planted fault
+`tests/faults/z_index_without_own_capacitance.patch` leaves Z's capacitance out of the index, and
+signoff runs it to show that `make direct` fails.
 
 `signoff/impact_scan_full.toml` includes the same locked limits and lists all eight cells (the six
 study cells and the two support cells) for the libraries under `build/full`. `make signoff-full`
@@ -220,7 +301,15 @@ The class of an entry is derived from its group, never listed by hand. It is the
 type, its sense (the state's own sense in a group with `when`, the default group's sense
 otherwise) and the table's quantity (delay or slew) and edge. A group is found from signoff's
 label (`B1-Y@(!A1&!A2)`) in the arcs stage's output, and a condition must equal that of exactly one
-side state. The kit error of an entry is (own - kit) / kit. The direct-run error of an item is the
+side state. A three-state pin has an enable and a disable group, which signoff's arcs items tell
+apart by sense (`TE_B-Z~neg`) and its reference rows by timing type, so the three-state classes
+(enable and disable, delay and slew, rise and fall) come from the timing type like every other.
+Items at signoff's sharp bends (`bend1`) are read with the grid and between-point items. The
+three-state items come from signoff's runs at the written index (section 7), so their direct-run
+errors are those of the 'tool:' rows, and `direct.json` holds the project's own. signoff's
+reference file holds no disable entry, so the disable classes are compared by the project itself,
+at every point of the written table against the kit's table of the same group, interpolated at the
+written index. These entries are marked 'own' in the report and do not count in signoff's median. The kit error of an entry is (own - kit) / kit. The direct-run error of an item is the
 table's distance from ngspice's range, relative to the nearer end, and zero inside it.
 
 The report gives, per class, the number of groups and entries, the median and the worst magnitude
