@@ -252,10 +252,11 @@ signoff runs it to show that `make direct` fails.
 study cells and the two support cells) for the libraries under `build/full`. `make signoff-full`
 builds and signs them off outside CI, because CI's time is kept for the CI sample, which is to be
 built at every shipped corner. Its rows in `signoff/pending` stand under its own name
-(`impact_scan_full:`). Its run at commit c2346db (`reports/reference_typ_1p20V_25C.md`) ended
-SIGNOFF OPEN. The logic, arcs (239 of 239 items) and reference checks passed with a kit median of
-2.59 %, and the liberty items of the seven cells built passed. The open items are ebufn_2 and the
-corners not built yet, all on the pending list.
+(`impact_scan_full:`). Its run at commit 450cd38 (`reports/reference_typ_1p20V_25C.md`) ended
+SIGNOFF OPEN. The logic (8 of 8) and reference checks passed with a kit median of 2.79 %, and the
+liberty items of all eight cells passed. The arcs check passed 248 of 257 items. The nine open
+items are ebufn_2's A and enable items under the 'tool:' rows of section 7, and the other open
+items are the corners not built yet, all on the pending list.
 
 signoff reads each library with Yosys but maps no design, so mapping is the project's own check.
 `make map` runs `yosys/map.ys` (`synth`, `abc -liberty`, `stat -liberty`) on a 4-bit equality
