@@ -410,7 +410,8 @@ The last table holds the findings made while release 1 was built.
      - The kit's enable rise at the lightest load stops at 79.3 ps for slews from 0.3294 ns up,
        while Z, released into 1 fF, rises before TE_B's threshold (-188.5 ps at 2.5074 ns). The
        enable rise entry there reads 307 % off the kit. The table bends sharply at light loads
-       and slow slews, and the kit grid missed the midpoints by up to 14.6 times the arc bound.
+       and slow slews: on the kit grid a midpoint missed by 8.5 times the arc bound, and by up to
+       14.6 times in later passes of the refinement.
      - low
      - None for the kit error, because the negative delay of a complete edge is the cell's own
        response. The refinement added loads down to 1.7 fF, and the last pass's worst midpoint

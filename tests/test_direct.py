@@ -27,9 +27,12 @@ def written(kind="cell_rise"):
 
 
 def runs_from(values: dict) -> dict:
-    """A measured result per check point holding one group's default table."""
-    return {name: {"arcs": [{"related_pin": "TE_B", "timing_type": "three_state_enable",
-                             "default": {"cell_rise": [[value]]}}]}
+    """A measured result per check point holding one group's default table,
+    at the point's slew and the rise table's external load."""
+    points = {name: (slew, load - 0.0057) for name, slew, load in direct.check_points(SLEWS, LOADS)}
+    return {name: {"slew": points[name][0], "load": points[name][1],
+                   "result": {"arcs": [{"related_pin": "TE_B", "timing_type": "three_state_enable",
+                                        "default": {"cell_rise": [[value]]}}]}}
             for name, value in values.items()}
 
 
@@ -90,6 +93,14 @@ def test_run_missing_at_a_point_is_an_error():
     del values["between/first"]
     with pytest.raises(ScanError, match="no direct run at between/first"):
         direct.compare(written(), runs_from(values), BOUND, PS_PER_NS)
+
+
+@pytest.mark.parametrize("key, shift", [("slew", 0.001), ("load", 0.0004)])
+def test_run_at_another_slew_or_load_than_its_point_is_an_error(key, shift):
+    runs = runs_from(interpolated())
+    runs["on/middle"][key] += shift
+    with pytest.raises(ScanError, match="on/middle lies at"):
+        direct.compare(written(), runs, BOUND, PS_PER_NS)
 
 
 def test_group_with_a_condition_is_refused():

@@ -96,6 +96,11 @@ def test_tool_row_without_a_passing_check_of_its_cell_is_refused(checks, tmp_pat
     assert len(found_with(TOOL_ROW, tmp_path, checks)) == 1
 
 
+def test_tool_row_on_the_kit_median_is_refused_even_with_a_passing_check(tmp_path):
+    row = "impact_scan:reference:sg13g2_ebufn_2/typ_1p20V_25C  tool: signoff reads the kit wrongly\n"
+    assert len(found_with(row, tmp_path, {("sg13g2_ebufn_2", "typ_1p20V_25C"): True})) == 1
+
+
 def test_tool_row_with_a_wildcard_cell_is_refused(tmp_path):
     row = "impact_scan:arcs:*/typ_1p20V_25C/*  tool: signoff loads Z at its full index\n"
     assert len(found_with(row, tmp_path, {("sg13g2_ebufn_2", "typ_1p20V_25C"): True})) == 1

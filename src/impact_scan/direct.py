@@ -103,9 +103,14 @@ def group_of(result: dict, group: dict) -> dict:
 # ---------------------------------------------------------------------------
 # Check
 # ---------------------------------------------------------------------------
+def same(first: float, second: float) -> bool:
+    return abs(first - second) <= 1e-6 * max(abs(first), abs(second))
+
+
 def compare(written: dict, runs: dict, bound: tuple[float, float], time_scale_ps: float) -> list[Item]:
     """Every written table at every check point against the direct run there.
-    runs maps each point name to the measured result at its external load."""
+    runs maps each point name to its slew, its external load and the result
+    measured there, and each table's point must lie at that slew and load."""
     pct, ps = bound
     items = []
     for group in written["groups"]:
@@ -114,35 +119,34 @@ def compare(written: dict, runs: dict, bound: tuple[float, float], time_scale_ps
                                  "the direct check reads default groups only")
         label = f"{group['related_pin']}-{written['output']}/{group['timing_type']}"
         for kind, table in group["tables"].items():
+            edge = "rise" if kind in ("cell_rise", "rise_transition") else "fall"
             for name, slew, load in check_points(table["index_1"], table["index_2"]):
                 if name not in runs:
                     raise ScanError(449, f"no direct run at {name}")
+                run = runs[name]
+                load_there = external(load, edge, written["capacitance"])
+                if not same(slew, run["slew"]) or not same(load_there, run["load"]):
+                    raise ScanError(450, f"{label} {kind} {name} lies at slew {slew:g} and external load "
+                                         f"{load_there:g}, its run at {run['slew']:g} and {run['load']:g}")
                 value = interpolate(table["index_1"], table["index_2"], table["values"], slew, load) * time_scale_ps
-                direct = group_of(runs[name], group)[kind][0][0] * time_scale_ps
+                direct = group_of(run["result"], group)[kind][0][0] * time_scale_ps
                 items.append(Item(f"{label}/{kind}/{name}", value, direct, max(abs(direct) * pct / 100, ps)))
     return items
 
 
 def run_points(name: str, kit_cell: dict, cell_arcs: dict, corner: Corner, header: dict,
                written: dict, workers: int | None = None) -> dict:
-    """One direct run of every arc at each check point's slew and external load.
-    Rise and fall tables share their points, because their index differs only
-    by the output's own capacitance of each edge."""
-    table = written["groups"][0]["tables"]
-    rise = check_points(table["cell_rise"]["index_1"], table["cell_rise"]["index_2"])
-    fall = check_points(table["cell_fall"]["index_1"], table["cell_fall"]["index_2"])
-    own = written["capacitance"]
-    points = {}
-    for (point, slew, rise_load), (_, _, fall_load) in zip(rise, fall):
-        rise_external, fall_external = external(rise_load, "rise", own), external(fall_load, "fall", own)
-        if abs(rise_external - fall_external) > 1e-6 * max(rise_external, fall_external):
-            raise ScanError(450, f"{name} {point}: rise and fall tables give external loads "
-                                 f"{rise_external:g} and {fall_external:g}")
-        points[point] = (slew, rise_external)
+    """One direct run of every arc at each check point's slew and external
+    load, taken from the first group's rise table. The comparison holds every
+    other table's points to the same slews and loads."""
+    table = written["groups"][0]["tables"]["cell_rise"]
+    points = {point: (slew, external(load, "rise", written["capacitance"]))
+              for point, slew, load in check_points(table["index_1"], table["index_2"])}
     decks = {point: cell_decks(name, kit_cell, cell_arcs, corner, header, ([slew], [load]))
              for point, (slew, load) in points.items()}
     sessions = iter(run_all([deck for point_decks in decks.values() for deck in point_decks], workers=workers))
-    return {point: cell_result(cell_arcs, [next(sessions) for _ in point_decks])
+    return {point: {"slew": points[point][0], "load": points[point][1],
+                    "result": cell_result(cell_arcs, [next(sessions) for _ in point_decks])}
             for point, point_decks in decks.items()}
 
 

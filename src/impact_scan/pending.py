@@ -68,11 +68,12 @@ def stand_ins(config: Path) -> dict[tuple[str, str], bool]:
     return found
 
 
-def tool_row_stands(row: Row, item: str, checks: dict[tuple[str, str], bool]) -> bool:
-    """A 'tool:' row on an accuracy gate stands while the project's own direct
-    check of the same cell and corner passes."""
+def tool_row_stands(row: Row, check: str, item: str, checks: dict[tuple[str, str], bool]) -> bool:
+    """A 'tool:' row on signoff's arcs check stands while the project's own
+    direct check of the same cell and corner passes. The kit median has no
+    stand-in, so a row on it never stands."""
     parts = item.split("/")
-    if not row.reason.startswith("tool:") or len(parts) < 2 or "*" in parts[0] + parts[1]:
+    if check != "arcs" or not row.reason.startswith("tool:") or len(parts) < 2 or "*" in parts[0] + parts[1]:
         return False
     return checks.get((parts[0], parts[1]), False)
 
@@ -88,7 +89,7 @@ def violations(rows: list[Row], name: str, built: set[str], shipped: set[str],
         item = parts[2] if len(parts) > 2 else "*"
         at_built = "*" in item or any(corner in item for corner in built)
         if check in GATE_CHECKS and at_built and row.reason.startswith("tool:"):
-            if not tool_row_stands(row, item, checks or {}):
+            if not tool_row_stands(row, check, item, checks or {}):
                 found.append(f"line {row.line}: {row.key} is a 'tool:' row without a passing direct-run "
                              "check of its cell and corner on the library as built")
         elif check in GATE_CHECKS and at_built:

@@ -161,7 +161,9 @@ of the driven level and has fallen below 1 % of its driven value at the window's
 has no voltage edge of its own, and OpenSTA gives Z the greatest slew over all its arcs on every
 path through it, so the disable transition repeats the delay, as the kit's tables do (design review D13).
 `decks/output_capacitance.sp` ramps the floating Z up and down from a source at the first slew of
-the grid, for each level of A.
+the grid, for each level of A. TE_B moves one way in each kind of three-state arc, so its rising
+capacitance comes from the disable runs and its falling one from the enable runs, each averaged
+over A's levels.
 
 A voltage definition of the disable delay, the time until Z, pulled through 10 kΩ toward the other
 rail, has moved 10 % of the swing, was not kept. At slow inputs Z sags by that share while the
