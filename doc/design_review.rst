@@ -386,9 +386,10 @@ The last table holds the findings made while release 1 was built.
    * - D12
      - The disable delay as the time until Z, pulled through 10 kΩ, moves 10 % of the swing
        reads negative at slow inputs (1 to Z, -186.3 ps at 0.6408 ns), because Z sags while the
-       weakening pull-up still conducts. With Z held 10 % off its rail, the current that
-       TE_B's edge couples through the output stage stood near the 10 % level, and 1 to Z
-       jumped from 87.9 ps to 44.3 ps between slews of 0.131 and 0.1353 ns.
+       weakening pull-up still conducts. In a run of the first current deck, with Z held 10 %
+       off its rail, the current that TE_B's edge couples through the output stage stood near
+       the 10 % level, and 1 to Z jumped from 87.9 ps to 44.3 ps between slews of 0.131 and
+       0.1353 ns.
      - high
      - Z is held at half the supply, and the delay runs until the output's current has fallen
        to 10 % of its driven value. The drain current of the output transistor agrees within

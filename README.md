@@ -155,8 +155,8 @@ holds Z at half the supply, where a contending driver would meet it, and reads t
 the holding source's current. The current that TE_B's own edge couples through the output stage is
 a few percent of the driven current, so the release is read where the driven current is the stage's
 saturation current. With Z held 10 % of the swing off its rail instead, that coupled current stood
-near the 10 % level while TE_B ramped, and the crossing jumped by 44 ps between neighbouring slews
-(1 to Z at 0.1305 ns). A disable point counts only when the driven current flows in the direction
+near the 10 % level while TE_B ramped, and the crossing jumped between neighbouring slews (design
+review D12). A disable point counts only when the driven current flows in the direction
 of the driven level and has fallen below 1 % of its driven value at the window's end. A released Z
 has no voltage edge of its own, and OpenSTA gives Z the greatest slew over all its arcs on every
 path through it, so the disable transition repeats the delay, as the kit's tables do (design review D13).
