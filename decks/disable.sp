@@ -5,6 +5,9 @@
 * own. The disable delay is the time until that current has fallen to a
 * set share of its driven value. It does not depend on the load. Each
 * state at each slew is a transient of its own from the operating point.
+* The second method reads the drain current of the output transistor
+* that drives the state's level, as the model gives it, instead of the
+* holding source's current.
 
 * models
 .lib ${models} ${section}
@@ -131,15 +134,16 @@ while state < length(rises) - 1
     alterparam ramp = $&ramp
     alterparam t1 = $&t1
     reset
+    save ${saved}
     tran $&tstep $&tend
 
 * driven current, its release and the share of it left. The last
 * crossings are taken, because coupling through the output stage can
 * lift the current again after a first dip.
     let iin = switch0s[state]*i(Vzz_in0) + switch1s[state]*i(Vzz_in1) + switch2s[state]*i(Vzz_in2) + switch3s[state]*i(Vzz_in3) + switch4s[state]*i(Vzz_in4) + switch5s[state]*i(Vzz_in5)
-    meas tran initial find i(Vzz_hold) at=$&t1
-    meas tran final   find i(Vzz_hold) at=$&tstop
-    let left = i(Vzz_hold)/initial
+    meas tran initial find ${current} at=$&t1
+    meas tran final   find ${current} at=$&tstop
+    let left = ${current}/initial
     meas tran cross_share when left=$&share td=$&t1 fall=last
     meas tran charge      integ iin from=$&t1 to=$&tstop
 

@@ -119,3 +119,9 @@ def test_runner_reports_every_failed_deck(one_point, typ, own_cache):
     broken = Deck("broken one", deck.text.replace(str(kit_file("netlist")), str(CASES / "broken_netlist.spice")))
     with pytest.raises(ScanError, match="1 of 2 decks failed:\n  .*broken one"):
         runner.run_all([deck, broken], workers=2)
+
+
+def test_grouped_runs_come_back_to_their_own_group(monkeypatch):
+    monkeypatch.setattr(runner, "run_deck", lambda deck: deck.name)
+    groups = [[Deck("a1", ""), Deck("a2", ""), Deck("a3", "")], [Deck("b1", "")], [Deck("c1", ""), Deck("c2", "")]]
+    assert runner.run_groups(groups, workers=2) == [["a1", "a2", "a3"], ["b1"], ["c1", "c2"]]

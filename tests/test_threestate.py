@@ -60,20 +60,21 @@ def test_z_loads_are_the_kit_index_less_the_kit_capacitance_of_each_edge(ebufn):
         assert loads == pytest.approx([load - own for load in kit_index], rel=1e-5)
 
 
+def with_kit_capacitance(ebufn, rise: float, fall: float) -> dict:
+    """The kit's ebufn_2 with other Z capacitances, its index unchanged."""
+    cell = {**ebufn[0]["cells"][CELL], "pins": {**ebufn[0]["cells"][CELL]["pins"]}}
+    cell["pins"]["Z"] = {**cell["pins"]["Z"], "kit_capacitance": {"rise": rise, "fall": fall}}
+    return cell
+
+
 def test_z_loads_that_differ_between_edges_are_an_error(ebufn):
-    data, _ = ebufn
-    cell = {**data["cells"][CELL], "pins": {**data["cells"][CELL]["pins"]}}
-    cell["pins"]["Z"] = {**cell["pins"]["Z"], "kit_capacitance": {"rise": 0.0044993, "fall": 0.0064}}
     with pytest.raises(ScanError, match="grids are missing or differ"):
-        cell_grid(CELL, cell, "Z")
+        cell_grid(CELL, with_kit_capacitance(ebufn, 0.0044993, 0.0064), "Z")
 
 
 def test_z_capacitance_above_the_first_index_is_an_error(ebufn):
-    data, _ = ebufn
-    cell = {**data["cells"][CELL], "pins": {**data["cells"][CELL]["pins"]}}
-    cell["pins"]["Z"] = {**cell["pins"]["Z"], "kit_capacitance": {"rise": 0.0054993, "fall": 0.00840361}}
     with pytest.raises(ScanError, match="first external load"):
-        cell_grid(CELL, cell, "Z")
+        cell_grid(CELL, with_kit_capacitance(ebufn, 0.0054993, 0.00840361), "Z")
 
 
 def test_written_z_index_is_the_external_load_plus_the_own_capacitance_of_each_edge():

@@ -76,7 +76,7 @@ def edge_states(function: Function, floats: Function, inputs: list[str], pin: st
         driven = function({**side, pin: 1 - floating})
         rises = driven == 1 if timing_type == "three_state_enable" else driven == 0
         states.append({"side": side, "edge": "rise" if rises else "fall", "floating": floating,
-                       "driven": driven, "when": when_string(side) if side else "",
+                       "when": when_string(side) if side else "",
                        "sdf_cond": sdf_cond_string(side) if side else ""})
     return states
 

@@ -162,12 +162,16 @@ def arc_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dic
 # ---------------------------------------------------------------------------
 # Measurements
 # ---------------------------------------------------------------------------
+def input_crossing(t1: float, ramp: float, edge: int, share: dict) -> float:
+    """Time at which the input ramp of edge 1 (rising) or 2 (falling) crosses its threshold."""
+    threshold = share["input_threshold_pct_rise"] if edge == 1 else 1 - share["input_threshold_pct_fall"]
+    return t1 + ramp * threshold
+
+
 def edge_result(values: dict, edge: int, output_rises: bool, vdd: float, context: dict, label: str) -> dict:
     """Delay, slew and input charge of one edge from its own transient, in seconds and farads.
     Edge 1 is the input rising, edge 2 the input falling."""
-    share = context["share"]
     t1, tstop, ramp = values[f"t1_{edge}"], values[f"tstop_{edge}"], values[f"ramp_{edge}"]
-    threshold = share["input_threshold_pct_rise"] if edge == 1 else 1 - share["input_threshold_pct_fall"]
     start, final = (0.0, vdd) if output_rises else (vdd, 0.0)
     tolerance = SETTLE_TOLERANCE * vdd
     name = "rising" if edge == 1 else "falling"
@@ -180,7 +184,7 @@ def edge_result(values: dict, edge: int, output_rises: bool, vdd: float, context
     for level in ("mid", "lo", "hi"):
         if not t1 < values[f"cross_{level}_{edge}"] < tstop:
             raise ScanError(412, f"{label}: {name}-input edge crosses its {level} level outside its window")
-    return {"delay": values[f"cross_mid_{edge}"] - (t1 + ramp * threshold),
+    return {"delay": values[f"cross_mid_{edge}"] - input_crossing(t1, ramp, edge, context["share"]),
             "slew": abs(values[f"cross_hi_{edge}"] - values[f"cross_lo_{edge}"]) / context["derate"]}
 
 

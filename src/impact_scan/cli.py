@@ -46,10 +46,9 @@ def characterise_corner(corner_name: str, cells: list[str], workers: int | None)
         print(f"lib: {name} at {corner.name} on the {'refined' if grid else 'kit'} grid")
         decks[name] = threestate.cell_decks(name, kit_data["cells"][name], arc_data[name], corner,
                                             kit_data["header"], grid)
-    sessions = iter(runner.run_all([deck for cell_decks in decks.values() for deck in cell_decks],
-                                   workers=workers))
-    return {name: characterise.cell_result(arc_data[name], [next(sessions) for _ in cell_decks])
-            for name, cell_decks in decks.items()}
+    sessions = runner.run_groups(list(decks.values()), workers)
+    return {name: characterise.cell_result(arc_data[name], cell_sessions)
+            for name, cell_sessions in zip(decks, sessions)}
 
 
 def command_lib(arguments) -> None:
@@ -58,7 +57,7 @@ def command_lib(arguments) -> None:
     started = time.time()
     results = characterise_corner(arguments.corner, cells, arguments.jobs)
     corner = corners.corner(arguments.corner)
-    name = corners.library_data()["name"].format(corner=corner.name)
+    name = corners.library_name(corner.name)
     folder = cell_set.folder / corner.name
     tables = write_json(folder / f"{name}.tables.json", results)
     path = liberty.write_library(corner, name, kit.load_kit(corner.name), results, folder)
@@ -69,11 +68,13 @@ def command_lib(arguments) -> None:
 def command_direct(arguments) -> None:
     corner = corners.corner(arguments.corner)
     cell_set = corners.cell_set(arguments.set)
-    kit_data = kit.load_kit(corner.name)
-    cells = [name for name in cell_set.cells
-             if any("three_state" in pin for pin in kit_data["cells"][name]["pins"].values())]
-    path = cell_set.folder / corner.name / (corners.library_data()["name"].format(corner=corner.name) + ".lib")
-    report = direct.check_library(path, cells, kit_data, arcs.load_arcs(), corner, arguments.jobs)
+    arc_data = arcs.load_arcs()
+    missing = [name for name in cell_set.cells if name not in arc_data]
+    if missing:
+        raise ScanError(600, f"cells {missing} are not in the arcs stage; rerun it")
+    cells = [name for name in cell_set.cells if threestate.three_state(arc_data[name])]
+    path = cell_set.folder / corner.name / f"{corners.library_name(corner.name)}.lib"
+    report = direct.check_library(path, cells, kit.load_kit(corner.name), arc_data, corner, arguments.jobs)
     misses = []
     for name, cell in report["cells"].items():
         for item in cell["items"]:

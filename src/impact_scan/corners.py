@@ -64,6 +64,10 @@ def cell_set(name: str, data: dict | None = None) -> CellSet:
     return CellSet(name, list(cells), BUILD / entry["folder"])
 
 
+def library_name(corner_name: str) -> str:
+    return library_data()["name"].format(corner=corner_name)
+
+
 def kit_root(kit: str | None = None) -> Path:
     data = kit_data()
     kit = kit or data["kit"]

@@ -12,8 +12,8 @@ from .files import read_json, write_json
 from .grids import arc_bound, interpolate
 from .kit import TABLES
 from .liberty import read_library
-from .runner import run_all
-from .threestate import cell_decks
+from .runner import run_groups
+from .threestate import timing_decks
 
 REPORT = "direct.json"
 
@@ -142,12 +142,10 @@ def run_points(name: str, kit_cell: dict, cell_arcs: dict, corner: Corner, heade
     table = written["groups"][0]["tables"]["cell_rise"]
     points = {point: (slew, external(load, "rise", written["capacitance"]))
               for point, slew, load in check_points(table["index_1"], table["index_2"])}
-    decks = {point: cell_decks(name, kit_cell, cell_arcs, corner, header, ([slew], [load]))
+    decks = {point: timing_decks(name, kit_cell, cell_arcs, corner, header, ([slew], [load]))
              for point, (slew, load) in points.items()}
-    sessions = iter(run_all([deck for point_decks in decks.values() for deck in point_decks], workers=workers))
-    return {point: {"slew": points[point][0], "load": points[point][1],
-                    "result": cell_result(cell_arcs, [next(sessions) for _ in point_decks])}
-            for point, point_decks in decks.items()}
+    return {point: {"slew": points[point][0], "load": points[point][1], "result": cell_result(cell_arcs, sessions)}
+            for point, sessions in zip(decks, run_groups(list(decks.values()), workers))}
 
 
 def check_library(path: Path, cells: list[str], kit: dict, arcs: dict, corner: Corner,

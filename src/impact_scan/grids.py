@@ -9,8 +9,8 @@ from .corners import LIMITS, ROOT, Corner, read_toml
 from .errors import ScanError
 from .files import read_json, write_json
 from .kit import TABLES
-from .runner import run_all
-from .threestate import cell_decks
+from .runner import run_groups
+from .threestate import timing_decks
 
 GRIDS = ROOT / "grids"
 TARGET = 0.75       # refine until interpolation is within three quarters of the arc bound
@@ -106,10 +106,9 @@ def refine_cell(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: 
     while True:
         grids = [(slews, loads), (midpoints(slews), loads), (slews, midpoints(loads)),
                  (midpoints(slews), midpoints(loads))]
-        decks = [cell_decks(name, cell, cell_arcs, corner, header, grid) for grid in grids]
-        sessions = iter(run_all([deck for probe in decks for deck in probe], workers=workers))
-        base, slew_probe, load_probe, centre_probe = [cell_result(cell_arcs, [next(sessions) for _ in probe])
-                                                      for probe in decks]
+        decks = [timing_decks(name, cell, cell_arcs, corner, header, grid) for grid in grids]
+        base, slew_probe, load_probe, centre_probe = [cell_result(cell_arcs, sessions)
+                                                      for sessions in run_groups(decks, workers)]
         slew_misses = interval_misses(base, slew_probe, bound, time_scale_ps)
         load_misses = interval_misses(base, load_probe, bound, time_scale_ps)
         centre_misses = interval_misses(base, centre_probe, bound, time_scale_ps)

@@ -27,3 +27,9 @@ def run_all(decks: list[Deck], executor: Executor | None = None, workers: int | 
     if failures:
         raise ScanError(320, f"{len(failures)} of {len(decks)} decks failed:\n  " + "\n  ".join(failures))
     return results
+
+
+def run_groups(groups: list[list[Deck]], workers: int | None = None) -> list[list[dict]]:
+    """Run several groups of decks as one batch and hand back each group's results."""
+    results = iter(run_all([deck for group in groups for deck in group], workers=workers))
+    return [[next(results) for _ in group] for group in groups]

@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # threestate.py   Enable, disable and floating-output decks
 # ---------------------------------------------------------------------------
-from .characterise import (SETTLE_TOLERANCE, SLOTS, arc_deck, deck_setup, edge_result, point_label,
-                           read_point, spare)
+from .characterise import (SETTLE_TOLERANCE, SLOTS, arc_deck, deck_setup, edge_result, input_crossing,
+                           point_label, read_point, spare)
 from .corners import Corner
 from .errors import ScanError
 from .spice import Deck, fill
@@ -24,21 +24,19 @@ def three_state(cell_arcs: dict) -> bool:
     return any(arc["timing_type"] in ENABLE + DISABLE for arc in cell_arcs["arcs"])
 
 
-def input_edge(state: dict) -> int:
-    """1 where the three_state pin rises in this arc, 2 where it falls."""
-    return 1 + state["floating"] if state["edge_kind"] == "enable" else 2 - state["floating"]
-
-
-def with_edges(context: dict, kind: str) -> list[tuple[int, int, dict]]:
-    return [(arc_index, state_index, {**state, "edge_kind": kind})
-            for arc_index, state_index, state in context["states"]]
+def input_edge(arc: dict, state: dict) -> int:
+    """1 where the three_state pin rises in this arc, 2 where it falls. An
+    enable arc leaves the floating level, a disable arc goes to it."""
+    if arc["timing_type"] == ENABLE[0]:
+        return 1 + state["floating"]
+    return 2 - state["floating"]
 
 
 def edge_values(values: dict, context: dict) -> dict:
     froms = []
     rises = []
-    for _, _, state in context["states"]:
-        froms.append(input_edge(state) - 1)
+    for arc_index, _, state in context["states"]:
+        froms.append(input_edge(context["arcs"][arc_index], state) - 1)
         rises.append(1 if state["edge"] == "rise" else 0)
     values["froms"] = spare(map(str, froms))
     values["rises"] = spare(map(str, rises))
@@ -51,18 +49,21 @@ def edge_values(values: dict, context: dict) -> dict:
 def enable_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,
                 grid: tuple[list[float], list[float]] | None = None) -> Deck:
     values, context = deck_setup(name, cell, cell_arcs, corner, header, grid, ENABLE)
-    context["states"] = with_edges(context, "enable")
     text = fill("enable.sp", edge_values(values, context))
     return Deck(name=f"{name} enable at {corner.name}", text=text,
                 check=lambda measured: reduce_enable(measured, context))
 
 
+def disable_values(values: dict, context: dict, current: str, saved: str) -> dict:
+    values.update({"hold": f"{HOLD_SHARE:g}", "share": f"{DISABLE_SHARE:g}", "release": f"{RELEASE_S:g}",
+                   "current": current, "saved": saved})
+    return edge_values(values, context)
+
+
 def disable_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,
                  grid: tuple[list[float], list[float]] | None = None) -> Deck:
     values, context = deck_setup(name, cell, cell_arcs, corner, header, grid, DISABLE)
-    context["states"] = with_edges(context, "disable")
-    values.update({"hold": f"{HOLD_SHARE:g}", "share": f"{DISABLE_SHARE:g}", "release": f"{RELEASE_S:g}"})
-    text = fill("disable.sp", edge_values(values, context))
+    text = fill("disable.sp", disable_values(values, context, "i(Vzz_hold)", "all"))
     return Deck(name=f"{name} disable at {corner.name}", text=text,
                 check=lambda measured: reduce_disable(measured, context))
 
@@ -91,11 +92,6 @@ def output_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: 
                 check=lambda measured: reduce_output(measured, context))
 
 
-def three_state_decks(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,
-                      grid: tuple[list[float], list[float]] | None = None) -> list[Deck]:
-    return [build(name, cell, cell_arcs, corner, header, grid) for build in (enable_deck, disable_deck, output_deck)]
-
-
 # ---------------------------------------------------------------------------
 # Measurements
 # ---------------------------------------------------------------------------
@@ -111,7 +107,7 @@ def reduce_enable(measured: dict, context: dict) -> dict:
     entries = []
     for index, (arc_index, state_index, state) in enumerate(context["states"]):
         arc = context["arcs"][arc_index]
-        edge, pin_edge = state["edge"], input_edge(state)
+        edge, pin_edge = state["edge"], input_edge(arc, state)
         delay = [[None] * len(loads) for _ in slews]
         slew_table = [[None] * len(loads) for _ in slews]
         capacitance = [[None] * len(loads) for _ in slews]
@@ -135,13 +131,19 @@ def reduce_enable(measured: dict, context: dict) -> dict:
     return {"slews": slews, "loads": loads, "states": entries}
 
 
-def disable_point(values: dict, pin_edge: int, rises: bool, context: dict, label: str) -> float:
-    """Delay from the disabling pin's threshold until the driven current has
-    fallen to the set share."""
-    share = context["share"]
+def release_delay(values: dict, pin_edge: int, context: dict, label: str) -> float:
+    """Delay from the three_state pin's threshold to the share crossing."""
     suffix = f"_{pin_edge}"
     t1, tstop, ramp = values["t1" + suffix], values["tstop" + suffix], values["ramp" + suffix]
-    initial, final = values["initial" + suffix], values["final" + suffix]
+    if not t1 < values["cross_share" + suffix] < tstop:
+        raise ScanError(412, f"{label}: output crosses its share level outside its window")
+    return values["cross_share" + suffix] - input_crossing(t1, ramp, pin_edge, context["share"])
+
+
+def disable_point(values: dict, pin_edge: int, rises: bool, context: dict, label: str) -> float:
+    """Delay until the driven current has fallen to the set share, for an
+    output that was driven and lets go completely in the window."""
+    initial, final = values[f"initial_{pin_edge}"], values[f"final_{pin_edge}"]
     # a driven 0 sinks the holding source's current, a driven 1 sources it
     if (initial < 0) != rises or initial == 0:
         raise ScanError(431, f"{label}: output is not driven before the disabling edge "
@@ -149,10 +151,7 @@ def disable_point(values: dict, pin_edge: int, rises: bool, context: dict, label
     if abs(final / initial) > SETTLE_TOLERANCE:
         raise ScanError(411, f"{label}: output stage still carries {abs(final / initial):.1%} of its "
                              "driven current at the window's end")
-    if not t1 < values["cross_share" + suffix] < tstop:
-        raise ScanError(412, f"{label}: output current crosses its share level outside its window")
-    threshold = share["input_threshold_pct_rise"] if pin_edge == 1 else 1 - share["input_threshold_pct_fall"]
-    return values["cross_share" + suffix] - (t1 + ramp * threshold)
+    return release_delay(values, pin_edge, context, label)
 
 
 def reduce_disable(measured: dict, context: dict) -> dict:
@@ -162,7 +161,7 @@ def reduce_disable(measured: dict, context: dict) -> dict:
     entries = []
     for index, (arc_index, state_index, state) in enumerate(context["states"]):
         arc = context["arcs"][arc_index]
-        edge, pin_edge = state["edge"], input_edge(state)
+        edge, pin_edge = state["edge"], input_edge(arc, state)
         delay, slew_table, capacitance = [], [], []
         for i, slew in enumerate(slews):
             label = point_label(context, arc, state, slew, None)
@@ -231,10 +230,8 @@ def channel_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header:
     that drives it, named as ngspice names the device (n.xzz_dut.xn2.nsg13_lv_nmos)."""
     cut = one_state(cell_arcs, DISABLE[0], edge)
     values, context = deck_setup(name, cell, cut, corner, header, ([slew], [0.0]), DISABLE)
-    context["states"] = with_edges(context, "disable")
-    values.update({"hold": f"{HOLD_SHARE:g}", "share": f"{DISABLE_SHARE:g}", "release": f"{RELEASE_S:g}",
-                   "device": device})
-    text = fill("disable_channel.sp", edge_values(values, context))
+    probe = f"@{device}[ids]"
+    text = fill("disable.sp", disable_values(values, context, probe, f"all {probe}"))
     return Deck(name=f"{name} disable from {device} at {corner.name}", text=text,
                 check=lambda measured: reduce_release(measured, context))
 
@@ -244,7 +241,6 @@ def pull_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: di
     pulled through PULL_OHMS toward the other rail, has moved DISABLE_SHARE
     of the swing."""
     values, context = deck_setup(name, cell, cell_arcs, corner, header, ([slew], [0.0]), DISABLE)
-    context["states"] = with_edges(context, "disable")
     values.update({"rpull": f"{PULL_OHMS:g}", "share": f"{DISABLE_SHARE:g}", "release": f"{RELEASE_S:g}"})
     text = fill("disable_pull.sp", edge_values(values, context))
     return Deck(name=f"{name} disable through a pull at {corner.name}", text=text,
@@ -255,15 +251,11 @@ def reduce_release(measured: dict, context: dict) -> dict:
     """Delay per edge, in library units, to the share crossing of each state."""
     delays = {}
     for index, (arc_index, _, state) in enumerate(context["states"]):
-        pin_edge = input_edge(state)
-        label = point_label(context, context["arcs"][arc_index], state, context["slews"][0], None)
+        arc = context["arcs"][arc_index]
+        pin_edge = input_edge(arc, state)
+        label = point_label(context, arc, state, context["slews"][0], None)
         values = read_point(measured, index, 0, 0, [f"{name}_{pin_edge}" for name in DISABLE_MEASURES], label)
-        t1, tstop, ramp = (values[f"{name}_{pin_edge}"] for name in ("t1", "tstop", "ramp"))
-        if not t1 < values[f"cross_share_{pin_edge}"] < tstop:
-            raise ScanError(412, f"{label}: output crosses its share level outside its window")
-        share = context["share"]
-        threshold = share["input_threshold_pct_rise"] if pin_edge == 1 else 1 - share["input_threshold_pct_fall"]
-        delays[state["edge"]] = (values[f"cross_share_{pin_edge}"] - (t1 + ramp * threshold)) / context["time_scale"]
+        delays[state["edge"]] = release_delay(values, pin_edge, context, label) / context["time_scale"]
     return delays
 
 
@@ -284,11 +276,22 @@ def ac_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict
 # ---------------------------------------------------------------------------
 # Every deck of a cell
 # ---------------------------------------------------------------------------
-def cell_decks(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,
-               grid: tuple[list[float], list[float]] | None = None) -> list[Deck]:
-    """The arc deck, and for a three-state output its enable, disable and
-    floating-output decks."""
+def timing_decks(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,
+                 grid: tuple[list[float], list[float]] | None = None) -> list[Deck]:
+    """The decks of every timing table: the arc deck, and for a three-state
+    output its enable and disable decks."""
     decks = [arc_deck(name, cell, cell_arcs, corner, header, grid)]
     if three_state(cell_arcs):
-        decks += three_state_decks(name, cell, cell_arcs, corner, header, grid)
+        decks += [enable_deck(name, cell, cell_arcs, corner, header, grid),
+                  disable_deck(name, cell, cell_arcs, corner, header, grid)]
+    return decks
+
+
+def cell_decks(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,
+               grid: tuple[list[float], list[float]] | None = None) -> list[Deck]:
+    """Every deck of a written cell: its timing decks and, for a three-state
+    output, its floating-output deck."""
+    decks = timing_decks(name, cell, cell_arcs, corner, header, grid)
+    if three_state(cell_arcs):
+        decks.append(output_deck(name, cell, cell_arcs, corner, header, grid))
     return decks

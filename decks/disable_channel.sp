@@ -1,156 +1,0 @@
-* disable_channel.sp   ${cell} disable arcs from ${device} at ${corner}
-* ---------------------------------------------------------------------
-* The second method of the disable delay. The output is held as in
-* disable.sp, and the release is read from the drain current of the
-* output transistor that drives it, as the device model gives it.
-
-* models
-.lib ${models} ${section}
-.include ${netlist}
-.temp ${temp}
-
-* parameters
-.param vdd     = ${vdd}
-.param ramp    = 100p
-.param t1      = 100p
-.param hold    = ${hold}
-.param from    = 0
-.param to      = 1
-.param level0  = 0
-.param level1  = 0
-.param level2  = 0
-.param level3  = 0
-.param level4  = 0
-.param level5  = 0
-.param switch0 = 0
-.param switch1 = 0
-.param switch2 = 0
-.param switch3 = 0
-.param switch4 = 0
-.param switch5 = 0
-
-* supplies
-Vzz_vdd    zz_vdd   0   {vdd}
-Vzz_vss    zz_vss   0   0
-
-* stimulus
-Vzz_in0    zz_in0   0   pwl(0 {vdd*(level0+switch0*from)} {t1} {vdd*(level0+switch0*from)} {t1+ramp} {vdd*(level0+switch0*to)})
-Vzz_in1    zz_in1   0   pwl(0 {vdd*(level1+switch1*from)} {t1} {vdd*(level1+switch1*from)} {t1+ramp} {vdd*(level1+switch1*to)})
-Vzz_in2    zz_in2   0   pwl(0 {vdd*(level2+switch2*from)} {t1} {vdd*(level2+switch2*from)} {t1+ramp} {vdd*(level2+switch2*to)})
-Vzz_in3    zz_in3   0   pwl(0 {vdd*(level3+switch3*from)} {t1} {vdd*(level3+switch3*from)} {t1+ramp} {vdd*(level3+switch3*to)})
-Vzz_in4    zz_in4   0   pwl(0 {vdd*(level4+switch4*from)} {t1} {vdd*(level4+switch4*from)} {t1+ramp} {vdd*(level4+switch4*to)})
-Vzz_in5    zz_in5   0   pwl(0 {vdd*(level5+switch5*from)} {t1} {vdd*(level5+switch5*from)} {t1+ramp} {vdd*(level5+switch5*to)})
-
-* cell
-Xzz_dut    ${ports}    ${cell}
-
-* output held at half the supply
-Vzz_hold   zz_out   0   {vdd*hold}
-
-.control
-set num_threads=1
-set strict_errorhandling
-
-* slews and states. Each vector ends in a spare entry, because ngspice
-* cannot index a vector of length one.
-compose slews    values ${slews}
-compose rises    values ${rises}
-compose froms    values ${froms}
-compose level0s  values ${level0}
-compose level1s  values ${level1}
-compose level2s  values ${level2}
-compose level3s  values ${level3}
-compose level4s  values ${level4}
-compose level5s  values ${level5}
-compose switch0s values ${switch0}
-compose switch1s values ${switch1}
-compose switch2s values ${switch2}
-compose switch3s values ${switch3}
-compose switch4s values ${switch4}
-compose switch5s values ${switch5}
-
-* thresholds as shares of the swing, window and step counts
-let vdd            = ${vdd}
-let share          = ${share}
-let spread         = ${ramp_per_slew}
-let lead           = ${lead}
-let release        = ${release}
-let points         = ${points_per_window}
-let steps_per_edge = ${steps_per_edge}
-
-let state = 0
-while state < length(rises) - 1
-
-* side levels and disabling pin
-  let value = level0s[state]
-  alterparam level0 = $&value
-  let value = level1s[state]
-  alterparam level1 = $&value
-  let value = level2s[state]
-  alterparam level2 = $&value
-  let value = level3s[state]
-  alterparam level3 = $&value
-  let value = level4s[state]
-  alterparam level4 = $&value
-  let value = level5s[state]
-  alterparam level5 = $&value
-  let value = switch0s[state]
-  alterparam switch0 = $&value
-  let value = switch1s[state]
-  alterparam switch1 = $&value
-  let value = switch2s[state]
-  alterparam switch2 = $&value
-  let value = switch3s[state]
-  alterparam switch3 = $&value
-  let value = switch4s[state]
-  alterparam switch4 = $&value
-  let value = switch5s[state]
-  alterparam switch5 = $&value
-  let from = froms[state]
-  let to = 1 - from
-  alterparam from = $&from
-  alterparam to = $&to
-
-* measurements are suffixed 1 for a rising disabling pin, 2 for a falling one
-  let edge = 1 + from
-
-  let i = 0
-  while i < length(slews) - 1
-
-* window from the slew and the release time
-    let ramp = slews[i]*spread
-    let t1 = lead
-    let tstop = t1 + 2*ramp + lead + release
-    let tend = tstop + lead
-    let tstep = (tstop - t1)/points
-    if ramp/steps_per_edge < tstep
-      let tstep = ramp/steps_per_edge
-    end
-    alterparam ramp = $&ramp
-    alterparam t1 = $&t1
-    reset
-    save @${device}[ids]
-    tran $&tstep $&tend
-
-* the output transistor's drain current and the share of it left
-    meas tran initial find @${device}[ids] at=$&t1
-    meas tran final   find @${device}[ids] at=$&tstop
-    let left = @${device}[ids]/initial
-    meas tran cross_share when left=$&share td=$&t1 fall=last
-    let charge = 0
-
-    echo point/$&state/$&i/0/t1_$&edge = $&t1
-    echo point/$&state/$&i/0/tstop_$&edge = $&tstop
-    echo point/$&state/$&i/0/ramp_$&edge = $&ramp
-    echo point/$&state/$&i/0/cross_share_$&edge = $&cross_share
-    echo point/$&state/$&i/0/initial_$&edge = $&initial
-    echo point/$&state/$&i/0/final_$&edge = $&final
-    echo point/$&state/$&i/0/charge_$&edge = $&charge
-    destroy all
-    let i = i + 1
-  end
-  let state = state + 1
-end
-echo session/complete = 1
-.endc
-.end
