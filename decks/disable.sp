@@ -77,6 +77,7 @@ compose switch5s values ${switch5}
 * thresholds as shares of the swing, window and step counts
 let vdd            = ${vdd}
 let share          = ${share}
+let upper          = ${upper}
 let spread         = ${ramp_per_slew}
 let lead           = ${lead}
 let release        = ${release}
@@ -131,19 +132,38 @@ while state < length(rises) - 1
     if ramp/steps_per_edge < tstep
       let tstep = ramp/steps_per_edge
     end
+    let reruns = 0
     alterparam ramp = $&ramp
     alterparam t1 = $&t1
     reset
     save ${saved}
     tran $&tstep $&tend
 
-* driven current, its release and the share of it left. The last
-* crossings are taken, because coupling through the output stage can
-* lift the current again after a first dip.
-    let iin = switch0s[state]*i(Vzz_in0) + switch1s[state]*i(Vzz_in1) + switch2s[state]*i(Vzz_in2) + switch3s[state]*i(Vzz_in3) + switch4s[state]*i(Vzz_in4) + switch5s[state]*i(Vzz_in5)
+* rerun when the release holds too few steps. ngspice caps its step at
+* tstep, and at a slow input the window sets a step that is long against
+* the fall of the driven current. The last crossings are taken, because
+* coupling through the output stage can lift the current again after a
+* first dip.
     meas tran initial find ${current} at=$&t1
-    meas tran final   find ${current} at=$&tstop
     let left = ${current}/initial
+    meas tran probe_upper when left=$&upper td=$&t1 fall=last
+    meas tran probe_share when left=$&share td=$&t1 fall=last
+    let release_time = probe_share - probe_upper
+
+* the step and the rerun count live in the constant plot, where the
+* rerun's own plot still finds them
+    if release_time < steps_per_edge*tstep
+      let const.tstep = release_time/steps_per_edge
+      let const.reruns = 1
+      tran $&tstep $&tend
+      meas tran initial find ${current} at=$&t1
+      let left = ${current}/initial
+    end
+
+* driven current, its release and the share of it left
+    let iin = switch0s[state]*i(Vzz_in0) + switch1s[state]*i(Vzz_in1) + switch2s[state]*i(Vzz_in2) + switch3s[state]*i(Vzz_in3) + switch4s[state]*i(Vzz_in4) + switch5s[state]*i(Vzz_in5)
+    meas tran final       find ${current} at=$&tstop
+    meas tran cross_upper when left=$&upper td=$&t1 fall=last
     meas tran cross_share when left=$&share td=$&t1 fall=last
     meas tran charge      integ iin from=$&t1 to=$&tstop
 
@@ -154,6 +174,9 @@ while state < length(rises) - 1
     echo point/$&state/$&i/0/initial_$&edge = $&initial
     echo point/$&state/$&i/0/final_$&edge = $&final
     echo point/$&state/$&i/0/charge_$&edge = $&charge
+    echo point/$&state/$&i/0/cross_upper_$&edge = $&cross_upper
+    echo point/$&state/$&i/0/step_$&edge = $&tstep
+    echo point/$&state/$&i/0/reruns_$&edge = $&reruns
     destroy all
     let i = i + 1
   end

@@ -279,3 +279,54 @@ def test_z_charge_over_swing_agrees_with_its_small_signal_value(ebufn, typ, own_
     for level, ac in zip(charge["levels"], small_signal):
         for edge in ("rise", "fall"):
             assert CHARGE_AGAINST_AC[0] < level[edge] / ac["capacitance"] < CHARGE_AGAINST_AC[1]
+
+
+# ---------------------------------------------------------------------------
+# Disable time step at the slowest slew
+# ---------------------------------------------------------------------------
+SLOWEST = 2.5074
+QUARTER = 4
+
+
+def slowest_disable(ebufn, typ, folder) -> tuple[dict, dict]:
+    """Raw measurements and tables of both disable states at the slowest slew."""
+    deck = one_point(threestate.disable_deck, ebufn, typ, slew=SLOWEST, load=0.001)
+    raw = spice.run_deck(spice.Deck(deck.name, deck.text), folder / "cache", folder / "runs")
+    tables = {}
+    for entry in deck.check(raw)["states"]:
+        tables.update(entry["tables"])
+    return raw, tables
+
+
+def release_steps(raw: dict, state: int) -> float:
+    """Steps of the last run in the fall of the driven current from 90 % to 10 %."""
+    release = raw[f"point/{state}/0/0/cross_share_1"] - raw[f"point/{state}/0/0/cross_upper_1"]
+    return release / raw[f"point/{state}/0/0/step_1"]
+
+
+def test_disable_reruns_only_a_release_that_holds_fewer_steps_than_the_rule(ebufn, typ, tmp_path, monkeypatch):
+    """1 to Z (state 1) at the slowest slew releases over about 47 window
+    steps. Asking for 2 % more steps than it holds reruns it, 2 % fewer does not."""
+    raw, _ = slowest_disable(ebufn, typ, tmp_path / "as_written")
+    assert raw["point/1/0/0/reruns_1"] == 0
+    held = release_steps(raw, 1)
+    assert held > characterise.STEPS_PER_EDGE
+    for steps, reruns in ((held * 0.98, 0), (held * 1.02, 1)):
+        monkeypatch.setattr(characterise, "STEPS_PER_EDGE", steps)
+        raw, _ = slowest_disable(ebufn, typ, tmp_path / f"steps_{steps:.2f}")
+        assert raw["point/1/0/0/reruns_1"] == reruns
+
+
+def test_written_disable_at_the_slowest_slew_matches_a_quarter_step_run(ebufn, typ, tmp_path, monkeypatch):
+    """At 2.5074 ns the window step is 37.8 ps. 0 to Z releases in about 280 ps
+    and is rerun at a finer step, while 1 to Z releases over 1.8 ns and is not."""
+    raw, written = slowest_disable(ebufn, typ, tmp_path / "written")
+    assert raw["point/0/0/0/reruns_1"] == 1 and raw["point/1/0/0/reruns_1"] == 0
+    monkeypatch.setattr(characterise, "POINTS_PER_WINDOW", characterise.POINTS_PER_WINDOW * QUARTER)
+    monkeypatch.setattr(characterise, "STEPS_PER_EDGE", characterise.STEPS_PER_EDGE * QUARTER)
+    fine_raw, fine = slowest_disable(ebufn, typ, tmp_path / "quarter")
+    for state in (0, 1):
+        ratio = raw[f"point/{state}/0/0/step_1"] / fine_raw[f"point/{state}/0/0/step_1"]
+        assert ratio == pytest.approx(QUARTER, rel=0.02)
+    for table in ("cell_rise", "cell_fall"):
+        assert written[table][0][0] == pytest.approx(fine[table][0][0], rel=0.002)

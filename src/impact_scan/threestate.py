@@ -11,6 +11,7 @@ ENABLE = ("three_state_enable",)
 DISABLE = ("three_state_disable",)
 HOLD_SHARE = 0.5            # disable: output held at this share of the supply
 DISABLE_SHARE = 0.10        # disable: share of the driven current left at release
+RELEASE_UPPER = 0.90        # disable: share that starts the release, for its step
 RELEASE_S = 1e-9            # disable window after the input ramp
 PULL_OHMS = 10e3            # voltage definition: pull toward the other rail
 AC_HZ = 100e6               # second method: small-signal frequency
@@ -55,8 +56,8 @@ def enable_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: 
 
 
 def disable_values(values: dict, context: dict, current: str, saved: str) -> dict:
-    values.update({"hold": f"{HOLD_SHARE:g}", "share": f"{DISABLE_SHARE:g}", "release": f"{RELEASE_S:g}",
-                   "current": current, "saved": saved})
+    values.update({"hold": f"{HOLD_SHARE:g}", "share": f"{DISABLE_SHARE:g}", "upper": f"{RELEASE_UPPER:g}",
+                   "release": f"{RELEASE_S:g}", "current": current, "saved": saved})
     return edge_values(values, context)
 
 
