@@ -182,6 +182,55 @@ def test_rise_and_fall_rows_go_to_their_own_classes(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Items under a tool row
+# ---------------------------------------------------------------------------
+TOOL_ROW = "sample:arcs:sg13g2_buf_8/typ_1p20V_25C/*/A-X/rise/between  tool: signoff loads X wrongly"
+
+
+def write_pending(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("\n".join(["# made-up rows", *rows]) + "\n")
+    return path
+
+
+def arcs_item(index, table_ps):
+    name = "sg13g2_buf_8/typ_1p20V_25C/delay/A-X/rise" + (f"/{index}" if index else "")
+    return {"name": name, "table_ps": table_ps, "ngspice_ps": [10.0, 10.0]}
+
+
+def buf_rise_with_rows(tmp_path, rows, *items):
+    found = read_items(report(tmp_path, list(items)))
+    tool = compare.tool_rows(write_pending(tmp_path, *rows), "sample")
+    return compare.classify(ARCS, CELLS, [], found, tool)[BUF_DELAY_RISE]
+
+
+@pytest.mark.parametrize("tool_ps, judged_ps", [(13.0, 11.0), (11.0, 13.0)], ids=["tool-worse", "judged-worse"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["tool-last", "tool-first"])
+def test_tool_row_item_is_counted_apart_with_its_own_worst(tmp_path, tool_ps, judged_ps, reverse):
+    items = [arcs_item("", judged_ps), arcs_item("between", tool_ps)]
+    errors = buf_rise_with_rows(tmp_path, [TOOL_ROW], *(reversed(items) if reverse else items))
+    assert [error.index for error in errors.direct] == ["on grid"]
+    assert [error.index for error in errors.tool] == ["between"]
+    assert compare.worst(errors.direct).pct == pytest.approx((judged_ps - 10) * 10)
+    assert compare.worst(errors.tool).pct == pytest.approx((tool_ps - 10) * 10)
+
+
+@pytest.mark.parametrize("row", [
+    TOOL_ROW.replace("sample:", "impact_scan:"),
+    TOOL_ROW.replace(":arcs:", ":reference:"),
+    TOOL_ROW.replace("tool: ", "not built yet, "),
+], ids=["other-configuration", "other-check", "not-a-tool-reason"])
+def test_row_of_another_configuration_check_or_reason_leaves_the_item_judged(tmp_path, row):
+    errors = buf_rise_with_rows(tmp_path, [row], arcs_item("between", 12.0))
+    assert (len(errors.direct), errors.tool) == (1, [])
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(ScanError, match="IS-908 missing pending list"):
+        compare.tool_rows(tmp_path / "pending", "sample")
+
+
+# ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
 def test_report_and_histograms_are_written(tmp_path, monkeypatch):
@@ -191,14 +240,18 @@ def test_report_and_histograms_are_written(tmp_path, monkeypatch):
     write_csv(folder / "models" / "reference.typ_1p20V_25C.csv",
               "sg13g2_buf_8,A-X,combinational,cell_rise,0 0,11,10",
               "sg13g2_mux2_1,S-X@(A0&!A1),combinational,cell_fall,0 0,20,25")
-    item = {"name": "sg13g2_buf_8/typ_1p20V_25C/delay/A-X/rise", "table_ps": 11.0, "ngspice_ps": [10.0, 10.0]}
-    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"arcs": {"items": [item]}}}))
+    items = [arcs_item("", 11.0), arcs_item("between", 14.0)]
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"arcs": {"items": items}}}))
     config = tmp_path / "sample.toml"
     config.write_text('[library]\ncells = ["sg13g2_buf_8", "sg13g2_mux2_1", "sg13g2_ebufn_2"]\n')
-    path = compare.compare("typ_1p20V_25C", config, ARCS, tmp_path / "out")
+    pending = write_pending(tmp_path, TOOL_ROW)
+    path = compare.compare("typ_1p20V_25C", config, ARCS, tmp_path / "out", pending)
     text = path.read_text()
+    assert "| Direct items | Direct worst | Tool items | Tool worst |" in text
     assert "| combinational positive_unate delay rise | signoff | 8 | 1 | 10.00 | 10.00 |" in text
+    assert "cell_rise [0 0] | 1 | 10.00 | 1 | 40.00 |" in text
     assert "| combinational negative_unate delay fall | signoff | 1 | 1 | 20.00 | 20.00 |" in text
+    assert "| 2, of which 1 under a 'tool:' row |" in text
     assert "| cells not in the arcs stage | sg13g2_ebufn_2 |" in text
     pictures = sorted((tmp_path / "out" / "reference_typ_1p20V_25C").glob("*.png"))
     assert [picture.name for picture in pictures] == ["combinational.negative_unate.delay.fall.png",

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import csv
 import datetime
+import fnmatch
 import itertools
 import json
 import math
@@ -19,6 +20,7 @@ from .function import Function
 from .grids import interpolate
 from .kit import read_liberty
 from .liberty import read_library
+from .pending import PENDING, Row, read_rows
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLE_EDGES = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
@@ -57,6 +59,7 @@ class ClassErrors:
     groups: set = field(default_factory=set)
     reference: list = field(default_factory=list)
     direct: list = field(default_factory=list)
+    tool: list = field(default_factory=list)
     source: str = "signoff"
 
 
@@ -198,11 +201,32 @@ def direct_items(report: dict, path: Path, corner: str) -> list[dict]:
         if not isinstance(ngspice, list) or len(ngspice) != 2:
             raise ScanError(902, f"{where}: no ngspice_ps range")
         table = ("cell_" + parts[4]) if parts[2] == "delay" else (parts[4] + "_transition")
-        found.append({"cell": parts[0], "arc": parts[3], "table": table,
+        found.append({"name": item["name"], "cell": parts[0], "arc": parts[3], "table": table,
                       "index": parts[5] if len(parts) == 6 else "on grid",
                       "table_ps": number(item.get("table_ps"), where),
                       "low_ps": number(ngspice[0], where), "high_ps": number(ngspice[1], where)})
     return found
+
+
+# ---------------------------------------------------------------------------
+# Tool rows of the pending list
+# ---------------------------------------------------------------------------
+def tool_rows(path: Path, name: str) -> list[Row]:
+    """Rows of the pending list whose arcs items of this configuration signoff
+    does not judge. The project's own direct-run check stands in for them."""
+    if not path.is_file():
+        raise ScanError(908, f"missing pending list {path}")
+    found = []
+    for row in read_rows(path):
+        parts = row.key.split(":", 2)
+        if (len(parts) == 3 and fnmatch.fnmatch(name, parts[0]) and parts[1] == "arcs"
+                and row.reason.startswith("tool:")):
+            found.append(row)
+    return found
+
+
+def under_tool_row(item: dict, rows: list[Row]) -> bool:
+    return any(fnmatch.fnmatch(item["name"], row.key.split(":", 2)[2]) for row in rows)
 
 
 # ---------------------------------------------------------------------------
@@ -307,7 +331,8 @@ def entry_class(arcs: dict, cells: list[str], entry: dict, source: str) -> ArcCl
     return arc_class(arcs, entry["cell"], entry["arc"], entry["table"], entry.get("timing_type"))
 
 
-def classify(arcs: dict, cells: list[str], rows: list[dict], items: list[dict]) -> dict[ArcClass, ClassErrors]:
+def classify(arcs: dict, cells: list[str], rows: list[dict], items: list[dict],
+             tool: list[Row] = ()) -> dict[ArcClass, ClassErrors]:
     classes = {key: ClassErrors(groups=labels) for key, labels in library_classes(arcs, cells).items()}
     for row in rows:
         key = entry_class(arcs, cells, row, "reference row")
@@ -318,8 +343,12 @@ def classify(arcs: dict, cells: list[str], rows: list[dict], items: list[dict]) 
                                             kit_error_pct(row["own_ps"], row["kit_ps"])))
     for item in items:
         key = entry_class(arcs, cells, item, "arcs item")
-        classes[key].direct.append(Error(item["cell"], item["arc"], item["table"], item["index"],
-                                         direct_error_pct(item["table_ps"], item["low_ps"], item["high_ps"])))
+        error = Error(item["cell"], item["arc"], item["table"], item["index"],
+                      direct_error_pct(item["table_ps"], item["low_ps"], item["high_ps"]))
+        if under_tool_row(item, tool):
+            classes[key].tool.append(error)
+        else:
+            classes[key].direct.append(error)
     return classes
 
 
@@ -354,6 +383,10 @@ def place(error: Error | None) -> str:
     return "" if error is None else f"{error.cell} {error.arc} {error.table} [{error.index}]"
 
 
+def shown(path: Path) -> str:
+    return str(path.relative_to(ROOT)) if path.is_absolute() and path.is_relative_to(ROOT) else str(path)
+
+
 def project_commit() -> str:
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -366,9 +399,12 @@ def project_commit() -> str:
 
 
 def report_text(corner: str, config: Path, signoff: dict, classes: dict, pictures: dict,
-                rows: int, own: int, items: int, unbuilt: list[str], commit: str) -> str:
+                rows: int, own: int, items: int, unbuilt: list[str], commit: str,
+                pending: Path = PENDING, tool: list[Row] = ()) -> str:
     figures = signoff.get("figures", {})
     median = figures.get(f"kit_median_error_{corner}_plain_pct")
+    set_apart = sum(len(errors.tool) for errors in classes.values())
+    at_lines = ("line " if len(tool) == 1 else "lines ") + ", ".join(str(row.line) for row in tool)
     lines = [
         f"# Kit error per arc class at {corner}",
         "",
@@ -388,7 +424,8 @@ def report_text(corner: str, config: Path, signoff: dict, classes: dict, picture
         f"| signoff verdict | {signoff.get('verdict', 'not given')} |",
         f"| signoff kit median | {'not given' if median is None else f'{median:.2f} %'} |",
         f"| reference entries | {rows} from signoff, {own} of the project's own |",
-        f"| direct-run items | {items} |",
+        f"| direct-run items | {items}, of which {set_apart} under a 'tool:' row |",
+        f"| 'tool:' rows on the arcs check | {len(tool)} in `{shown(pending)}`{f', {at_lines}' if tool else ''} |",
         f"| cells not in the arcs stage | {', '.join(unbuilt) if unbuilt else 'none'} |",
         f"| project commit | {commit} |",
         f"| made | {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC |",
@@ -401,16 +438,23 @@ def report_text(corner: str, config: Path, signoff: dict, classes: dict, picture
         "against the kit's table of the same group, interpolated at the written index. signoff's kit",
         "median does not count them.",
         "",
-        "| Class | Source | Groups | Entries | Median | Worst | Worst at | Direct items | Direct worst |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "Direct-run items under a 'tool:' row of the pending list are counted apart, with their own",
+        "worst, because signoff does not judge them (the row's reason says why). The direct columns",
+        "count judged items only.",
+        "",
+        "| Class | Source | Groups | Entries | Median | Worst | Worst at | Direct items | Direct worst "
+        "| Tool items | Tool worst |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for key, errors in sorted(classes.items()):
         far = worst(errors.reference)
         direct = worst(errors.direct)
+        apart = worst(errors.tool)
         lines.append(f"| {key.label} | {errors.source} | {len(errors.groups)} | {len(errors.reference)} | "
                      f"{percent(median_magnitude(errors.reference))} | "
                      f"{'' if far is None else percent(abs(far.pct))} | {place(far)} | "
-                     f"{len(errors.direct)} | {'' if direct is None else percent(abs(direct.pct))} |")
+                     f"{len(errors.direct)} | {'' if direct is None else percent(abs(direct.pct))} | "
+                     f"{len(errors.tool)} | {'' if apart is None else percent(abs(apart.pct))} |")
     empty = [key.label for key, errors in sorted(classes.items()) if not errors.reference]
     lines += ["", "Classes without a reference entry: " + (", ".join(empty) if empty else "none") + ".",
               "", "## 3. Histograms", ""]
@@ -419,7 +463,7 @@ def report_text(corner: str, config: Path, signoff: dict, classes: dict, picture
     return "\n".join(lines) + "\n"
 
 
-def compare(corner: str, config: Path, arcs: dict, out: Path) -> Path:
+def compare(corner: str, config: Path, arcs: dict, out: Path, pending: Path = PENDING) -> Path:
     # the commit is read before this run rewrites its own histograms
     commit = project_commit()
     data = read_toml(config)
@@ -428,11 +472,12 @@ def compare(corner: str, config: Path, arcs: dict, out: Path) -> Path:
     rows = read_reference(folder / "models" / f"reference.{corner}.csv")
     signoff = read_report(folder / "report.json")
     items = direct_items(signoff, folder / "report.json", corner)
+    tool = tool_rows(pending, name)
     listed = data.get("library", {}).get("cells", [])
     cells = [cell for cell in listed if cell in arcs]
     left_out = {key.timing_type for key in library_classes(arcs, cells)} - {row["timing_type"] for row in rows}
     own_rows = own_reference(corner, library_of(data, corner), cells, left_out) if left_out else []
-    classes = classify(arcs, cells, rows + own_rows, items)
+    classes = classify(arcs, cells, rows + own_rows, items, tool)
     for key, errors in classes.items():
         if key.timing_type in left_out:
             errors.source = "own"
@@ -447,5 +492,6 @@ def compare(corner: str, config: Path, arcs: dict, out: Path) -> Path:
     report = out / f"reference_{corner}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(report_text(corner, config, signoff, classes, pictures, len(rows), len(own_rows),
-                                  len(items), [cell for cell in listed if cell not in arcs], commit))
+                                  len(items), [cell for cell in listed if cell not in arcs], commit,
+                                  pending, tool))
     return report
