@@ -20,4 +20,4 @@ class ScanError(Exception):
 #   6xx  stages of the command line
 #   7xx  pending list
 #   8xx  mapping onto written libraries
-#   9xx  reports from signoff's output
+#   9xx  reports from signoff's output (96x: the three-state kit probe)
