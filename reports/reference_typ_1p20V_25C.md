@@ -16,10 +16,11 @@ The report was made from the run below.
 | signoff verdict | OPEN |
 | signoff kit median | 2.79 % |
 | reference entries | 12196 from signoff, 1088 of the project's own |
-| direct-run items | 240 |
+| direct-run items | 240, of which 16 under a 'tool:' row |
+| 'tool:' rows on the arcs check | 2 in `signoff/pending`, lines 28, 29 |
 | cells not in the arcs stage | none |
-| project commit | 450cd38 |
-| made | 2026-12-19 23:52 UTC |
+| project commit | 74d38dc |
+| made | 2026-12-20 03:30 UTC |
 
 ## 2. Classes
 
@@ -29,28 +30,32 @@ reference file holds no entry for. Each of its entries is a point of the written
 against the kit's table of the same group, interpolated at the written index. signoff's kit
 median does not count them.
 
-| Class | Source | Groups | Entries | Median | Worst | Worst at | Direct items | Direct worst |
-|---|---|---|---|---|---|---|---|---|
-| combinational negative_unate delay fall | signoff | 15 | 1450 | 4.73 | 21.98 | sg13g2_a21oi_1 B1-Y@(!A1&A2) cell_fall [9 2] | 30 | 2.13 |
-| combinational negative_unate delay rise | signoff | 15 | 1450 | 2.77 | 22.44 | sg13g2_nand2_1 A-Y cell_rise [7 2] | 30 | 2.26 |
-| combinational negative_unate slew fall | signoff | 15 | 1450 | 5.14 | 26.48 | sg13g2_nor3_2 C-Y fall_transition [0 0] | 30 | 2.38 |
-| combinational negative_unate slew rise | signoff | 15 | 1450 | 2.77 | 18.32 | sg13g2_nor3_2 C-Y rise_transition [1 0] | 30 | 1.43 |
-| combinational non_unate delay fall | signoff | 3 | 280 | 1.96 | 14.08 | sg13g2_xor2_1 A-X cell_fall [9 2] | 6 | 0.03 |
-| combinational non_unate delay rise | signoff | 3 | 280 | 1.67 | 8.58 | sg13g2_mux2_1 S-X cell_rise [7 2] | 6 | 0.03 |
-| combinational non_unate slew fall | signoff | 3 | 280 | 2.96 | 14.48 | sg13g2_xor2_1 B-X fall_transition [8 7] | 6 | 0.30 |
-| combinational non_unate slew rise | signoff | 3 | 280 | 1.94 | 11.57 | sg13g2_mux2_1 S-X rise_transition [2 0] | 6 | 0.00 |
-| combinational positive_unate delay fall | signoff | 11 | 1047 | 1.87 | 17.96 | sg13g2_buf_8 A-X cell_fall [0 0] | 22 | 10.19 |
-| combinational positive_unate delay rise | signoff | 11 | 1095 | 1.97 | 20.59 | sg13g2_buf_8 A-X cell_rise [0 0] | 22 | 6.08 |
-| combinational positive_unate slew fall | signoff | 11 | 1047 | 1.82 | 32.08 | sg13g2_mux2_1 A1-X@(A0&S) fall_transition [2 0] | 22 | 32.67 |
-| combinational positive_unate slew rise | signoff | 11 | 1095 | 1.99 | 32.64 | sg13g2_mux2_1 A0-X@(A1&!S) rise_transition [7 1] | 22 | 18.19 |
-| three_state_disable positive_unate delay fall | own | 1 | 272 | 23.95 | 41.07 | sg13g2_ebufn_2 TE_B-Z cell_fall [15 0] | 0 |  |
-| three_state_disable positive_unate delay rise | own | 1 | 272 | 3.50 | 14.94 | sg13g2_ebufn_2 TE_B-Z cell_rise [0 16] | 0 |  |
-| three_state_disable positive_unate slew fall | own | 1 | 272 | 23.95 | 41.07 | sg13g2_ebufn_2 TE_B-Z fall_transition [15 0] | 0 |  |
-| three_state_disable positive_unate slew rise | own | 1 | 272 | 3.50 | 14.94 | sg13g2_ebufn_2 TE_B-Z rise_transition [0 16] | 0 |  |
-| three_state_enable negative_unate delay fall | signoff | 1 | 224 | 17.70 | 41.37 | sg13g2_ebufn_2 TE_B-Z cell_fall [0 16] | 2 | 3.98 |
-| three_state_enable negative_unate delay rise | signoff | 1 | 272 | 6.66 | 307.03 | sg13g2_ebufn_2 TE_B-Z cell_rise [15 0] | 2 | 6.39 |
-| three_state_enable negative_unate slew fall | signoff | 1 | 224 | 8.22 | 39.38 | sg13g2_ebufn_2 TE_B-Z fall_transition [12 3] | 2 | 19.87 |
-| three_state_enable negative_unate slew rise | signoff | 1 | 272 | 8.38 | 30.24 | sg13g2_ebufn_2 TE_B-Z rise_transition [1 0] | 2 | 4.54 |
+Direct-run items under a 'tool:' row of the pending list are counted apart, with their own
+worst, because signoff does not judge them (the row's reason says why). The direct columns
+count judged items only.
+
+| Class | Source | Groups | Entries | Median | Worst | Worst at | Direct items | Direct worst | Tool items | Tool worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| combinational negative_unate delay fall | signoff | 15 | 1450 | 4.73 | 21.98 | sg13g2_a21oi_1 B1-Y@(!A1&A2) cell_fall [9 2] | 30 | 2.13 | 0 |  |
+| combinational negative_unate delay rise | signoff | 15 | 1450 | 2.77 | 22.44 | sg13g2_nand2_1 A-Y cell_rise [7 2] | 30 | 2.26 | 0 |  |
+| combinational negative_unate slew fall | signoff | 15 | 1450 | 5.14 | 26.48 | sg13g2_nor3_2 C-Y fall_transition [0 0] | 30 | 2.38 | 0 |  |
+| combinational negative_unate slew rise | signoff | 15 | 1450 | 2.77 | 18.32 | sg13g2_nor3_2 C-Y rise_transition [1 0] | 30 | 1.43 | 0 |  |
+| combinational non_unate delay fall | signoff | 3 | 280 | 1.96 | 14.08 | sg13g2_xor2_1 A-X cell_fall [9 2] | 6 | 0.03 | 0 |  |
+| combinational non_unate delay rise | signoff | 3 | 280 | 1.67 | 8.58 | sg13g2_mux2_1 S-X cell_rise [7 2] | 6 | 0.03 | 0 |  |
+| combinational non_unate slew fall | signoff | 3 | 280 | 2.96 | 14.48 | sg13g2_xor2_1 B-X fall_transition [8 7] | 6 | 0.30 | 0 |  |
+| combinational non_unate slew rise | signoff | 3 | 280 | 1.94 | 11.57 | sg13g2_mux2_1 S-X rise_transition [2 0] | 6 | 0.00 | 0 |  |
+| combinational positive_unate delay fall | signoff | 11 | 1047 | 1.87 | 17.96 | sg13g2_buf_8 A-X cell_fall [0 0] | 20 | 0.57 | 2 | 10.19 |
+| combinational positive_unate delay rise | signoff | 11 | 1095 | 1.97 | 20.59 | sg13g2_buf_8 A-X cell_rise [0 0] | 20 | 1.66 | 2 | 6.08 |
+| combinational positive_unate slew fall | signoff | 11 | 1047 | 1.82 | 32.08 | sg13g2_mux2_1 A1-X@(A0&S) fall_transition [2 0] | 20 | 0.95 | 2 | 32.67 |
+| combinational positive_unate slew rise | signoff | 11 | 1095 | 1.99 | 32.64 | sg13g2_mux2_1 A0-X@(A1&!S) rise_transition [7 1] | 20 | 1.69 | 2 | 18.19 |
+| three_state_disable positive_unate delay fall | own | 1 | 272 | 23.95 | 41.07 | sg13g2_ebufn_2 TE_B-Z cell_fall [15 0] | 0 |  | 0 |  |
+| three_state_disable positive_unate delay rise | own | 1 | 272 | 4.24 | 14.95 | sg13g2_ebufn_2 TE_B-Z cell_rise [0 16] | 0 |  | 0 |  |
+| three_state_disable positive_unate slew fall | own | 1 | 272 | 23.95 | 41.07 | sg13g2_ebufn_2 TE_B-Z fall_transition [15 0] | 0 |  | 0 |  |
+| three_state_disable positive_unate slew rise | own | 1 | 272 | 4.24 | 14.95 | sg13g2_ebufn_2 TE_B-Z rise_transition [0 16] | 0 |  | 0 |  |
+| three_state_enable negative_unate delay fall | signoff | 1 | 224 | 17.70 | 41.37 | sg13g2_ebufn_2 TE_B-Z cell_fall [0 16] | 0 |  | 2 | 3.98 |
+| three_state_enable negative_unate delay rise | signoff | 1 | 272 | 6.66 | 307.03 | sg13g2_ebufn_2 TE_B-Z cell_rise [15 0] | 0 |  | 2 | 6.39 |
+| three_state_enable negative_unate slew fall | signoff | 1 | 224 | 8.22 | 39.38 | sg13g2_ebufn_2 TE_B-Z fall_transition [12 3] | 0 |  | 2 | 19.87 |
+| three_state_enable negative_unate slew rise | signoff | 1 | 272 | 8.38 | 30.24 | sg13g2_ebufn_2 TE_B-Z rise_transition [1 0] | 0 |  | 2 | 4.54 |
 
 Classes without a reference entry: none.
 
