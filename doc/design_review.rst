@@ -420,3 +420,43 @@ The last table holds the findings made while release 1 was built.
      - ``reports/reference_typ_1p20V_25C.md``; the passes in
        ``grids/sg13g2_ebufn_2.typ_1p20V_25C.json``
 
+   * - D15
+     - The disable deck took its step from the window and the input ramp alone (window over 250
+       points, or ramp over 20) and never followed the release. At a TE_B slew of 2.5074 ns the
+       step was 37.8 ps, and 0 to Z read 228.85 ps against 226.49 ps at a quarter of the step.
+       The error grows with the window, which is longer at the slow and reduced-supply corners.
+     - medium
+     - The deck reruns a transient when the driven current's fall from 90 % to 10 % holds fewer
+       than 20 steps, as the arc deck does on the output edge. Both edges at 2.5074 ns then lie
+       within 0.2 % of the quarter-step run.
+     - ``test_written_disable_at_the_slowest_slew_matches_a_quarter_step_run``,
+       ``test_disable_reruns_only_a_release_that_holds_fewer_steps_than_the_rule``
+   * - D16
+     - The kit's enable fall (Z to 0) is read where Z crosses about 20 % of the supply, not at
+       the header's 50 %. At the kit's first, middle and last slew and load the written table
+       reads 33.9 % below the kit (median), and the project's deck with a 20 % crossing reads
+       0.8 % below it. The kit's data fall through the same pull-down is 1314.3 ps at 0.607 pF against
+       its enable fall of 2175.3 ps at the same 1669 ps transition.
+     - low
+     - None. OpenSTA applies the library's thresholds to every arc, so the written table keeps
+       the header's 50 %.
+     - ``probes/threestate_kit/report.md``; the class table of
+       ``reports/reference_typ_1p20V_25C.md``
+   * - D17
+     - The disable delay depends on the level Z is held at, and the kit's disable tables are
+       flat in load. 1 to Z at 2.5074 ns reads 134.9 ps with Z held at half the supply and
+       103.3 ps held at 0 V, against the kit's 95.6 ps.
+     - low
+     - None. Half the supply gives the later release, which is the safe side of a bus-release
+       time. The probe report gives the 0 V hold beside it (median kit error 10.4 % against
+       8.1 % at the nine points).
+     - ``probes/threestate_kit/report.md``
+   * - D18
+     - The kit-error report put sg13g2_ebufn_2's A-Z items, which stand under 'tool:' rows
+       because signoff loads Z at the written index, into the combinational positive_unate
+       classes. Their direct worst (32.67 %, slew fall) read as a combinational miss.
+     - medium
+     - Items under a 'tool:' row of the pending list are counted apart in each class, with
+       their own worst, and the direct columns hold judged items only.
+     - ``test_tool_row_item_is_counted_apart_with_its_own_worst``,
+       ``test_row_of_another_configuration_check_or_reason_leaves_the_item_judged``

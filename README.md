@@ -165,6 +165,14 @@ the grid, for each level of A. TE_B moves one way in each kind of three-state ar
 capacitance comes from the disable runs and its falling one from the enable runs, each averaged
 over A's levels.
 
+The disable deck applies the arc deck's step rule to the release. When the driven current's fall
+from 90 % to 10 % of its driven value holds fewer than 20 steps, the transient is rerun with the
+step set to that fall's time over 20. At a TE_B slew of 2.5074 ns the window's step is 37.8 ps,
+and 0 to Z, which falls in about 283 ps, read 228.85 ps on it (the library at 91dab9c). With the
+rerun it reads 226.56 ps against 226.49 ps at a quarter of the step. 1 to Z falls over 1.78 ns,
+holds 47 steps and is not rerun, and it reads 0.18 % above the quarter-step run
+(`test_written_disable_at_the_slowest_slew_matches_a_quarter_step_run`).
+
 A voltage definition of the disable delay, the time until Z, pulled through 10 kΩ toward the other
 rail, has moved 10 % of the swing, was not kept. At slow inputs Z sags by that share while the
 weakening pull-up still conducts, and 1 to Z read negative. The table gives both definitions and
@@ -175,8 +183,8 @@ Z, XP3 for 1 to Z) under the same hold, at typ_1p20V_25C. The figures come from 
 
 | Disable delay (ps) | Input slew | 0 to Z (rise) | 1 to Z (fall) |
 |---|---|---|---|
-| written: current through Z held at half the supply falls to 10 % | 18.6 ps | 39.19 | 25.54 |
-| second method: drain current of XN2 or XP3 falls to 10 % | 18.6 ps | 37.83 | 24.82 |
+| written: current through Z held at half the supply falls to 10 % | 18.6 ps | 39.19 | 25.57 |
+| second method: drain current of XN2 or XP3 falls to 10 % | 18.6 ps | 37.84 | 24.80 |
 | voltage definition, not kept: Z pulled through 10 kΩ moves 10 % | 18.6 ps | 33.52 | 16.80 |
 | voltage definition, not kept | 640.8 ps | 101.6 | -186.3 |
 
@@ -254,7 +262,7 @@ signoff runs it to show that `make direct` fails.
 study cells and the two support cells) for the libraries under `build/full`. `make signoff-full`
 builds and signs them off outside CI, because CI's time is kept for the CI sample, which is to be
 built at every shipped corner. Its rows in `signoff/pending` stand under its own name
-(`impact_scan_full:`). Its run at commit 450cd38 (`reports/reference_typ_1p20V_25C.md`) ended
+(`impact_scan_full:`). Its run at commit 74d38dc (`reports/reference_typ_1p20V_25C.md`) ended
 SIGNOFF OPEN. The logic (8 of 8) and reference checks passed with a kit median of 2.79 %, and the
 liberty items of all eight cells passed. The arcs check passed 248 of 257 items. The nine open
 items are ebufn_2's A and enable items under the 'tool:' rows of section 7, and the other open
@@ -316,11 +324,32 @@ written index. These entries are marked 'own' in the report and do not count in 
 table's distance from ngspice's range, relative to the nearer end, and zero inside it.
 
 The report gives, per class, the number of groups and entries, the median and the worst magnitude
-with its place, and the worst direct-run error. A class whose groups have no entry is named as
-such, and it gets no histogram. The command fails on a missing file, a missing column, a row that
-does not parse, a label that names no group, and a timing type that differs from the arcs stage.
-`reports/reference_typ_1p20V_25C.md` is generated from the last `make signoff-full` and names that
-run.
+with its place, and the worst direct-run error. Items of the arcs check that stand under a 'tool:'
+row of `signoff/pending` (section 7) are counted apart in each class, with their own worst, so a
+class's direct worst holds only items that signoff judges. sg13g2_ebufn_2's A-Z items fall in the
+combinational positive_unate classes, and their worst (32.67 % on the slew fall) is a tool item,
+not a combinational miss. A class whose groups have no entry is named as such, and it gets no
+histogram. The command fails on a missing file, a missing column, a row that does not parse, a
+label that names no group, a timing type that differs from the arcs stage, and a missing pending
+list. `reports/reference_typ_1p20V_25C.md` is generated from the last `make signoff-full` and
+names that run.
+
+The three-state classes are off the kit for reasons that `probes/threestate_kit` shows with the
+project's own decks. It runs each written definition and one variant at the kit's first, middle
+and last slew and load, and its report (`probes/threestate_kit/report.md`, from its run at
+5ba8a83) gives each variant's median kit error over those nine points. The table below sets them
+beside each class's median over the written grid, from the `make signoff-full` run at 74d38dc.
+The written definitions stay, for the reasons given.
+
+| Class | Median, written grid (%) | Probe, written (%) | Probe, variant (%) | Reason |
+|---|---|---|---|---|
+| enable fall (Z to 0) | 17.70 | 33.9 | 0.8 with Z crossing 20 % of the supply | The kit reads its enable fall near 20 % of the supply. Its data fall through the same pull-down is 1314.3 ps at 0.607 pF, against 2175.3 ps for its enable fall at the same 1669 ps transition. OpenSTA applies the header's 50 % to every arc, so the written table keeps it. |
+| enable rise (Z to 1) | 6.66 | 4.6 | none | At the lightest load the kit stops at 79.3 ps for slews from 0.3294 ns up, while Z released into 5.5 fF crosses 50 % before TE_B does (-188.5 ps at 2.5074 ns, 337.6 % off the kit). The written table keeps the cell's response (design review D14). |
+| disable fall (1 to Z) | 23.95 | 10.4 | 8.1 with Z held at 0 V | The delay depends on the level Z is held at, and the kit's table is flat in load. At 2.5074 ns it reads 134.9 ps held at half the supply, 103.3 ps held at 0 V and 95.6 ps in the kit. Half the supply gives the later release, the safe side of a bus-release time (design review D17). |
+| disable rise (0 to Z) | 4.24 | 6.4 | 7.1 with Z held at VDD | The two holds differ by at most 1.2 % of the kit at any of the nine points, so the hold does not explain this class's error. |
+
+The disable rise class's median rose from 3.50 % to 4.24 % with the rerun of section 4, because
+the finer step moved 0 to Z down by up to 1.0 % and the written values lie below the kit's.
 
 ## 9. Packages
 
