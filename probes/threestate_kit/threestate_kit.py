@@ -47,36 +47,39 @@ def picked(count: int) -> list[int]:
     return sorted({0, count // 2, count - 1})
 
 
-def kit_tables(corner_name: str) -> dict:
-    """The kit's enable and disable tables of the cell, per arc and edge, at its
-    first, middle and last slew and load, with its time scale in ps."""
+def kit_library(corner_name: str) -> tuple[object, float]:
+    """The kit's Liberty of the corner and its time unit in ps."""
     library = kit.read_liberty(corners.kit_file("liberty", corner=corner_name))
-    scale = compare.time_scale_ps(library, f"kit Liberty at {corner_name}")
-    groups = compare.default_groups(library, CELL, set(GROUPS.values()))
+    return library, compare.time_scale_ps(library, f"kit Liberty at {corner_name}")
+
+
+def kit_group(library, related: str, timing_type: str):
+    groups = compare.default_groups(library, CELL, {timing_type})
+    if (OUTPUT, related, timing_type) not in groups:
+        raise ScanError(960, f"the kit has no {timing_type} group of {related} to {OUTPUT} in {CELL}")
+    return groups[OUTPUT, related, timing_type]
+
+
+def kit_tables(library, scale: float) -> dict:
+    """The kit's enable and disable tables of the cell, per arc and edge, at its
+    first, middle and last slew and load, in ps."""
     tables = {}
     for arc, timing_type in GROUPS.items():
-        key = (OUTPUT, "TE_B", timing_type)
-        if key not in groups:
-            raise ScanError(960, f"the kit has no {timing_type} group of TE_B to {OUTPUT} in {CELL}")
+        group = kit_group(library, "TE_B", timing_type)
         for edge in ("rise", "fall"):
-            slews, loads, values = compare.table_of(groups[key], f"cell_{edge}", f"kit {CELL} {timing_type}")
+            slews, loads, values = compare.table_of(group, f"cell_{edge}", f"kit {CELL} {timing_type}")
             rows, columns = picked(len(slews)), picked(len(loads))
             tables[arc, edge] = {"slews": [slews[i] for i in rows], "loads": [loads[j] for j in columns],
                                  "values": [[values[i][j] * scale for j in columns] for i in rows]}
     return tables
 
 
-def kit_falls(corner_name: str) -> dict:
+def kit_falls(library, scale: float) -> dict:
     """The kit's data fall (A to Z) and enable fall at the first slew and the
     last load, where both are driven by the same pull-down."""
-    library = kit.read_liberty(corners.kit_file("liberty", corner=corner_name))
-    scale = compare.time_scale_ps(library, f"kit Liberty at {corner_name}")
     found = {}
     for related, timing_type in (("A", "combinational"), ("TE_B", GROUPS["enable"])):
-        groups = compare.default_groups(library, CELL, {timing_type})
-        if (OUTPUT, related, timing_type) not in groups:
-            raise ScanError(960, f"the kit has no {timing_type} group of {related} to {OUTPUT} in {CELL}")
-        group = groups[OUTPUT, related, timing_type]
+        group = kit_group(library, related, timing_type)
         for kind, name in (("cell_fall", "delay"), ("fall_transition", "transition")):
             slews, loads, values = compare.table_of(group, kind, f"kit {CELL} {related}-{OUTPUT}")
             found[f"{timing_type}_{name}_ps"] = values[0][-1] * scale
@@ -113,23 +116,24 @@ def run(workers: int | None) -> Path:
     corner = corners.corner(CORNER)
     kit_data = kit.read_kit(corner, [CELL])
     cell_arcs = arcs.build_arcs(kit_data)[CELL]
-    own = kit_data["cells"][CELL]["pins"][OUTPUT]["kit_capacitance"]
-    tables = kit_tables(CORNER)
+    z_capacitance = kit_data["cells"][CELL]["pins"][OUTPUT]["kit_capacitance"]
+    library, scale = kit_library(CORNER)
+    tables = kit_tables(library, scale)
 
     decks, plans = [], []
     for arc, edge, name, about, changes in VARIANTS:
         table = tables[arc, edge]
         # the kit's index holds Z's own capacitance, so the deck takes the external load
-        loads = [float(f"{load - own[edge]:.5g}") for load in table["loads"]]
+        loads = [float(f"{load - z_capacitance[edge]:.5g}") for load in table["loads"]]
         decks.append(variant_deck(kit_data, cell_arcs, corner, arc, edge, changes, table["slews"], loads))
         plans.append((arc, edge, name, about, table))
     spice.CACHE = FOLDER / "cache"
     spice.RUNS = FOLDER / "runs"
     sessions = runner.run_all(decks, workers=workers)
 
+    # the decks' tables are in the kit header's time unit, that of the kit's Liberty
     results = []
     for (arc, edge, name, about, table), session in zip(plans, sessions):
-        scale = 1e3     # library time unit (ns) to ps
         own_table = session["states"][0]["tables"][f"cell_{edge}"]
         points = []
         for i, slew in enumerate(table["slews"]):
@@ -140,7 +144,7 @@ def run(workers: int | None) -> Path:
     return write_json(RESULTS, {"cell": CELL, "corner": CORNER, "ngspice": spice.ngspice_version(),
                                 "commit": compare.project_commit(),
                                 "made": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
-                                "kit_falls": kit_falls(CORNER), "tables": results})
+                                "kit_falls": kit_falls(library, scale), "tables": results})
 
 
 # ---------------------------------------------------------------------------
