@@ -337,7 +337,7 @@ names that run.
 The three-state classes are off the kit for reasons that `probes/threestate_kit` shows with the
 project's own decks. It runs each written definition and one variant at the kit's first, middle
 and last slew and load, and its report (`probes/threestate_kit/report.md`, from its run at
-5ba8a83) gives each variant's median kit error over those nine points. The table below sets them
+92c61c0) gives each variant's median kit error over those nine points. The table below sets them
 beside each class's median over the written grid, from the `make signoff-full` run at 74d38dc.
 The written definitions stay, for the reasons given.
 
