@@ -226,7 +226,7 @@ def test_row_of_another_configuration_check_or_reason_leaves_the_item_judged(tmp
 
 
 def test_missing_pending_list_fails(tmp_path):
-    with pytest.raises(ScanError, match="IS-908 missing pending list"):
+    with pytest.raises(ScanError, match="IS-700 missing pending list"):
         compare.tool_rows(tmp_path / "pending", "sample")
 
 

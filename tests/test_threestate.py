@@ -234,16 +234,19 @@ CHARGE_AGAINST_AC = (0.7, 1.3)
 OUTPUT_DEVICES = {"rise": "n.xzz_dut.xn2.nsg13_lv_nmos", "fall": "n.xzz_dut.xp3.nsg13_lv_pmos"}
 
 
+def disable_at(ebufn, typ, folder, slew) -> tuple[dict, dict]:
+    """Raw measurements and tables of both disable states at one slew."""
+    deck = one_point(threestate.disable_deck, ebufn, typ, slew=slew, load=0.001)
+    raw = spice.run_deck(spice.Deck(deck.name, deck.text), folder / "cache", folder / "runs")
+    tables = {}
+    for entry in deck.check(raw)["states"]:
+        tables.update(entry["tables"])
+    return raw, tables
+
+
 @pytest.fixture(scope="module")
 def fastest_disable(ebufn, typ, tmp_path_factory):
-    data, cell_arcs = ebufn
-    folder = tmp_path_factory.mktemp("disable")
-    session = spice.run_deck(threestate.disable_deck(CELL, data["cells"][CELL], cell_arcs, typ, data["header"],
-                                                     ([0.0186], [0.001])), folder / "cache", folder / "runs")
-    tables = {}
-    for entry in session["states"]:
-        tables.update(entry["tables"])
-    return tables
+    return disable_at(ebufn, typ, tmp_path_factory.mktemp("disable"), 0.0186)[1]
 
 
 def test_disable_delay_agrees_with_the_output_transistor_current(ebufn, typ, own_cache, fastest_disable):
@@ -288,16 +291,6 @@ SLOWEST = 2.5074
 QUARTER = 4
 
 
-def slowest_disable(ebufn, typ, folder) -> tuple[dict, dict]:
-    """Raw measurements and tables of both disable states at the slowest slew."""
-    deck = one_point(threestate.disable_deck, ebufn, typ, slew=SLOWEST, load=0.001)
-    raw = spice.run_deck(spice.Deck(deck.name, deck.text), folder / "cache", folder / "runs")
-    tables = {}
-    for entry in deck.check(raw)["states"]:
-        tables.update(entry["tables"])
-    return raw, tables
-
-
 def release_steps(raw: dict, state: int) -> float:
     """Steps of the last run in the fall of the driven current from 90 % to 10 %."""
     release = raw[f"point/{state}/0/0/cross_share_1"] - raw[f"point/{state}/0/0/cross_upper_1"]
@@ -307,24 +300,24 @@ def release_steps(raw: dict, state: int) -> float:
 def test_disable_reruns_only_a_release_that_holds_fewer_steps_than_the_rule(ebufn, typ, tmp_path, monkeypatch):
     """1 to Z (state 1) at the slowest slew releases over about 47 window
     steps. Asking for 2 % more steps than it holds reruns it, 2 % fewer does not."""
-    raw, _ = slowest_disable(ebufn, typ, tmp_path / "as_written")
+    raw, _ = disable_at(ebufn, typ, tmp_path / "as_written", SLOWEST)
     assert raw["point/1/0/0/reruns_1"] == 0
     held = release_steps(raw, 1)
     assert held > characterise.STEPS_PER_EDGE
     for steps, reruns in ((held * 0.98, 0), (held * 1.02, 1)):
         monkeypatch.setattr(characterise, "STEPS_PER_EDGE", steps)
-        raw, _ = slowest_disable(ebufn, typ, tmp_path / f"steps_{steps:.2f}")
+        raw, _ = disable_at(ebufn, typ, tmp_path / f"steps_{steps:.2f}", SLOWEST)
         assert raw["point/1/0/0/reruns_1"] == reruns
 
 
 def test_written_disable_at_the_slowest_slew_matches_a_quarter_step_run(ebufn, typ, tmp_path, monkeypatch):
     """At 2.5074 ns the window step is 37.8 ps. 0 to Z releases in about 280 ps
     and is rerun at a finer step, while 1 to Z releases over 1.8 ns and is not."""
-    raw, written = slowest_disable(ebufn, typ, tmp_path / "written")
+    raw, written = disable_at(ebufn, typ, tmp_path / "written", SLOWEST)
     assert raw["point/0/0/0/reruns_1"] == 1 and raw["point/1/0/0/reruns_1"] == 0
     monkeypatch.setattr(characterise, "POINTS_PER_WINDOW", characterise.POINTS_PER_WINDOW * QUARTER)
     monkeypatch.setattr(characterise, "STEPS_PER_EDGE", characterise.STEPS_PER_EDGE * QUARTER)
-    fine_raw, fine = slowest_disable(ebufn, typ, tmp_path / "quarter")
+    fine_raw, fine = disable_at(ebufn, typ, tmp_path / "quarter", SLOWEST)
     for state in (0, 1):
         ratio = raw[f"point/{state}/0/0/step_1"] / fine_raw[f"point/{state}/0/0/step_1"]
         assert ratio == pytest.approx(QUARTER, rel=0.02)

@@ -214,19 +214,12 @@ def direct_items(report: dict, path: Path, corner: str) -> list[dict]:
 def tool_rows(path: Path, name: str) -> list[Row]:
     """Rows of the pending list whose arcs items of this configuration signoff
     does not judge. The project's own direct-run check stands in for them."""
-    if not path.is_file():
-        raise ScanError(908, f"missing pending list {path}")
-    found = []
-    for row in read_rows(path):
-        parts = row.key.split(":", 2)
-        if (len(parts) == 3 and fnmatch.fnmatch(name, parts[0]) and parts[1] == "arcs"
-                and row.reason.startswith("tool:")):
-            found.append(row)
-    return found
+    return [row for row in read_rows(path)
+            if row.tool and row.parts[1] == "arcs" and fnmatch.fnmatch(name, row.parts[0])]
 
 
 def under_tool_row(item: dict, rows: list[Row]) -> bool:
-    return any(fnmatch.fnmatch(item["name"], row.key.split(":", 2)[2]) for row in rows)
+    return any(fnmatch.fnmatch(item["name"], row.parts[2]) for row in rows)
 
 
 # ---------------------------------------------------------------------------
@@ -419,7 +412,7 @@ def report_text(corner: str, config: Path, signoff: dict, classes: dict, picture
         "",
         "| Figure | Value |",
         "|---|---|",
-        f"| configuration | `{config.relative_to(ROOT) if config.is_absolute() else config}` |",
+        f"| configuration | `{shown(config)}` |",
         f"| signoff | {signoff.get('version', 'version not given')}, output in `build/signoff/{signoff.get('name', '')}` |",
         f"| signoff verdict | {signoff.get('verdict', 'not given')} |",
         f"| signoff kit median | {'not given' if median is None else f'{median:.2f} %'} |",

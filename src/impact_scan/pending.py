@@ -24,6 +24,17 @@ class Row:
     reason: str
     line: int
 
+    @property
+    def parts(self) -> tuple[str, str, str]:
+        """Configuration name, check and item of the key. A key without an
+        item covers every item of its check."""
+        fields = self.key.split(":", 2)
+        return tuple(fields + ["", "*"][len(fields) - 1:])
+
+    @property
+    def tool(self) -> bool:
+        return self.reason.startswith("tool:")
+
 
 def read_rows(path: Path = PENDING) -> list[Row]:
     try:
@@ -73,7 +84,7 @@ def tool_row_stands(row: Row, check: str, item: str, checks: dict[tuple[str, str
     direct check of the same cell and corner passes. The kit median has no
     stand-in, so a row on it never stands."""
     parts = item.split("/")
-    if check != "arcs" or not row.reason.startswith("tool:") or len(parts) < 2 or "*" in parts[0] + parts[1]:
+    if check != "arcs" or not row.tool or len(parts) < 2 or "*" in parts[0] + parts[1]:
         return False
     return checks.get((parts[0], parts[1]), False)
 
@@ -82,13 +93,11 @@ def violations(rows: list[Row], name: str, built: set[str], shipped: set[str],
                checks: dict[tuple[str, str], bool] | None = None) -> list[str]:
     found = []
     for row in rows:
-        parts = row.key.split(":")
-        if not fnmatch.fnmatch(name, parts[0]):
+        configuration, check, item = row.parts
+        if not fnmatch.fnmatch(name, configuration):
             continue
-        check = parts[1] if len(parts) > 1 else ""
-        item = parts[2] if len(parts) > 2 else "*"
         at_built = "*" in item or any(corner in item for corner in built)
-        if check in GATE_CHECKS and at_built and row.reason.startswith("tool:"):
+        if check in GATE_CHECKS and at_built and row.tool:
             if not tool_row_stands(row, check, item, checks or {}):
                 found.append(f"line {row.line}: {row.key} is a 'tool:' row without a passing direct-run "
                              "check of its cell and corner on the library as built")
