@@ -31,7 +31,7 @@ def sample_with(cells, path):
 # ---------------------------------------------------------------------------
 def test_committed_sample_maps_both_designs(tmp_path):
     results = mapping.map_library(SAMPLE, folder=tmp_path)
-    assert [result.design for result in results] == ["eq4.v", "parity4.v"]
+    assert [result.design for result in results] == ["eq4.v", "parity4.v", "add4sel.v"]
     for result in results:
         assert sum(result.cells.values()) > 0 and result.area > 0
         assert all(name.startswith("sg13g2_") for name in result.cells)

@@ -24,6 +24,7 @@ class Mapped:
     design: str
     cells: dict[str, int]
     area: float
+    netlist: Path
 
 
 def designs() -> list[Path]:
@@ -58,13 +59,14 @@ def hashed_copy(library: Path, folder: Path) -> Path:
 # ---------------------------------------------------------------------------
 # One design
 # ---------------------------------------------------------------------------
-def script(library: Path, design: Path, top: str, stat: Path) -> str:
+def script(library: Path, design: Path, top: str, stat: Path, netlist: Path) -> str:
     try:
         text = SCRIPT.read_text()
     except FileNotFoundError:
         raise ScanError(802, f"missing script template {SCRIPT}") from None
     try:
-        return string.Template(text).substitute(liberty=library, design=design, top=top, stat=stat)
+        return string.Template(text).substitute(liberty=library, design=design, top=top, stat=stat,
+                                                      netlist=netlist)
     except (KeyError, ValueError) as error:
         raise ScanError(802, f"script template {SCRIPT} cannot be filled: {error}") from None
 
@@ -97,7 +99,8 @@ def map_design(library: Path, design: Path, folder: Path) -> Mapped:
     shutil.rmtree(run, ignore_errors=True)
     run.mkdir(parents=True)
     stat = run / "stat.json"
-    (run / "map.ys").write_text(script(library.resolve(), design.resolve(), top, stat.resolve()))
+    netlist = run / f"{top}.mapped.v"
+    (run / "map.ys").write_text(script(library.resolve(), design.resolve(), top, stat.resolve(), netlist.resolve()))
 
     # abc hangs where TMPDIR is long
     environment = {**os.environ, "TMPDIR": "/tmp"}
@@ -113,7 +116,9 @@ def map_design(library: Path, design: Path, folder: Path) -> Mapped:
         raise ScanError(807, f"{label}: yosys exited with {process.returncode}: {reason} "
                              f"(log {run / 'yosys.log'})")
     cells, area = mapped_cells(stat, label)
-    return Mapped(design.name, cells, area)
+    if not netlist.is_file():
+        raise ScanError(808, f"{label}: Yosys wrote no netlist")
+    return Mapped(design.name, cells, area, netlist)
 
 
 # ---------------------------------------------------------------------------
