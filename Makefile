@@ -14,7 +14,8 @@ SAMPLE  := liberty/impact_scan_typ_1p20V_25C.lib
 # copy of the project (a planted-fault run) would import the original's.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all lib kit arcs grids map direct direct-full sample test benchmark signoff signoff-full compare clean
+.PHONY: all lib kit arcs grids map direct direct-full path path-report sample test benchmark signoff signoff-full \
+        compare clean
 
 # The CI sample at one corner
 lib: arcs
@@ -46,6 +47,17 @@ direct-full: $(STAMP)
 	for corner in $(CORNERS); do \
 	    $(SCAN) direct --set full --corner $$corner || exit 1; \
 	done
+
+# OpenSTA's worst path of a small design against a transistor-level run. CI
+# times one design on the CI sample; the report covers every design on the
+# CI sample and the full build, and ranks the input capacitance definitions.
+PATH_DESIGN ?= designs/add4sel.v
+
+path: $(STAMP)
+	$(SCAN) path --corner $(CORNER) --sets sample --designs $(PATH_DESIGN)
+
+path-report: all lib
+	$(SCAN) path --corner typ_1p20V_25C --sets sample full --report reports/path_typ_1p20V_25C.md
 
 # Midpoint refinement of the index grids. It runs only in the full build,
 # and its results are committed under grids/.

@@ -169,7 +169,14 @@ while arc < length(rises) - 1
         meas tran cross_hi  when v(zz_out)=$&hi  td=$&t1 $direction=1
         meas tran initial   find v(zz_out) at=$&t1
         meas tran final     find v(zz_out) at=$&tstop
+        let ramp_end = t1 + ramp
         meas tran charge    integ iin from=$&t1 to=$&tstop
+        meas tran charge_ramp integ iin from=$&t1 to=$&ramp_end
+        let switch_end = ramp_end
+        if cross_mid > ramp_end
+          let switch_end = cross_mid
+        end
+        meas tran charge_switch integ iin from=$&t1 to=$&switch_end
 
         echo point/$&arc/$&i/$&j/t1_$&edge = $&t1
         echo point/$&arc/$&i/$&j/tstop_$&edge = $&tstop
@@ -180,6 +187,8 @@ while arc < length(rises) - 1
         echo point/$&arc/$&i/$&j/initial_$&edge = $&initial
         echo point/$&arc/$&i/$&j/final_$&edge = $&final
         echo point/$&arc/$&i/$&j/charge_$&edge = $&charge
+        echo point/$&arc/$&i/$&j/charge_ramp_$&edge = $&charge_ramp
+        echo point/$&arc/$&i/$&j/charge_switch_$&edge = $&charge_switch
         destroy all
         let j = j + 1
       end

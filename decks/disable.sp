@@ -165,7 +165,14 @@ while state < length(rises) - 1
     meas tran final       find ${current} at=$&tstop
     meas tran cross_upper when left=$&upper td=$&t1 fall=last
     meas tran cross_share when left=$&share td=$&t1 fall=last
+    let ramp_end = t1 + ramp
     meas tran charge      integ iin from=$&t1 to=$&tstop
+    meas tran charge_ramp integ iin from=$&t1 to=$&ramp_end
+    let switch_end = ramp_end
+    if cross_share > ramp_end
+      let switch_end = cross_share
+    end
+    meas tran charge_switch integ iin from=$&t1 to=$&switch_end
 
     echo point/$&state/$&i/0/t1_$&edge = $&t1
     echo point/$&state/$&i/0/tstop_$&edge = $&tstop
@@ -174,6 +181,8 @@ while state < length(rises) - 1
     echo point/$&state/$&i/0/initial_$&edge = $&initial
     echo point/$&state/$&i/0/final_$&edge = $&final
     echo point/$&state/$&i/0/charge_$&edge = $&charge
+    echo point/$&state/$&i/0/charge_ramp_$&edge = $&charge_ramp
+    echo point/$&state/$&i/0/charge_switch_$&edge = $&charge_switch
     echo point/$&state/$&i/0/cross_upper_$&edge = $&cross_upper
     echo point/$&state/$&i/0/step_$&edge = $&tstep
     echo point/$&state/$&i/0/reruns_$&edge = $&reruns

@@ -159,7 +159,14 @@ while state < length(rises) - 1
     meas tran cross_lo    when v(zz_out)=$&lo    td=$&t1 $direction=1
     meas tran cross_hi    when v(zz_out)=$&hi    td=$&t1 $direction=1
     meas tran final       find v(zz_out) at=$&tstop
+    let ramp_end = t1 + ramp
     meas tran charge      integ iin from=$&t1 to=$&tstop
+    meas tran charge_ramp integ iin from=$&t1 to=$&ramp_end
+    let switch_end = ramp_end
+    if cross_share > ramp_end
+      let switch_end = cross_share
+    end
+    meas tran charge_switch integ iin from=$&t1 to=$&switch_end
 
     echo point/$&state/$&i/0/t1_$&edge = $&t1
     echo point/$&state/$&i/0/tstop_$&edge = $&tstop
@@ -170,6 +177,8 @@ while state < length(rises) - 1
     echo point/$&state/$&i/0/initial_$&edge = $&initial
     echo point/$&state/$&i/0/final_$&edge = $&final
     echo point/$&state/$&i/0/charge_$&edge = $&charge
+    echo point/$&state/$&i/0/charge_ramp_$&edge = $&charge_ramp
+    echo point/$&state/$&i/0/charge_switch_$&edge = $&charge_switch
     destroy all
     let i = i + 1
   end

@@ -91,7 +91,8 @@ def edge_values(rising_input_delay, falling_input_delay, vdd=1.2, positive=True)
                        f"cross_hi_{edge}": high if output_rises else low,
                        f"initial_{edge}": 0.0 if output_rises else vdd,
                        f"final_{edge}": vdd if output_rises else 0.0,
-                       f"charge_{edge}": -3e-15 if edge == 1 else 3e-15})
+                       **{f"{measure}_{edge}": -3e-15 if edge == 1 else 3e-15
+                          for measure in ("charge", "charge_ramp", "charge_switch")}})
     return values
 
 

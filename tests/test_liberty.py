@@ -32,7 +32,9 @@ def result(name, cell, slews, loads):
         for state_index, _ in enumerate(arc["states"]):
             states.append({"arc": arc_index, "state": state_index,
                            "tables": state_tables(arc_index + 0.01 * state_index, len(slews), len(loads)),
-                           "capacitance": capacitance(0.003 + 0.0001 * arc_index)})
+                           "capacitance": capacitance(0.003 + 0.0001 * arc_index),
+                           "ramp_capacitance": capacitance(0.002 + 0.0001 * arc_index),
+                           "switch_capacitance": capacitance(0.0025 + 0.0001 * arc_index)})
     return cell_result({"arcs": arcs}, [{"slews": slews, "loads": loads, "states": states}])
 
 
@@ -93,7 +95,8 @@ def test_default_group_of_a_mixed_sense_pin_is_non_unate(kit_typ, typ, tmp_path)
                      "A0": {"direction": "input"}, "A1": {"direction": "input"}, "S": {"direction": "input"}},
             "grids": kit_typ["cells"]["sg13g2_inv_1"]["grids"] | {"X": kit_typ["cells"]["sg13g2_inv_1"]["grids"]["Y"]}}
     arcs = cell_arcs("mux", cell)
-    states = [{"arc": arc_index, "state": state_index, "tables": state_tables(0.1), "capacitance": capacitance(0.003)}
+    states = [{"arc": arc_index, "state": state_index, "tables": state_tables(0.1), "capacitance": capacitance(0.003),
+               "ramp_capacitance": capacitance(0.002), "switch_capacitance": capacitance(0.0025)}
               for arc_index, arc in enumerate(arcs) for state_index, _ in enumerate(arc["states"])]
     result = cell_result({"arcs": arcs}, [{"slews": SLEWS, "loads": LOADS, "states": states}])
     kit = {**kit_typ, "cells": {"sg13g2_mux2_1": cell}}

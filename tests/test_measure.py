@@ -31,10 +31,12 @@ def falling_output(**changes):
     30 ps 20-80 % time; on the falling input it rises 70 ps later with 55 ps."""
     values = {"t1_1": 100 * PS, "tstop_1": 900 * PS, "ramp_1": 50 * PS,
               "cross_mid_1": 165 * PS, "cross_hi_1": 150 * PS, "cross_lo_1": 180 * PS,
-              "initial_1": VDD, "final_1": 0.0, "charge_1": -3e-15 * VDD,
+              "initial_1": VDD, "final_1": 0.0, "charge_1": -3e-15 * VDD, "charge_ramp_1": -2e-15 * VDD,
+              "charge_switch_1": -2.2e-15 * VDD,
               "t1_2": 100 * PS, "tstop_2": 900 * PS, "ramp_2": 50 * PS,
               "cross_mid_2": 195 * PS, "cross_lo_2": 170 * PS, "cross_hi_2": 225 * PS,
-              "initial_2": 0.0, "final_2": VDD, "charge_2": 2.5e-15 * VDD}
+              "initial_2": 0.0, "final_2": VDD, "charge_2": 2.5e-15 * VDD, "charge_ramp_2": 1.5e-15 * VDD,
+              "charge_switch_2": 1.8e-15 * VDD}
     values.update(changes)
     return values
 
@@ -46,6 +48,8 @@ def test_delay_and_slew_against_a_hand_calculation(context):
     assert edges["rise"]["delay"] == pytest.approx(70 * PS)
     assert edges["rise"]["slew"] == pytest.approx(55 * PS)
     assert edges["capacitance"] == {"rise": pytest.approx(3e-15), "fall": pytest.approx(2.5e-15)}
+    assert edges["ramp_capacitance"] == {"rise": pytest.approx(2e-15), "fall": pytest.approx(1.5e-15)}
+    assert edges["switch_capacitance"] == {"rise": pytest.approx(2.2e-15), "fall": pytest.approx(1.8e-15)}
 
 
 def test_each_edge_key_holds_its_own_edge(context):
@@ -102,6 +106,7 @@ def test_session_tables_are_in_library_units(context, arcs_typ):
     assert tables["cell_fall"] == [[pytest.approx(0.040)]]
     assert tables["rise_transition"] == [[pytest.approx(0.055)]]
     assert result["states"][0]["capacitance"]["rise"] == [[pytest.approx(0.003)]]
+    assert result["states"][0]["ramp_capacitance"]["fall"] == [[pytest.approx(0.0015)]]
 
 
 def test_missing_measurement_names_cell_arc_and_point(context, arcs_typ):
@@ -112,9 +117,12 @@ def test_missing_measurement_names_cell_arc_and_point(context, arcs_typ):
         reduce_session(values, session_context(context, arcs_typ))
 
 
-def test_non_positive_input_charge_fails(context, arcs_typ):
-    with pytest.raises(ScanError, match="input charge of the rise edge"):
-        reduce_session(measured(charge_1=1e-18), session_context(context, arcs_typ))
+@pytest.mark.parametrize("name, edge", [("charge_1", "rise"), ("charge_ramp_2", "fall"), ("charge_switch_1", "rise")])
+def test_non_positive_input_charge_fails(context, arcs_typ, name, edge):
+    """The rising input draws charge from its source, so its charge is negative."""
+    value = 1e-18 if name.endswith("_1") else -1e-18
+    with pytest.raises(ScanError, match=f"input charge of the {edge} edge"):
+        reduce_session(measured(**{name: value}), session_context(context, arcs_typ))
 
 
 # ---------------------------------------------------------------------------

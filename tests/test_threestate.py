@@ -95,7 +95,8 @@ def enabling(rises: bool, delay_ps: float, slew_ps: float, **changes) -> dict:
     low, high = (first, second) if rises else (second, first)
     values = {"t1_2": 100 * PS, "tstop_2": 900 * PS, "ramp_2": 50 * PS,
               "cross_mid_2": (125 + delay_ps) * PS, "cross_lo_2": low * PS, "cross_hi_2": high * PS,
-              "initial_2": start, "final_2": final, "charge_2": 6e-15 * VDD}
+              "initial_2": start, "final_2": final, "charge_2": 6e-15 * VDD, "charge_ramp_2": 4e-15 * VDD,
+              "charge_switch_2": 4.5e-15 * VDD}
     values.update(changes)
     return values
 
@@ -113,6 +114,8 @@ def test_each_enable_key_holds_its_own_edge(ebufn, typ):
     assert by_state[0] == {"cell_fall": [[pytest.approx(0.040)]], "fall_transition": [[pytest.approx(0.030)]]}
     assert by_state[1] == {"cell_rise": [[pytest.approx(0.070)]], "rise_transition": [[pytest.approx(0.055)]]}
     assert session["states"][0]["capacitance"] == {"fall": [[pytest.approx(0.006)]]}
+    assert session["states"][0]["ramp_capacitance"] == {"fall": [[pytest.approx(0.004)]]}
+    assert session["states"][0]["switch_capacitance"] == {"fall": [[pytest.approx(0.0045)]]}
 
 
 def test_enable_with_z_not_at_the_other_rail_fails_the_point(ebufn, typ):
@@ -156,7 +159,8 @@ def disabling(driven: int, delay_ps: float, **changes) -> dict:
     initial = -100e-6 if driven == 0 else 60e-6
     values = {"t1_1": 100 * PS, "tstop_1": 1200 * PS, "ramp_1": 50 * PS,
               "cross_share_1": (125 + delay_ps) * PS,
-              "initial_1": initial, "final_1": initial * 1e-4, "charge_1": -5e-15 * VDD}
+              "initial_1": initial, "final_1": initial * 1e-4, "charge_1": -5e-15 * VDD,
+              "charge_ramp_1": -3e-15 * VDD, "charge_switch_1": -3.5e-15 * VDD}
     values.update(changes)
     return values
 
@@ -169,6 +173,8 @@ def test_each_disable_key_holds_its_own_edge(ebufn, typ):
     assert by_state[0] == {"cell_rise": [[pytest.approx(0.038)]], "rise_transition": [[pytest.approx(0.038)]]}
     assert by_state[1] == {"cell_fall": [[pytest.approx(0.022)]], "fall_transition": [[pytest.approx(0.022)]]}
     assert session["states"][1]["capacitance"] == {"rise": [[pytest.approx(0.005)]]}
+    assert session["states"][1]["ramp_capacitance"] == {"rise": [[pytest.approx(0.003)]]}
+    assert session["states"][1]["switch_capacitance"] == {"rise": [[pytest.approx(0.0035)]]}
 
 
 def test_disable_table_of_one_column_fills_every_load(ebufn):

@@ -17,8 +17,13 @@ POINTS_PER_WINDOW = 250
 STEPS_PER_EDGE = 20         # least time steps in the output's slew band
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "100ps": 1e-10, "10ps": 1e-11}
 CAP_UNITS = {"pf": 1e-12, "ff": 1e-15}
+# input charge over the whole window, while the input ramps, and until the
+# output crosses its threshold or the ramp ends, whichever is later
+CHARGES = ("capacitance", "ramp_capacitance", "switch_capacitance")
+CHARGE_MEASURES = ("charge", "charge_ramp", "charge_switch")
 MEASURES = tuple(f"{name}_{edge}" for edge in (1, 2) for name in
-                 ("t1", "tstop", "ramp", "cross_mid", "cross_lo", "cross_hi", "initial", "final", "charge"))
+                 ("t1", "tstop", "ramp", "cross_mid", "cross_lo", "cross_hi", "initial", "final")
+                 + CHARGE_MEASURES)
 
 
 # ---------------------------------------------------------------------------
@@ -190,11 +195,13 @@ def edge_result(values: dict, edge: int, output_rises: bool, vdd: float, context
 
 def point_edges(values: dict, rises: bool, vdd: float, context: dict, label: str) -> dict:
     """Both edges of one point, keyed by the output's direction, and the input
-    capacitance keyed by the input's direction."""
+    capacitances of each charge over the supply, keyed by the input's direction."""
     output_first, output_second = ("rise", "fall") if rises else ("fall", "rise")
-    return {output_first: edge_result(values, 1, rises, vdd, context, label),
-            output_second: edge_result(values, 2, not rises, vdd, context, label),
-            "capacitance": {"rise": -values["charge_1"] / vdd, "fall": values["charge_2"] / vdd}}
+    edges = {output_first: edge_result(values, 1, rises, vdd, context, label),
+             output_second: edge_result(values, 2, not rises, vdd, context, label)}
+    for kind, measure in zip(CHARGES, CHARGE_MEASURES):
+        edges[kind] = {"rise": -values[f"{measure}_1"] / vdd, "fall": values[f"{measure}_2"] / vdd}
+    return edges
 
 
 def read_point(measured: dict, index: int, i: int, j: int, names, label: str) -> dict:
@@ -227,7 +234,8 @@ def reduce_session(measured: dict, context: dict) -> dict:
         rises = state["sense"] == "positive_unate"
         empty = [[None] * len(loads) for _ in slews]
         state_tables = {table: [row[:] for row in empty] for table in TABLES}
-        capacitance = {"rise": [row[:] for row in empty], "fall": [row[:] for row in empty]}
+        capacitance = {kind: {"rise": [row[:] for row in empty], "fall": [row[:] for row in empty]}
+                       for kind in CHARGES}
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
                 label = point_label(context, arc, state, slew, load)
@@ -238,12 +246,12 @@ def reduce_session(measured: dict, context: dict) -> dict:
                         raise ScanError(415, f"{label}: {edge} slew is not positive")
                     state_tables[f"cell_{edge}"][i][j] = edges[edge]["delay"] / time_scale
                     state_tables[f"{edge}_transition"][i][j] = edges[edge]["slew"] / time_scale
-                    charge_capacitance = edges["capacitance"][edge]
-                    if charge_capacitance <= 0:
-                        raise ScanError(416, f"{label}: input charge of the {edge} edge is not positive")
-                    capacitance[edge][i][j] = charge_capacitance / load_scale
-        tables.append({"arc": arc_index, "state": state_index, "tables": state_tables,
-                       "capacitance": capacitance})
+                    for kind in CHARGES:
+                        charge_capacitance = edges[kind][edge]
+                        if charge_capacitance <= 0:
+                            raise ScanError(416, f"{label}: input charge of the {edge} edge is not positive")
+                        capacitance[kind][edge][i][j] = charge_capacitance / load_scale
+        tables.append({"arc": arc_index, "state": state_index, "tables": state_tables, **capacitance})
     return {"slews": slews, "loads": loads, "states": tables}
 
 
@@ -260,13 +268,13 @@ def default_tables(states: list[dict]) -> dict:
             for kind in TABLES}
 
 
-def pin_capacitance(states: list[dict]) -> dict:
-    """Mean over side states of charge over swing at the first grid point. An
-    enabling pin moves one way in each kind of three-state arc, so each edge
-    is the mean over the states that hold it."""
+def pin_capacitance(states: list[dict], kind: str = "capacitance") -> dict:
+    """Mean over side states of one charge over swing at the first grid point.
+    An enabling pin moves one way in each kind of three-state arc, so each
+    edge is the mean over the states that hold it."""
     values = {}
     for edge in ("rise", "fall"):
-        found = [state["capacitance"][edge][0][0] for state in states if edge in state["capacitance"]]
+        found = [state[kind][edge][0][0] for state in states if edge in state[kind]]
         if not found:
             raise ScanError(417, f"no side state drives the {edge} edge of the pin, so it has no {edge} capacitance")
         values[edge] = sum(found) / len(found)
@@ -314,7 +322,11 @@ def cell_result(cell_arcs: dict, sessions: list[dict]) -> dict:
         else:
             arcs.append({**arc, "state_tables": [], "default": three_state_tables(arc, entries, len(loads))})
     result = {"slews": sessions[0]["slews"], "loads": loads, "arcs": arcs,
-              "capacitance": {pin: pin_capacitance(entries) for pin, entries in capacitance_states.items()}}
+              "capacitance": {pin: pin_capacitance(entries) for pin, entries in capacitance_states.items()},
+              "input_capacitance": {pin: {"window": pin_capacitance(entries),
+                                          "ramp": pin_capacitance(entries, "ramp_capacitance"),
+                                          "switch": pin_capacitance(entries, "switch_capacitance")}
+                                    for pin, entries in capacitance_states.items()}}
     outputs = [session["output"] for session in sessions if "output" in session]
     if outputs:
         result["output_capacitance"] = outputs[0]

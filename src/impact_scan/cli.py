@@ -9,8 +9,9 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import (__version__, arcs, characterise, compare, corners, direct, grids, kit, liberty, mapping, pending,
-               runner, spice, threestate)
+from . import (__version__, arcs, capacitance, characterise, compare, corners, direct, grids, kit, liberty, mapping,
+               path_report, path_stage, pending, runner, spice, threestate)
+from .corners import BUILD
 from .errors import ScanError
 from .files import write_json
 
@@ -40,15 +41,29 @@ def characterise_corner(corner_name: str, cells: list[str], workers: int | None)
     missing = [name for name in cells if name not in kit_data["cells"] or name not in arc_data]
     if missing:
         raise ScanError(600, f"cells {missing} are not in the kit or arcs stage; rerun those stages")
-    decks = {}
+    decks, pin_decks, first_slews = {}, {}, {}
     for name in cells:
-        grid = grids.load_grid(name, kit_data["cells"][name], corner.name)
+        cell = kit_data["cells"][name]
+        grid = grids.load_grid(name, cell, corner.name)
         print(f"lib: {name} at {corner.name} on the {'refined' if grid else 'kit'} grid")
-        decks[name] = threestate.cell_decks(name, kit_data["cells"][name], arc_data[name], corner,
-                                            kit_data["header"], grid)
-    sessions = runner.run_groups(list(decks.values()), workers)
-    return {name: characterise.cell_result(arc_data[name], cell_sessions)
-            for name, cell_sessions in zip(decks, sessions)}
+        decks[name] = threestate.cell_decks(name, cell, arc_data[name], corner, kit_data["header"], grid)
+        pin_decks[name] = capacitance.cell_decks(name, cell, arc_data[name], corner, kit_data["header"], grid,
+                                                 kit_data["cells"])
+        first_slews[name] = (grid or characterise.cell_grid(name, cell, characterise.cell_output(
+            name, arc_data[name])))[0][0]
+    slews = sorted(set(first_slews.values()))
+    references = [capacitance.reference_deck(corner, kit_data["header"], slew, kit_data["cells"]) for slew in slews]
+    sessions = runner.run_groups(list(decks.values()) + list(pin_decks.values()) + [references], workers)
+    curves = dict(zip(slews, sessions[-1]))
+    load_scale = characterise.units(kit_data["header"])[1]
+    definition = corners.library_data()["input_capacitance"]
+    results = {}
+    for index, name in enumerate(cells):
+        result = characterise.cell_result(arc_data[name], sessions[index])
+        result = capacitance.with_matched(result, sessions[len(cells) + index], arc_data[name]["inputs"],
+                                          curves[first_slews[name]], load_scale, f"{name} at {corner.name}")
+        results[name] = capacitance.written(result, definition)
+    return results
 
 
 def command_lib(arguments) -> None:
@@ -164,6 +179,33 @@ def command_map(arguments) -> None:
                              + "\n  ".join(failures))
 
 
+def command_path(arguments) -> None:
+    started = time.time()
+    designs = [Path(name) for name in arguments.designs] if arguments.designs else mapping.designs()
+    stage = path_stage.run(arguments.corner, arguments.sets, designs, arguments.jobs)
+    seconds = time.time() - started
+    path = write_json(BUILD / "paths" / stage["corner"] / f"path.{'.'.join(arguments.sets)}.json", stage)
+    for design in stage["designs"]:
+        for edge in path_stage.EDGES:
+            transistor = design["transistor"][edge]["slowest"]["path"]
+            errors = ", ".join(f"{row['library']} {row['mode']} {row['error_pct']:+.1f} %" for row in stage["rows"]
+                               if (row["set"], row["design"], row["edge"]) == (design["set"], design["design"], edge)
+                               and row["library"] in (stage["definition"], path_stage.KIT))
+            print(f"path: {design['design']} on the {design['set']} library, {design['start']} {edge} to "
+                  f"{design['end']}: transistor level {transistor:.1f} ps; OpenSTA {errors}")
+    best = stage["ranking"][0]
+    print(f"path: best capacitance definition {best['definition']} (greatest case error {best['worst_pct']:.1f} %), "
+          f"best accepted by signoff {stage['accepted']}, written {stage['definition']}; {len(designs)} designs "
+          f"in {seconds:.0f} s -> {path}")
+    if arguments.report:
+        command = (f"impact-scan path --corner {stage['corner']} --sets {' '.join(stage['sets'])} "
+                   f"--report {arguments.report}")
+        if arguments.designs:
+            command += " --designs " + " ".join(arguments.designs)
+        Path(arguments.report).write_text(path_report.report_text(stage, stage["pins"], command))
+        print(f"path: report -> {arguments.report}")
+
+
 def command_compare(arguments) -> None:
     corner = corners.corner(arguments.corner)
     path = compare.compare(corner.name, Path(arguments.config), arcs.load_arcs(), Path(arguments.out))
@@ -206,6 +248,12 @@ def parser() -> argparse.ArgumentParser:
     command = commands.add_parser("map", help="map the small designs onto written libraries with Yosys")
     command.add_argument("libraries", nargs="+")
     command.set_defaults(run=command_map)
+
+    command = stage("path", "time small designs with OpenSTA against transistor-level runs", command_path, jobs=True)
+    command.add_argument("--sets", nargs="+", default=["sample"],
+                         help="cell sets of data/library.toml (default: sample)")
+    command.add_argument("--designs", nargs="*", help="designs (default: those of data/library.toml)")
+    command.add_argument("--report", default=None, help="write the Markdown report here")
 
     command = stage("compare", "kit error per arc class from signoff's output", command_compare)
     command.add_argument("--config", default="signoff/impact_scan_full.toml")

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # threestate.py   Enable, disable and floating-output decks
 # ---------------------------------------------------------------------------
-from .characterise import (SETTLE_TOLERANCE, SLOTS, arc_deck, deck_setup, edge_result, input_crossing,
+from .characterise import (CHARGE_MEASURES, CHARGES, SETTLE_TOLERANCE, SLOTS, arc_deck, deck_setup, edge_result, input_crossing,
                            point_label, read_point, spare)
 from .corners import Corner
 from .errors import ScanError
@@ -17,8 +17,8 @@ PULL_OHMS = 10e3            # voltage definition: pull toward the other rail
 AC_HZ = 100e6               # second method: small-signal frequency
 OUTPUT_SETTLE_S = 200e-12   # floating-output window after its ramp
 
-EDGE_MEASURES = ("t1", "tstop", "ramp", "cross_mid", "cross_lo", "cross_hi", "initial", "final", "charge")
-DISABLE_MEASURES = ("t1", "tstop", "ramp", "cross_share", "initial", "final", "charge")
+EDGE_MEASURES = ("t1", "tstop", "ramp", "cross_mid", "cross_lo", "cross_hi", "initial", "final") + CHARGE_MEASURES
+DISABLE_MEASURES = ("t1", "tstop", "ramp", "cross_share", "initial", "final") + CHARGE_MEASURES
 
 
 def three_state(cell_arcs: dict) -> bool:
@@ -96,9 +96,22 @@ def output_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: 
 # ---------------------------------------------------------------------------
 # Measurements
 # ---------------------------------------------------------------------------
-def input_capacitance(values: dict, edge: int, vdd: float) -> tuple[str, float]:
+def input_capacitance(values: dict, edge: int, vdd: float, measure: str = "charge") -> tuple[str, float]:
     """The enabling pin's charge over swing, keyed by its own direction."""
-    return ("rise", -values["charge_1"] / vdd) if edge == 1 else ("fall", values["charge_2"] / vdd)
+    if edge == 1:
+        return "rise", -values[f"{measure}_1"] / vdd
+    return "fall", values[f"{measure}_2"] / vdd
+
+
+def pin_charges(values: dict, edge: int, vdd: float, load_scale: float, label: str) -> tuple[str, dict]:
+    """Both charges of the enabling pin over the supply, in library units."""
+    found = {}
+    for kind, measure in zip(CHARGES, CHARGE_MEASURES):
+        pin_direction, charge = input_capacitance(values, edge, vdd, measure)
+        if charge <= 0:
+            raise ScanError(416, f"{label}: input charge of the {pin_direction} edge is not positive")
+        found[kind] = charge / load_scale
+    return pin_direction, found
 
 
 def reduce_enable(measured: dict, context: dict) -> dict:
@@ -111,7 +124,7 @@ def reduce_enable(measured: dict, context: dict) -> dict:
         edge, pin_edge = state["edge"], input_edge(arc, state)
         delay = [[None] * len(loads) for _ in slews]
         slew_table = [[None] * len(loads) for _ in slews]
-        capacitance = [[None] * len(loads) for _ in slews]
+        capacitance = {kind: [[None] * len(loads) for _ in slews] for kind in CHARGES}
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
                 label = point_label(context, arc, state, slew, load)
@@ -122,13 +135,12 @@ def reduce_enable(measured: dict, context: dict) -> dict:
                     raise ScanError(415, f"{label}: {edge} slew is not positive")
                 delay[i][j] = result["delay"] / context["time_scale"]
                 slew_table[i][j] = result["slew"] / context["time_scale"]
-                pin_direction, charge = input_capacitance(values, pin_edge, vdd)
-                if charge <= 0:
-                    raise ScanError(416, f"{label}: input charge of the {pin_direction} edge is not positive")
-                capacitance[i][j] = charge / context["load_scale"]
+                pin_direction, charges = pin_charges(values, pin_edge, vdd, context["load_scale"], label)
+                for kind in CHARGES:
+                    capacitance[kind][i][j] = charges[kind]
         entries.append({"arc": arc_index, "state": state_index,
                         "tables": {f"cell_{edge}": delay, f"{edge}_transition": slew_table},
-                        "capacitance": {pin_direction: capacitance}})
+                        **{kind: {pin_direction: capacitance[kind]} for kind in CHARGES}})
     return {"slews": slews, "loads": loads, "states": entries}
 
 
@@ -163,7 +175,8 @@ def reduce_disable(measured: dict, context: dict) -> dict:
     for index, (arc_index, state_index, state) in enumerate(context["states"]):
         arc = context["arcs"][arc_index]
         edge, pin_edge = state["edge"], input_edge(arc, state)
-        delay, slew_table, capacitance = [], [], []
+        delay, slew_table = [], []
+        capacitance = {kind: [] for kind in CHARGES}
         for i, slew in enumerate(slews):
             label = point_label(context, arc, state, slew, None)
             names = [f"{name}_{pin_edge}" for name in DISABLE_MEASURES]
@@ -177,13 +190,12 @@ def reduce_disable(measured: dict, context: dict) -> dict:
                                      "cannot stand as its transition")
             delay.append([result / context["time_scale"]])
             slew_table.append([result / context["time_scale"]])
-            pin_direction, charge = input_capacitance(values, pin_edge, vdd)
-            if charge <= 0:
-                raise ScanError(416, f"{label}: input charge of the {pin_direction} edge is not positive")
-            capacitance.append([charge / context["load_scale"]])
+            pin_direction, charges = pin_charges(values, pin_edge, vdd, context["load_scale"], label)
+            for kind in CHARGES:
+                capacitance[kind].append([charges[kind]])
         entries.append({"arc": arc_index, "state": state_index,
                         "tables": {f"cell_{edge}": delay, f"{edge}_transition": slew_table},
-                        "capacitance": {pin_direction: capacitance}})
+                        **{kind: {pin_direction: capacitance[kind]} for kind in CHARGES}})
     return {"slews": slews, "loads": context["loads"], "states": entries}
 
 
