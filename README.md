@@ -27,7 +27,7 @@ The tools below must be on the path. The project installs none of them.
 | Tool | Use |
 |---|---|
 | ngspice (45) | every simulation |
-| OpenSTA (`sta`) | reads the written Liberty during sign-off |
+| OpenSTA (`sta`) | reads the written Liberty during sign-off, and times the small designs' paths (`tcl/path.tcl`) |
 | Yosys (with ABC) | maps the small designs onto every written library, and reads the Liberty during sign-off |
 | `signoff` | the project's sign-off |
 
@@ -51,6 +51,7 @@ them for one corner (`CORNER=...`, default typ_1p20V_25C).
 | lib | `impact-scan lib --corner C [--set full]` | `build/lib/C/impact_scan_C.lib` (CI sample) or `build/full/C/impact_scan_C.lib`, each with its tables as JSON |
 | direct | `impact-scan direct --corner C [--set full]` | `direct.json` beside the library: its three-state tables against direct runs at their external loads |
 | map | `impact-scan map LIB ...` | mapped cell counts of each small design on each library (`make map` maps every built one) |
+| path | `impact-scan path --corner C [--sets sample full] [--designs D ...] [--report F]` | `build/paths/C/`: OpenSTA's worst path of each small design against a transistor-level run (`make path-report` writes `reports/path_typ_1p20V_25C.md`) |
 | bench | `impact-scan bench --corner C --cell CELL` | seconds of one core per grid point (`make benchmark` writes `reports/benchmark.md`) |
 | compare | `impact-scan compare --corner C --config F` | `reports/reference_C.md` and a histogram per arc class from signoff's output of configuration F |
 | pending | `impact-scan pending` | prints `signoff/pending` and refuses rows that may not stand there |
@@ -118,7 +119,7 @@ delay, 20 % and 80 % for slew, derate 1, ns and pF at every kit corner).
 | delay | input crossing its threshold to output crossing its threshold |
 | slew | output 20 to 80 % time divided by the derate |
 | load | ideal capacitor on the output equal to the table's `total_output_net_capacitance` |
-| pin capacitance | charge drawn from the switching input's source over the edge's window, over the supply, per edge, at the first grid point, averaged over the pin's side states |
+| pin capacitance | charge drawn from the switching input's source from the start of its ramp until the output crosses its threshold, or until the ramp ends if that is later, over the supply, per edge, at the first grid point, averaged over the pin's side states (section 9) |
 | three-state enable | TE_B moves from its floating level to its driving level with Z at the rail opposite to the level it is driven to; delay and transition as above, at the table's external load |
 | three-state disable | TE_B moves from its driving level to its floating level while a source holds Z at half the supply; delay from TE_B's threshold crossing until the current through Z has fallen to 10 % of its driven value, independent of the load; the transition table repeats the delay |
 | floating output capacitance | charge drawn from a source that ramps Z over the full swing with TE_B high, over the supply, per edge and per level of A; the greater over A's levels is written per edge, and `capacitance` is the mean of the two |
@@ -236,9 +237,10 @@ sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_ebufn_2 and sg13g2_
 the built typ_1p20V_25C library. The locked files are copied from the shared lock with
 `rsync -rl --exclude pending ../shared/lock/ .`. `.ci/run` checks that ngspice, sta and yosys are
 on the path, runs the test command above, builds the CI sample, maps the small designs onto every
-library it wrote, checks the three-state tables against direct runs (`make direct`), runs
+library it wrote, checks the three-state tables against direct runs (`make direct`), times one
+small design's worst path against a transistor-level run (`make path`, section 9), runs
 `signoff run`, writes the kit error per arc class of the CI sample under `build/reports` and prints
-the pending list. It fails when the mapping or the direct-run check fails, when signoff fails, when
+the pending list. It fails when the mapping, the direct-run check or the path stage fails, when signoff fails, when
 the compare step fails, or when a pending row names an accuracy gate (arcs or reference at a built
 corner, the held-out fit, the timed path) or a shipped corner whose Liberty is built.
 
@@ -269,9 +271,10 @@ items are ebufn_2's A and enable items under the 'tool:' rows of section 7, and 
 items are the corners not built yet, all on the pending list.
 
 signoff reads each library with Yosys but maps no design, so mapping is the project's own check.
-`make map` runs `yosys/map.ys` (`synth`, `abc -liberty`, `stat -liberty`) on a 4-bit equality
-comparator and a 4-bit parity tree (`tests/cases/`) for every library under `build/lib`, and
-prints the mapped cell counts. It fails when Yosys or ABC exits non-zero or prints an error, or
+`make map` runs `yosys/map.ys` (`synth`, `abc -liberty`, `stat -liberty`, `write_verilog`) on the
+small designs of `designs/` (a 4-bit equality comparator, a 4-bit parity tree and a 4-bit adder
+whose select picks sum bit 3 or the carry) for every library under `build/lib` and `build/full`,
+and prints the mapped cell counts. It fails when Yosys or ABC exits non-zero or prints an error, or
 when a gate of the design is left unmapped. Yosys keeps a merged SCL copy of each Liberty file in
 the temporary folder, keyed by the file's path and modification time, and maps a library rewritten
 within the same second from that stale copy. The step therefore maps a copy named by the library's
@@ -279,12 +282,12 @@ content hash under `build/map`. The planted fault `tests/faults/one_template.pat
 single 7 by 7 template back on every table, and signoff runs it to show that `make map` fails.
 
 sg13g2_buf_8 and sg13g2_nand2_1 are in the CI sample because ABC cannot map the other cells alone.
-Both designs were mapped on 2026-12-19 onto libraries cut down from the kit's own typ_1p20V_25C
+The comparator and the parity tree were mapped on 2026-12-19 onto libraries cut down from the kit's own typ_1p20V_25C
 file, and ABC's default script (`&nf`) failed on each of them that lacked nand2_1 or buf_8, as the
 table below gives. The project's own library of inv_1, nand2_1 and a21oi_1 fails in the same way
 (`test_library_that_abc_cannot_map_fails`).
 
-| Kit cells in the library | ABC on both designs |
+| Kit cells in the library | ABC on the comparator and the parity tree |
 |---|---|
 | inv_1, a21oi_1 | script did not complete |
 | inv_1, a21oi_1, buf_8 | status 6 (assertion) |
@@ -351,7 +354,75 @@ The written definitions stay, for the reasons given.
 The disable rise class's median rose from 3.50 % to 4.24 % with the rerun of section 4, because
 the finer step moved 0 to Z down by up to 1.0 % and the written values lie below the kit's.
 
-## 9. Packages
+## 9. Timed paths and the input pin capacitance
+
+`impact-scan path` maps each small design of `designs/` onto the written library of a corner (a
+copy named by its content hash) and times it with OpenSTA (`tcl/path.tcl`). The constraints file
+beside each design (`designs/NAME.sdc`) sets a 50 ps input transition on every input and 5 fF on
+every output. The script sets every net's wire load to 0 pF, because the kit's Liberty names a
+default wire load and the written one does not, so both are timed on pin capacitance alone.
+
+The worst path is then simulated at transistor level (`decks/path.sp`). The deck holds the whole
+mapped netlist built from the kit's cell netlists, drives the start input with a straight ramp of
+the same transition, holds every other input at the level of one vector, and loads every output
+as the constraints file does. Each stage's delay is measured on the same run as the path, between
+the threshold crossings of its input and output nodes. The window starts at the ramp plus 100 ps a
+stage plus the output load's settling time, and it is doubled while a path node has not settled
+within 1 % of its rail, at most four times. A path that still has not settled fails.
+
+The vectors are found by evaluating the mapped netlist's logic, with no simulation, over every
+assignment of the other inputs (at most 12 inputs). A vector sensitises the path when every node
+of the path switches and every stage follows its path input at its side levels both before and
+after the start edge. A side input that the start edge also moves (a reconvergent input) is
+allowed only where it never masks the path. Vectors with the same side levels at the path's stages
+are one class. At most 16 classes per start edge are simulated, those of the greatest OpenSTA delay
+under `set_case_analysis`, and the slowest transistor-level run of each start edge is kept. OpenSTA
+then times the same pins for each start edge with the default groups and with case analysis for
+the kept vector. It does so on the written tables under each capacitance definition below and on
+the kit's library of the corner cut to the written cells.
+
+The written input capacitance was first the charge over the whole edge window, which holds the
+full Miller charge of the cell's own output swing. Four definitions are compared on the same paths,
+each per edge at the first grid point and averaged over the pin's side states.
+
+| Definition | Capacitance of an edge |
+|---|---|
+| window | charge drawn from the input's source over the whole window, over the supply |
+| ramp | the same charge while the input ramps |
+| switch | the same charge until the output crosses its threshold, or until the ramp ends if that is later (for TE_B's disabling edge, until the release) |
+| matched | the load that gives a reference driver (sg13g2_inv_1, driven at the first slew of the grid) the same 50 % delay and 20 to 80 % slew as the pin, in the least-squares sense of their relative errors (`decks/input_capacitance.sp` against `decks/driver_reference.sp`) |
+
+The definition that times the paths best is the one with the least greatest path error under case
+analysis over every design, library and start edge. signoff's arcs check compares each rise and fall
+capacitance with its own charge over swing within a factor of 1.35. Written into the CI sample, the
+ramp definition failed it at sg13g2_ebufn_2 A (fall 2.423 fF against 3.298 fF) and sg13g2_buf_8 A
+(fall 7.16 fF against 9.686 fF), and the matched definition at sg13g2_inv_1 A (fall 2.685 fF against
+3.749 fF) and sg13g2_ebufn_2 A. `data/library.toml` lists both as refused, and the written
+definition is the best of the others. The table below gives the figures of
+`reports/path_typ_1p20V_25C.md` (`make path-report` at commit 28a7240) over the three designs on
+the CI sample and on the full build.
+
+| Definition | Greatest path error, case analysis (%) | Mean magnitude, case analysis (%) | Failed by signoff |
+|---|---|---|---|
+| switch (written) | 8.6 | 4.0 | no |
+| ramp | 9.7 | 5.5 | yes |
+| matched | 10.9 | 5.7 | yes |
+| window (release 1) | 14.1 | 3.7 | no |
+
+The window definition's greatest errors come from add4sel, whose falling start read +14.1 % (CI
+sample) and +13.1 % (full build, +19.0 % with the default groups). The switch definition reads
++6.5 % and +8.6 % there, and the kit's library +7.0 % and +12.5 %. Most of the rest of the full
+build's add4sel error lies in one stage. b[2] drives the path and, directly, A2 of the a21oi_1
+whose B1 is on the path, with A1 low. At transistor level A2 has fallen long before B1 does, so both
+pull-up devices conduct when B1 arrives and the stage reads 65.4 ps. OpenSTA cannot set A2 by case
+analysis, because A2 is the start itself, and it takes the slower of the two B1 groups (97.9 ps
+with the switch definition, 106.2 ps with the kit's library). On the comparator and the parity tree
+mapped onto the CI sample, whose paths hold only inv_1 and nand2_1 stages, the window definition
+reads within 0.7 % and the switch definition 4.3 to 5.9 % fast, close to the kit's 3.6 to 4.6 %.
+
+CI runs `make path`, the path stage on add4sel mapped onto the CI sample, and prints its errors.
+
+## 10. Packages
 
 The Python packages are pinned in `requirements.lock` and come from PyPI. Liberty is read and
 written with liberty-parser 0.0.29, and the histograms are drawn with matplotlib 3.11.2.
