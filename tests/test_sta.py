@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from impact_scan import kit, sta
+from impact_scan import corners, sta
 from impact_scan.corners import ROOT
 from impact_scan.errors import ScanError
 from impact_scan.grids import interpolate
@@ -328,7 +328,7 @@ def test_missing_input_file_fails(tmp_path, name):
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def kit_liberty():
-    return Path(kit.load_kit("typ_1p20V_25C")["liberty"])
+    return corners.kit_file("liberty", corner="typ_1p20V_25C")
 
 
 @pytest.fixture(scope="module")
