@@ -5,7 +5,8 @@ Design review
 The findings below are kept with their failing case, severity, the fix or the reason for none,
 and the test or run that covers them. Findings O, L, B and P come from the review of the plan.
 Findings S come from a second review of the plan, findings C from the review of the changes
-after the first landing, and findings D were found while building release 1. A part that is not built yet is named, and it stands on ``signoff/pending``.
+after the first landing, findings D were found while building release 1, and findings E come from
+the review of the release 2 plan. A part that is not built yet is named, and it stands on ``signoff/pending``.
 
 1. Ordinary operation
 =====================
@@ -460,3 +461,72 @@ The last table holds the findings made while release 1 was built.
        their own worst, and the direct columns hold judged items only.
      - ``test_tool_row_item_is_counted_apart_with_its_own_worst``,
        ``test_row_of_another_configuration_check_or_reason_leaves_the_item_judged``
+   * - D19
+     - The written input capacitance was the charge over the whole edge window, which holds the
+       full Miller charge of the cell's own output swing (sg13g2_inv_1 A 3.749 fF against the
+       kit's 2.867 fF). OpenSTA timed add4sel's falling start on the full build 13.1 % slow
+       under case analysis and 19.0 % slow with the default groups.
+     - high
+     - Four definitions are ranked on the paths of three designs mapped onto the CI sample and
+       the full build. The written one is the switching charge (until the output crosses its
+       threshold, or the ramp ends if later), whose greatest path error is 8.6 % against 14.1 %
+       for the whole window.
+     - ``reports/path_typ_1p20V_25C.md``;
+       ``test_each_charge_against_its_own_run``,
+       ``test_written_capacitance_of_each_edge_holds_that_edge_own_measurement``
+   * - D20
+     - The charge while the input ramps and the delay-matched capacitance leave out Miller
+       charge that arrives after a fast input edge. signoff's arcs check (a factor of 1.35
+       against charge over swing) failed the ramp charge at sg13g2_buf_8 A (fall 7.16 fF
+       against 9.686 fF) and sg13g2_ebufn_2 A, and the matched one at sg13g2_inv_1 A (fall
+       2.685 fF against 3.749 fF) and sg13g2_ebufn_2 A.
+     - medium
+     - Neither is written. ``data/library.toml`` lists them as refused with the items that
+       failed, and the path stage names the best definition that is not refused.
+     - ``signoff run`` on the CI sample, arcs check;
+       ``test_best_definition_that_signoff_did_not_refuse_is_accepted``
+   * - D21
+     - On the full build, b[2] starts add4sel's worst path and also drives A2 of the a21oi_1
+       whose B1 lies on the path. A rule that holds every side input steady finds no vector,
+       so OpenSTA's worst path would read as a false path.
+     - medium
+     - A side input that the start also moves is allowed where the stage follows its path
+       input at the side levels both before and after the edge, so it never masks the path. 24
+       vectors in 9 classes sensitise the path, and 12 that mask it are left out.
+     - ``test_worst_adder_path_is_sensitised_with_its_start_moving_a_side_input``,
+       ``test_path_with_a_masking_reconvergent_input_has_two_classes_and_four_excluded_vectors``
+   * - D22
+     - At that a21oi_1 stage A2 has fallen long before B1 does, so both pull-up devices conduct
+       and the stage reads 65.4 ps at transistor level. OpenSTA cannot set A2 by case analysis,
+       because A2 is the start itself, and takes the slower B1 group (97.9 ps written, 106.2 ps
+       with the kit's library).
+     - low
+     - None. Taking the slowest group that the known levels allow is OpenSTA's rule, and it
+       reads late. The report gives the stage under every definition and the kit's library.
+     - ``reports/path_typ_1p20V_25C.md``, section 5
+
+8. Release 2 plan
+=================
+
+The last table holds the findings of the review of the release 2 plan that are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E4
+     - An exhaustive transistor-level search of side inputs blows the path budget. 8 inputs
+       give 2^7 vectors on each of two edges, 256 whole-design transients of 2 to 5 core-s,
+       4 to 11 min on 2 cores per design and corner.
+     - high
+     - Sensitising vectors are found by evaluating the mapped netlist's logic, and at most 16
+       classes per start edge are simulated, those of the greatest OpenSTA delay under case
+       analysis. In ``.ci/run`` at bc203bc on 2 cores, the path stage on add4sel mapped onto
+       the CI sample (3 classes per start edge, 6 whole-design transients, OpenSTA on five
+       libraries) took 10 s of a 3 min 55 s run.
+     - ``make path`` in ``.ci/run``; ``test_seventeen_classes_keep_sixteen_and_drop_the_least_delay``

@@ -41,6 +41,23 @@ def test_matched_load_against_the_closed_form_of_straight_curves():
     assert expected == pytest.approx(2.5901, abs=1e-4)
 
 
+def test_crossing_and_matched_load_in_the_last_interval():
+    """Delay 10 + 2 C and slew 5 + 4 C ps over loads up to 8 fF. 25 ps of delay
+    lies at 7.5 fF, and 25 ps with 35 ps of slew match 7.5 fF together."""
+    points = straight(10, 2, 5, 4)
+    assert crossing(points, "delay", 25 * PS, "hand") == pytest.approx(7.5)
+    assert matched_load(points, 25 * PS, 35 * PS, "hand") == pytest.approx(7.5)
+
+
+def test_curve_whose_intervals_differ_is_read_in_the_right_interval():
+    """Delay steps of 1, 3 and 6 ps over loads 1, 2, 3 and 5 fF."""
+    points = [{"load_ff": load, "delay": delay * PS, "slew": delay * PS}
+              for load, delay in ((1, 10), (2, 11), (3, 14), (5, 20))]
+    assert crossing(points, "delay", 10.5 * PS, "hand") == pytest.approx(1.5)
+    assert crossing(points, "delay", 13 * PS, "hand") == pytest.approx(2 + 2 / 3)
+    assert crossing(points, "delay", 17 * PS, "hand") == pytest.approx(4.0)
+
+
 def test_matched_load_of_a_pin_that_both_curves_agree_on_is_that_load():
     points = straight(10, 2, 5, 4)
     assert matched_load(points, 18 * PS, 21 * PS, "hand") == pytest.approx(4.0)

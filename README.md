@@ -398,7 +398,9 @@ capacitance with its own charge over swing within a factor of 1.35. Written into
 ramp definition failed it at sg13g2_ebufn_2 A (fall 2.423 fF against 3.298 fF) and sg13g2_buf_8 A
 (fall 7.16 fF against 9.686 fF), and the matched definition at sg13g2_inv_1 A (fall 2.685 fF against
 3.749 fF) and sg13g2_ebufn_2 A. `data/library.toml` lists both as refused, and the written
-definition is the best of the others. The table below gives the figures of
+definition is the best of the others. With it, every capacitance item of the arcs check passed on
+the full build (`signoff run signoff/impact_scan_full.toml` at commit bc203bc, 248 of 257 arcs
+items, the nine open ones being the 'tool:' items of section 7). The table below gives the figures of
 `reports/path_typ_1p20V_25C.md` (`make path-report` at commit 28a7240) over the three designs on
 the CI sample and on the full build.
 
