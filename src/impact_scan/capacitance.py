@@ -67,13 +67,19 @@ def pin_states(cell_arcs: dict, pin: str) -> list[dict]:
     return found
 
 
+def first_point(name: str, cell: dict, cell_arcs: dict, grid: tuple[list[float], list[float]] | None) -> tuple:
+    """First slew and first simulated load of the cell's grid."""
+    slews, loads = grid or cell_grid(name, cell, cell_output(name, cell_arcs))
+    return slews[0], loads[0]
+
+
 def pin_deck(name: str, cell: dict, cell_arcs: dict, pin: str, corner: Corner, header: dict,
              grid: tuple[list[float], list[float]] | None, kit_cells: dict) -> Deck:
     """The pin on the reference driver under each of its side states, the
     output loaded with the first load of the grid."""
     output = cell_output(name, cell_arcs)
-    slews, loads = grid or cell_grid(name, cell, output)
-    values, context = driver_values(corner, header, slews[0], kit_cells)
+    slew, load = first_point(name, cell, cell_arcs, grid)
+    values, context = driver_values(corner, header, slew, kit_cells)
     inputs = [item for item in cell_arcs["inputs"] if item != pin]
     if len(inputs) > SLOTS:
         raise ScanError(405, f"{name} has {len(inputs) + 1} inputs; the capacitance deck holds {SLOTS} others")
@@ -84,7 +90,7 @@ def pin_deck(name: str, cell: dict, cell_arcs: dict, pin: str, corner: Corner, h
         levels = [str(state[inputs[slot]]) if slot < len(inputs) else "0" for state in states]
         values[f"level{slot}"] = spare(levels)
     values.update({"cell": name, "pin": pin, "ports": " ".join(nodes[port] for port in cell["ports"]),
-                   "load": f"{loads[0] * context['load_scale']:g}"})
+                   "load": f"{load * context['load_scale']:g}"})
     text = fill("input_capacitance.sp", values)
     label = f"{name} pin {pin} on {DRIVER} at {corner.name}"
     context.update({"states": states, "label": label})

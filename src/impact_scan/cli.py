@@ -49,8 +49,7 @@ def characterise_corner(corner_name: str, cells: list[str], workers: int | None)
         decks[name] = threestate.cell_decks(name, cell, arc_data[name], corner, kit_data["header"], grid)
         pin_decks[name] = capacitance.cell_decks(name, cell, arc_data[name], corner, kit_data["header"], grid,
                                                  kit_data["cells"])
-        first_slews[name] = (grid or characterise.cell_grid(name, cell, characterise.cell_output(
-            name, arc_data[name])))[0][0]
+        first_slews[name] = capacitance.first_point(name, cell, arc_data[name], grid)[0]
     slews = sorted(set(first_slews.values()))
     references = [capacitance.reference_deck(corner, kit_data["header"], slew, kit_data["cells"]) for slew in slews]
     sessions = runner.run_groups(list(decks.values()) + list(pin_decks.values()) + [references], workers)
