@@ -14,8 +14,8 @@ SAMPLE  := liberty/impact_scan_typ_1p20V_25C.lib
 # copy of the project (a planted-fault run) would import the original's.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all lib kit arcs grids map direct direct-full path path-report sample test benchmark signoff signoff-full \
-        compare clean
+.PHONY: all lib kit arcs grids map direct direct-full path path-report peer peer-venv sample test benchmark \
+        signoff signoff-full compare clean
 
 # The CI sample at one corner
 lib: arcs
@@ -59,6 +59,23 @@ path: $(STAMP)
 path-report: all lib
 	$(SCAN) path --corner typ_1p20V_25C --sets sample full --report reports/path_typ_1p20V_25C.md
 
+# CharLib on the full build's combinational cells at one corner, in an
+# environment of its own (it needs numpy<2 and an older liberty-parser)
+PEER_CORNER := typ_1p20V_25C
+PEER_VENV   := build/peer/venv
+PEER_STAMP  := $(PEER_VENV)/installed
+
+peer: $(PEER_STAMP)
+	$(MAKE) all CORNERS=$(PEER_CORNER)
+	$(SCAN) peer --corner $(PEER_CORNER) --report reports/charlib_$(PEER_CORNER).md
+
+peer-venv: $(PEER_STAMP)
+
+$(PEER_STAMP): requirements-peer.lock
+	$(PYTHON) -m venv $(PEER_VENV)
+	$(PEER_VENV)/bin/pip install --quiet --no-deps -r requirements-peer.lock
+	touch $@
+
 # Midpoint refinement of the index grids. It runs only in the full build,
 # and its results are committed under grids/.
 grids: arcs
@@ -72,8 +89,11 @@ sample:
 test: $(STAMP)
 	$(VENV)/bin/pytest -q
 
+# The paired figures against CharLib are rows of a whole-process timing run,
+# kept in reports/benchmark_charlib.txt with the run that made them
 benchmark: arcs
-	$(SCAN) bench --corner $(CORNER) --cell sg13g2_a21oi_1 > reports/benchmark.md
+	$(SCAN) bench --corner typ_1p20V_25C --cell sg13g2_a21oi_1 --paired reports/benchmark_charlib.txt \
+	    > reports/benchmark.md
 
 signoff: lib
 	$(MAKE) direct

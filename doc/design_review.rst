@@ -504,6 +504,43 @@ The last table holds the findings made while release 1 was built.
      - None. Taking the slowest group that the known levels allow is OpenSTA's rule, and it
        reads late. The report gives the stage under every definition and the kit's library.
      - ``reports/path_typ_1p20V_25C.md``, section 5
+   * - D23
+     - CharLib evaluates ``!`` as Python's ``not``, which binds looser than ``&``. Written as
+       ``(!S&A0)|(S&A1)``, sg13g2_mux2_1's function read as ``!(S&A0)|(S&A1)``, its generated
+       vectors held edges that the cell does not make, and the launcher's check refused the run
+       (IS-1104).
+     - high
+     - Every negation inside an expression is bracketed, and the vector check stays before each
+       run.
+     - ``test_charlib_evaluates_each_written_function_as_the_kit_does``,
+       ``test_an_unbracketed_negation_is_read_otherwise_by_charlib``,
+       ``test_vectors_on_operands_in_another_order_are_caught``
+   * - D24
+     - ``.options rshunt = 1e9``, which silences ngspice's gmin-stepping notes for PySpice,
+       moved CharLib's delay of sg13g2_nor3_2 A falling at 0.174 ns and 1 fF from 103.6 to
+       108.9 ps (+5.1 %), so every light-load point would read as a disagreement.
+     - high
+     - CharLib runs without the shunt, and the launcher takes exactly the two gmin-stepping
+       notes as notes. The shunt's effect on delay, transition and pin capacitance is measured
+       on CharLib's own circuits in batch and printed in the report.
+     - ``test_only_the_gmin_stepping_notes_are_notes``,
+       ``test_batch_delay_gives_charlib_table_value``; ``make peer``, report section 6
+   * - D25
+     - CharLib's time step is a quarter of the least fed slew, so a point's delay depends on
+       the grid. With the shunt, sg13g2_nor3_2 A at 0.174 ns and 1 fF read 111.6 ps on a grid of
+       that point alone and 108.9 ps on the kit grid (108.7 ps at a 1 ps step).
+     - low
+     - CharLib is run on each cell's whole kit grid, and the batch decks take CharLib's step
+       from the fed grid.
+     - ``test_batch_delay_gives_charlib_table_value``
+   * - D26
+     - The kit's group without a condition repeats the tables of one ``when`` group, the faster
+       state for sg13g2_xor2_1 A and B, where the written default group takes the slowest state
+       per point. Against the kit's default group the written xor2_1 delay reads up to +109 %.
+     - low
+     - None. The written default group is a worst-case group by design (section 3 of the
+       README). The peer report names each kit group that repeats a ``when`` group.
+     - ``test_a_default_group_that_repeats_a_conditional_group_is_named``; report section 4
 
 8. Release 2 plan
 =================

@@ -9,11 +9,11 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import (__version__, arcs, capacitance, characterise, compare, corners, direct, grids, kit, liberty, mapping,
-               path_report, path_stage, pending, runner, spice, threestate)
+from . import (__version__, arcs, bench, capacitance, characterise, compare, corners, direct, grids, kit, liberty,
+               mapping, path_report, path_stage, peer, peer_report, pending, runner, spice, threestate)
 from .corners import BUILD
 from .errors import ScanError
-from .files import write_json
+from .files import read_json, write_json
 
 
 def library_cells(arguments) -> list[str]:
@@ -158,6 +158,10 @@ Each grid point is two transients, one for each input edge, each from its own op
 | core seconds | {core:.1f} |
 | wall seconds | {wall:.1f} |
 | core seconds per point | {core / points:.3f} |""")
+    if arguments.paired:
+        grid = len(slews) * len(loads)
+        print(bench.paired_text(bench.read_paired(Path(arguments.paired)), name, len(cell_arcs["arcs"]) * grid,
+                                bench.written_groups(cell_arcs) * grid))
 
 
 def command_map(arguments) -> None:
@@ -205,6 +209,33 @@ def command_path(arguments) -> None:
         print(f"path: report -> {arguments.report}")
 
 
+def command_peer(arguments) -> None:
+    corner = corners.corner(arguments.corner)
+    kit_data = kit.load_kit(corner.name)
+    cells = library_cells(arguments)
+    path = peer.FOLDER / corner.name / "peer.json"
+    if arguments.no_run:
+        stage = read_json(path, 1126, f"run 'impact-scan peer --corner {corner.name}'")
+    else:
+        runnable, refused = peer.peer_cells(kit_data, cells)
+        started = time.time()
+        results = peer.run_cells(kit_data, runnable, corner, arguments.jobs)
+        stage = {"corner": corner.name, "seconds": round(time.time() - started, 1),
+                 "run": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
+                 "cells": results, "refused": refused}
+        write_json(path, stage)
+    for name, result in stage["cells"].items():
+        print(f"peer: {name}: {result.get('library') or 'FAILED ' + result['error']}")
+    for name, reason in stage["refused"].items():
+        print(f"peer: {name}: not run, {reason}")
+    print(f"peer: {len(stage['cells'])} cells at {corner.name} in {stage['seconds']} s -> {path}")
+    if arguments.report:
+        own = corners.cell_set("full").folder / corner.name / f"{corners.library_name(corner.name)}.lib"
+        command = f"impact-scan peer --corner {corner.name} --report {arguments.report}"
+        Path(arguments.report).write_text(peer_report.report_text(stage, kit_data, own, command))
+        print(f"peer: report -> {arguments.report}")
+
+
 def command_compare(arguments) -> None:
     corner = corners.corner(arguments.corner)
     path = compare.compare(corner.name, Path(arguments.config), arcs.load_arcs(), Path(arguments.out))
@@ -241,8 +272,9 @@ def parser() -> argparse.ArgumentParser:
         .add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
     command = stage("direct", "check written three-state tables against direct runs", command_direct, jobs=True)
     command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
-    stage("bench", "time one uncached arc session", command_bench) \
-        .add_argument("--cell", default="sg13g2_a21oi_1")
+    command = stage("bench", "time one uncached arc session", command_bench)
+    command.add_argument("--cell", default="sg13g2_a21oi_1")
+    command.add_argument("--paired", default=None, help="figure rows of a paired run against CharLib")
 
     command = commands.add_parser("map", help="map the small designs onto written libraries with Yosys")
     command.add_argument("libraries", nargs="+")
@@ -253,6 +285,10 @@ def parser() -> argparse.ArgumentParser:
                          help="cell sets of data/library.toml (default: sample)")
     command.add_argument("--designs", nargs="*", help="designs (default: those of data/library.toml)")
     command.add_argument("--report", default=None, help="write the Markdown report here")
+
+    command = stage("peer", "run CharLib on the same cells, grid and corner", command_peer, cells=True, jobs=True)
+    command.add_argument("--report", default=None, help="write the Markdown report here")
+    command.add_argument("--no-run", action="store_true", help="report on the last run of the corner")
 
     command = stage("compare", "kit error per arc class from signoff's output", command_compare)
     command.add_argument("--config", default="signoff/impact_scan_full.toml")

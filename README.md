@@ -52,7 +52,8 @@ them for one corner (`CORNER=...`, default typ_1p20V_25C).
 | direct | `impact-scan direct --corner C [--set full]` | `direct.json` beside the library: its three-state tables against direct runs at their external loads |
 | map | `impact-scan map LIB ...` | mapped cell counts of each small design on each library (`make map` maps every built one) |
 | path | `impact-scan path --corner C [--sets sample full] [--designs D ...] [--report F]` | `build/paths/C/`: OpenSTA's worst path of each small design against a transistor-level run (`make path-report` writes `reports/path_typ_1p20V_25C.md`) |
-| bench | `impact-scan bench --corner C --cell CELL` | seconds of one core per grid point (`make benchmark` writes `reports/benchmark.md`) |
+| bench | `impact-scan bench --corner C --cell CELL [--paired F]` | seconds of one core per grid point, and the paired figures against CharLib of file F (`make benchmark` writes `reports/benchmark.md`) |
+| peer | `impact-scan peer --corner C [--report F]` | `build/peer/C/`: CharLib's Liberty of each combinational cell (`make peer` writes `reports/charlib_typ_1p20V_25C.md`) |
 | compare | `impact-scan compare --corner C --config F` | `reports/reference_C.md` and a histogram per arc class from signoff's output of configuration F |
 | pending | `impact-scan pending` | prints `signoff/pending` and refuses rows that may not stand there |
 
@@ -424,7 +425,47 @@ reads within 0.7 % and the switch definition 4.3 to 5.9 % fast, close to the kit
 
 CI runs `make path`, the path stage on add4sel mapped onto the CI sample, and prints its errors.
 
-## 10. Packages
+## 10. CharLib as a peer
+
+`make peer` runs CharLib 1.0.0 on every combinational cell of the full build at typ_1p20V_25C, on
+each cell's kit grid, and writes `reports/charlib_typ_1p20V_25C.md`. The report sets CharLib's
+tables beside impact-scan's full build and the kit's Liberty, and lists every table point where
+CharLib and impact-scan differ by more than 5 % and 2 ps. It is a list, not a gate. sg13g2_ebufn_2
+is not run, because CharLib has no three-state support, and it stands on the pending list.
+
+CharLib runs in an environment of its own (`build/peer/venv` from `requirements-peer.lock`),
+because it needs numpy below 2 and liberty-parser 0.0.16. Each cell runs in one process and in a
+run folder of its own under `build/peer/C/CELL/`. The folder holds the kit's `.spiceinit`, without
+which CharLib's shared-library ngspice does not load the kit's OSDI models, and the cell's own
+subcircuit, because CharLib finds a subcircuit by a substring of the cell's name
+(sg13g2_inv_1 is also in sg13g2_inv_16). The launcher (`python -m impact_scan.charlib_launch`,
+started by `impact-scan peer`) deals with the items below before it calls CharLib, and edits no
+installed file.
+
+| Item | Treatment |
+|---|---|
+| operand order | CharLib maps stored test vectors onto a function's operands in an order that follows Python's hash seed. `PYTHONHASHSEED` is pinned in `data/peer.toml`, and each cell's vectors are evaluated against its function before the run. A cell whose vectors do not follow its function fails (IS-1104). |
+| negation | CharLib evaluates `!` as Python's `not`, which binds looser than `&`, so `(!S&A0)` would read as `!(S&A0)`. Every negation inside an expression is bracketed. |
+| `.meas` results | PySpice 1.5 returns no `.meas` results from ngspice 45. PySpice is patched in memory to read the `name = value` lines that ngspice prints for the simulation's own measures. |
+| gmin-stepping notes | PySpice 1.5 takes every stderr line as an error, and ngspice prints two notes there when the operating point of CharLib's input-capacitance circuit needs gmin stepping. The launcher takes exactly those two as notes, and an error that follows a failed stepping still fails the run. |
+
+A `.options rshunt = 1e9` among CharLib's models also silences the notes, but it moves delays. CharLib's
+own delay circuit for sg13g2_nor3_2 A falling at 0.174 ns and 1 fF, run in batch with and without
+the option (`decks/peer_delay.sp`), gave 108.9 and 103.6 ps, and impact-scan's arc deck gives
+103.5 ps. The same pin's capacitance by CharLib's AC fit (`decks/peer_input_ac.sp`) moved by
+-0.12 %. The figures are those of the report's section 6.
+
+CharLib's input ramp runs rail to rail over its slew value, so each 20 to 80 % kit index is fed
+divided by 0.6 and CharLib's written index is divided back before it is compared with the grid.
+CharLib writes one timing group per related pin, from the side state of greatest mean delay over
+the grid, and it is compared with impact-scan's default group. Its `capacitance` is the slope of the
+pin's AC admittance at the DC operating point, set beside impact-scan's charge over swing.
+
+## 11. Packages
 
 The Python packages are pinned in `requirements.lock` and come from PyPI. Liberty is read and
 written with liberty-parser 0.0.29, and the histograms are drawn with matplotlib 3.11.2.
+
+The peer environment is pinned in `requirements-peer.lock` and also comes from PyPI. CharLib's
+documentation asks for a fork of PySpice that is not on PyPI. PySpice 1.5, the nearest release
+that PyPI serves, is used instead, with the launcher's in-memory patches above.
