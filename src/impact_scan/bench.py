@@ -52,12 +52,15 @@ def speed_per_point(ratio: float, peer_points: int, own_points: int) -> float:
 def paired_text(paired: dict, cell: str, peer_points: int, own_points: int) -> str:
     rows = paired["rows"]
     lines = ["", "## Paired against CharLib", "",
-             *paired["notes"], "",
+             "The figures below come from this run.", "",
+             *[f"- {note}" for note in paired["notes"]], "",
              "The two commands ran in turn, one process each, uncached, and each ratio is taken pair by pair.",
-             f"A table point is one slew and load of one written timing group of {cell}: CharLib writes one group",
-             f"per related pin ({peer_points} points), impact-scan its conditional and default groups ({own_points} "
-             "points). Figures are medians, with the least and greatest in brackets.", "",
-             "| Figure | CharLib | impact-scan | CharLib / impact-scan | Per table point |", "|---|---|---|---|---|"]
+             "CharLib's process also runs its input-capacitance analyses, where impact-scan bench runs the",
+             f"arc session alone. A table point is one slew and load of one written timing group of {cell}. CharLib",
+             f"writes one group per related pin ({peer_points} points), impact-scan its conditional and default",
+             f"groups ({own_points} points). Figures are medians, with the least and greatest in brackets. The kit",
+             "agreement of both on the same cell is in section 4 of `reports/charlib_typ_1p20V_25C.md`.", "",
+             "| Figure | CharLib | impact-scan | CharLib / impact-scan | The same per table point |", "|---|---|---|---|---|"]
     for kind, label in (("cpu", "core seconds"), ("wall", "wall seconds")):
         a, b, ratio = rows[f"A {kind} s"], rows[f"B {kind} s"], rows[f"A/B {kind}"]
         lines.append(f"| {label} | {a[1]:.1f} ({a[0]:.1f} to {a[2]:.1f}) | {b[1]:.1f} ({b[0]:.1f} to {b[2]:.1f}) | "

@@ -6,12 +6,33 @@ Each grid point is two transients, one for each input edge, each from its own op
 
 | Figure | Value |
 |---|---|
-| run | 2026-12-19 22:12 UTC |
-| processor | Intel(R) Xeon(R) Processor @ 2.00GHz |
+| run | 2026-12-20 05:10 UTC |
+| processor | AMD EPYC |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | side states | 5 |
 | grid | 7 slews by 7 loads |
 | points | 245 |
-| core seconds | 49.4 |
-| wall seconds | 49.5 |
-| core seconds per point | 0.201 |
+| core seconds | 19.5 |
+| wall seconds | 19.6 |
+| core seconds per point | 0.080 |
+
+## Paired against CharLib
+
+The figures below come from this run.
+
+- Whole-process figures of a paired run from 04:54 to 05:09 UTC on 2026-12-20, both commands pinned to one core of an AMD EPYC machine with 8 cores
+- A: CharLib 1.0.0 through python -m impact_scan.charlib_launch (launcher of commit b3c33cf) on sg13g2_a21oi_1 at typ_1p20V_25C, on the 7 by 7 kit grid
+- B: impact-scan bench --corner typ_1p20V_25C --cell sg13g2_a21oi_1, uncached, on the same grid
+- 3 pairs, A and B in turn, no warm-up run
+
+The two commands ran in turn, one process each, uncached, and each ratio is taken pair by pair.
+CharLib's process also runs its input-capacitance analyses, where impact-scan bench runs the
+arc session alone. A table point is one slew and load of one written timing group of sg13g2_a21oi_1. CharLib
+writes one group per related pin (147 points), impact-scan its conditional and default
+groups (294 points). Figures are medians, with the least and greatest in brackets. The kit
+agreement of both on the same cell is in section 4 of `reports/charlib_typ_1p20V_25C.md`.
+
+| Figure | CharLib | impact-scan | CharLib / impact-scan | The same per table point |
+|---|---|---|---|---|
+| core seconds | 225.0 (218.4 to 229.6) | 20.6 (20.1 to 20.8) | 11.02 (10.62 to 11.21) | 22.0 |
+| wall seconds | 225.1 (218.4 to 229.7) | 20.6 (20.1 to 20.9) | 11.02 (10.60 to 11.19) | 22.0 |
