@@ -455,6 +455,18 @@ the option (`decks/peer_delay.sp`), gave 108.9 and 103.6 ps, and impact-scan's a
 103.5 ps. The same pin's capacitance by CharLib's AC fit (`decks/peer_input_ac.sp`) moved by
 -0.12 %. The figures are those of the report's section 6.
 
+The run of `make peer` at commit 829d40e gave the figures below, from
+`reports/charlib_typ_1p20V_25C.md` and `reports/benchmark.md`.
+
+| Figure | Value |
+|---|---|
+| cells run | 7 of 8, sg13g2_ebufn_2 not run |
+| table points within 5 % or 2 ps of impact-scan | every point of inv_1, nand2_1, a21oi_1, nor3_2 and buf_8 |
+| disagreements | 62 at mux2_1 and 41 at xor2_1, each matching one of impact-scan's `when` groups (one group per pin) |
+| median kit difference over every compared table | 3.1 % for CharLib and for impact-scan |
+| pin capacitance, CharLib against impact-scan | 5.5 to 33.7 % lower on every pin |
+| time per table point on sg13g2_a21oi_1, CharLib over impact-scan | 22.0 (11.0 for the whole process) |
+
 CharLib's input ramp runs rail to rail over its slew value, so each 20 to 80 % kit index is fed
 divided by 0.6 and CharLib's written index is divided back before it is compared with the grid.
 CharLib writes one timing group per related pin, from the side state of greatest mean delay over
