@@ -375,3 +375,8 @@ def test_pin_capacitance_is_read_in_ff_and_a_missing_one_fails():
         peer.pin_capacitances(parse_liberty(text), "sg13g2_a21oi_1", "fixture")
     with pytest.raises(ScanError, match="IS-1132"):
         peer.pin_capacitances(library, "sg13g2_inv_1", "fixture")
+
+
+def test_kit_header_feeds_each_slew_divided_by_the_twenty_to_eighty_share(kit_typ):
+    # slew thresholds 20 and 80 %, no derate: 1 / 0.6
+    assert peer.slew_factor(kit_typ["header"]) == pytest.approx(1 / 0.6, rel=1e-12)

@@ -62,6 +62,13 @@ def peer_slew(index: float, time_scale: float, derate: float, share: dict) -> fl
     return index * ramp_per_slew(time_scale, derate, share) / time_scale
 
 
+def slew_factor(header: dict) -> float:
+    """CharLib's slew value per kit index value."""
+    time_scale, _ = units(header)
+    thresholds = header["thresholds"]
+    return peer_slew(1.0, time_scale, thresholds["slew_derate_from_library"], shares(thresholds))
+
+
 def peer_cells(kit_data: dict, cells: list[str]) -> tuple[list[str], dict[str, str]]:
     """Cells CharLib can run, and those it cannot with the reason."""
     runnable, refused = [], {}
@@ -80,15 +87,12 @@ def cell_entry(name: str, cell: dict, header: dict) -> dict:
     if len(outputs) != 1:
         raise ScanError(1120, f"{name} has outputs {outputs}; the peer runs cells with one output")
     output = outputs[0]
-    time_scale, _ = units(header)
-    share = shares(header["thresholds"])
-    derate = header["thresholds"]["slew_derate_from_library"]
+    factor = slew_factor(header)
     slews, loads = cell_grid(name, cell, output)
     function = Function(cell["pins"][output]["function"])
     return {"netlist": f"{name}.spice", "area": cell["area"], "inputs": inputs, "outputs": [output],
             "functions": [f"{output}={charlib_function(function)}"],
-            "slews": [float(f"{peer_slew(slew, time_scale, derate, share):.6g}") for slew in slews],
-            "loads": list(loads)}
+            "slews": [float(f"{slew * factor:.6g}") for slew in slews], "loads": list(loads)}
 
 
 def configuration(kit_data: dict, name: str, corner: Corner) -> dict:

@@ -7,7 +7,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import corners, peer
-from .characterise import TABLES, cell_grid, ramp_per_slew, shares, units
+from .characterise import TABLES, cell_grid
 from .compare import project_commit, time_scale_ps
 from .corners import kit_file
 from .kit import read_liberty
@@ -23,12 +23,6 @@ CAUSE_NOTES = {
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-def slew_factor(header: dict) -> float:
-    time_scale, _ = units(header)
-    thresholds = header["thresholds"]
-    return ramp_per_slew(time_scale, thresholds["slew_derate_from_library"], shares(thresholds)) / time_scale
-
-
 def compare_cells(stage: dict, kit_data: dict, own_path: Path) -> dict:
     limits = peer.settings()
     corner = stage["corner"]
@@ -36,7 +30,7 @@ def compare_cells(stage: dict, kit_data: dict, own_path: Path) -> dict:
     kit_library = read_liberty(kit_file("liberty", corner=corner))
     own_scale = time_scale_ps(own_library, str(own_path))
     kit_scale = time_scale_ps(kit_library, f"kit Liberty at {corner}")
-    factor = slew_factor(kit_data["header"])
+    factor = peer.slew_factor(kit_data["header"])
     cells = {}
     for name, result in stage["cells"].items():
         if "error" in result:
@@ -51,8 +45,9 @@ def compare_cells(stage: dict, kit_data: dict, own_path: Path) -> dict:
             name, peer.read_peer(path, name, slews, loads, factor),
             peer.library_groups(own_library, name, own_scale, slews, loads, str(own_path)),
             kit_groups, slews, loads, limits)
+        peer_library = parse_liberty(path.read_text())
         cells[name] = {"points": points, "kit_repeats": peer.repeated_groups(kit_groups),
-                       "capacitance": {"peer": peer.pin_capacitances(parse_liberty(path.read_text()), name, str(path)),
+                       "capacitance": {"peer": peer.pin_capacitances(peer_library, name, str(path)),
                                        "own": peer.pin_capacitances(own_library, name, str(own_path)),
                                        "kit": peer.pin_capacitances(kit_library, name, "kit Liberty")}}
     return {"limits": limits, "factor": factor, "cells": cells}
