@@ -2,11 +2,13 @@
 # Makefile   Stages of impact-scan
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3.11
-CORNER  ?= typ_1p20V_25C
-CORNERS ?= typ_1p20V_25C
 VENV    := .venv
 SCAN    := $(VENV)/bin/impact-scan
 STAMP   := $(VENV)/installed
+
+# Corners of the full build, its direct-run check and its report: every
+# corner with a kit Liberty, or names given on the command line
+CORNERS ?= shipped
 
 SAMPLE  := liberty/impact_scan_typ_1p20V_25C.lib
 
@@ -17,36 +19,32 @@ export PYTHONPATH := $(CURDIR)/src
 .PHONY: all lib kit arcs grids map direct direct-full path path-report peer peer-venv sample test benchmark \
         signoff signoff-full compare clean
 
-# The CI sample at one corner
+# The CI samples: four cells at every shipped corner and the five-cell
+# sample with the three-state cell at typ_1p20V_25C, in one pool
 lib: arcs
-	$(SCAN) lib --corner $(CORNER)
+	$(SCAN) lib --sets sample threestate
 
-# Every cell of the full build at every corner built so far
-all: $(STAMP)
-	for corner in $(CORNERS); do \
-	    $(SCAN) kit --corner $$corner && $(SCAN) arcs --corner $$corner && \
-	    $(SCAN) lib --set full --corner $$corner || exit 1; \
-	done
+# Every cell of the full build at its corners
+all: arcs
+	$(SCAN) lib --sets full --corners $(CORNERS)
 
 kit: $(STAMP)
-	$(SCAN) kit --corner $(CORNER)
+	$(SCAN) kit --corners shipped
 
 arcs: kit
-	$(SCAN) arcs --corner $(CORNER)
+	$(SCAN) arcs --corner typ_1p20V_25C
 
 # Every written library must map the small designs with Yosys and ABC
 map: $(STAMP)
-	$(SCAN) map $(wildcard build/lib/*/*.lib build/full/*/*.lib)
+	$(SCAN) map $(wildcard build/lib/*/*.lib build/threestate/*/*.lib build/full/*/*.lib)
 
 # signoff loads a three-state output at its full index, so the written
 # three-state tables are checked against direct runs at their external loads
 direct: $(STAMP)
-	$(SCAN) direct --corner $(CORNER)
+	$(SCAN) direct --set threestate --corners typ_1p20V_25C
 
 direct-full: $(STAMP)
-	for corner in $(CORNERS); do \
-	    $(SCAN) direct --set full --corner $$corner || exit 1; \
-	done
+	$(SCAN) direct --set full --corners $(CORNERS)
 
 # OpenSTA's worst path of a small design against a transistor-level run. CI
 # times one design on the CI sample; the report covers every design on the
@@ -54,7 +52,7 @@ direct-full: $(STAMP)
 PATH_DESIGN ?= designs/add4sel.v
 
 path: $(STAMP)
-	$(SCAN) path --corner $(CORNER) --sets sample --designs $(PATH_DESIGN)
+	$(SCAN) path --corner typ_1p20V_25C --sets sample --designs $(PATH_DESIGN)
 
 path-report: all lib
 	$(SCAN) path --corner typ_1p20V_25C --sets sample full --report reports/path_typ_1p20V_25C.md
@@ -79,12 +77,12 @@ $(PEER_STAMP): requirements-peer.lock
 # Midpoint refinement of the index grids. It runs only in the full build,
 # and its results are committed under grids/.
 grids: arcs
-	$(SCAN) grids --corner $(CORNER)
+	$(SCAN) grids --corners $(CORNERS)
 
-# The committed Liberty sample is a copy of the typ_1p20V_25C build.
-sample:
-	$(MAKE) lib CORNER=typ_1p20V_25C
-	cp build/lib/typ_1p20V_25C/impact_scan_typ_1p20V_25C.lib $(SAMPLE)
+# The committed Liberty sample is a copy of the five-cell typ_1p20V_25C build.
+sample: arcs
+	$(SCAN) lib --sets threestate
+	cp build/threestate/typ_1p20V_25C/impact_scan_typ_1p20V_25C.lib $(SAMPLE)
 
 test: $(STAMP)
 	$(VENV)/bin/pytest -q
@@ -92,12 +90,13 @@ test: $(STAMP)
 # The paired figures against CharLib are rows of a whole-process timing run,
 # kept in reports/benchmark_charlib.txt with the run that made them
 benchmark: arcs
-	$(SCAN) bench --corner typ_1p20V_25C --cell sg13g2_a21oi_1 --paired reports/benchmark_charlib.txt \
-	    > reports/benchmark.md
+	$(SCAN) bench --corners shipped --cell sg13g2_a21oi_1 --build-workers 8 \
+	    --paired reports/benchmark_charlib.txt > reports/benchmark.md
 
 signoff: lib
 	$(MAKE) direct
 	signoff run signoff/impact_scan.toml
+	signoff run signoff/impact_scan_threestate.toml
 
 # Outside CI: sign off the full build and write the kit error per arc class
 signoff-full: all
@@ -107,9 +106,7 @@ signoff-full: all
 	$(MAKE) compare
 
 compare: $(STAMP)
-	for corner in $(CORNERS); do \
-	    $(SCAN) compare --corner $$corner --config signoff/impact_scan_full.toml --out reports || exit 1; \
-	done
+	$(SCAN) compare --corners $(CORNERS) --config signoff/impact_scan_full.toml --out reports
 
 $(STAMP): pyproject.toml requirements.lock
 	$(PYTHON) -m venv $(VENV)

@@ -84,6 +84,8 @@ let lead           = ${lead}
 let settle         = ${settle}
 let points         = ${points_per_window}
 let steps_per_edge = ${steps_per_edge}
+let tolerance      = ${settle_tolerance}
+let extensions     = ${extensions}
 
 let arc = 0
 while arc < length(rises) - 1
@@ -126,11 +128,13 @@ while arc < length(rises) - 1
       let mid = mid_rise*vdd
       let lo = lo_rise*vdd
       let hi = hi_rise*vdd
+      let target = vdd
     else
       set direction = fall
       let mid = mid_fall*vdd
       let lo = lo_fall*vdd
       let hi = hi_fall*vdd
+      let target = 0
     end
 
     let i = 0
@@ -145,6 +149,7 @@ while arc < length(rises) - 1
         let tstop = t1 + 2*ramp + lead + settle*cload/vdd
         let tend = tstop + lead
         let tstep = (tstop - t1)/points
+        let extension = 0
         alterparam ramp = $&ramp
         alterparam load = $&cload
         alterparam t1 = $&t1
@@ -160,6 +165,20 @@ while arc < length(rises) - 1
         if edge_time < steps_per_edge*tstep
           let tstep = edge_time/steps_per_edge
           tran $&tstep $&tend
+        end
+
+* lengthen the window while the output has not settled at its end. A weak
+* pull-up at a slow corner can still be climbing after a window that
+* follows the load alone (a21oi_1 at slow_1p08V_125C and 1 fF). The window
+* grows until half the tolerance, because the check reads the printed,
+* rounded level against the whole tolerance.
+        meas tran final find v(zz_out) at=$&tstop
+        while abs(final - target) > tolerance*vdd/2 & extension < extensions
+          let tstop = t1 + 2*(tstop - t1)
+          let tend = tstop + lead
+          tran $&tstep $&tend
+          meas tran final find v(zz_out) at=$&tstop
+          let extension = extension + 1
         end
 
 * crossings, levels and input charge

@@ -541,6 +541,25 @@ The last table holds the findings made while release 1 was built.
      - None. The written default group is a worst-case group by design (section 3 of the
        README). The peer report names each kit group that repeats a ``when`` group.
      - ``test_a_default_group_that_repeats_a_conditional_group_is_named``; report section 4
+   * - D27
+     - At slow_1p08V_125C the output of sg13g2_a21oi_1 had not settled at the end of the arc
+       deck's window (1.055 V of 1.08 V, A2 falling with A1 high, 18.6 ps and 1 fF), because the
+       window follows the ramp and the load alone. Grid refinement failed there (IS-411).
+     - high
+     - The deck doubles a point's window, at most four times, while the output is more than half
+       the settling tolerance from its rail. The check still reads the whole tolerance, because
+       it reads the printed, rounded level (B1 at 6.6 fF read 1.0692 V, at the edge).
+     - ``test_window_is_lengthened_until_the_output_settles``,
+       ``test_a_window_that_may_not_grow_leaves_the_output_unsettled``
+   * - D28
+     - Built corner by corner, each corner's wall time is bound by its longest session
+       (sg13g2_a21oi_1, 113 s of one core at typ_1p20V_25C), and a cell of both CI samples would
+       run twice at typ_1p20V_25C.
+     - medium
+     - ``impact-scan lib`` runs every session of every set and corner of one call in one pool,
+       heaviest first, and characterises a cell that several sets hold once per corner.
+     - ``test_heaviest_deck_starts_first_and_results_keep_their_order``,
+       ``test_a_cell_of_two_sets_is_characterised_once_per_corner``; ``reports/ci_budget.md``
 
 8. Release 2 plan
 =================

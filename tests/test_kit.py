@@ -115,7 +115,7 @@ def test_cell_sets_are_the_full_build_and_its_sample():
 
 def test_unknown_cell_set_is_refused_with_the_known_list():
     from impact_scan.corners import cell_set
-    with pytest.raises(ScanError, match=r"IS-106 unknown cell set 'nokit' \(known: sample, full\)"):
+    with pytest.raises(ScanError, match=r"IS-106 unknown cell set 'nokit' \(known: sample, threestate, full\)"):
         cell_set("nokit")
 
 

@@ -15,6 +15,7 @@ LEAD_S = 100e-12            # quiet time before the first edge
 SETTLE_S_V_PER_F = 36e-9 / 1e-12    # window per unit of load, 36 ns V per pF
 POINTS_PER_WINDOW = 250
 STEPS_PER_EDGE = 20         # least time steps in the output's slew band
+EXTENSIONS = 4              # most doublings of a window whose output has not settled
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "100ps": 1e-10, "10ps": 1e-11}
 CAP_UNITS = {"pf": 1e-12, "ff": 1e-15}
 # input charge over the whole window, while the input ramps, and until the
@@ -138,7 +139,7 @@ def deck_setup(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: d
         "upper_fall": f"{share['slew_upper_threshold_pct_fall']:g}",
         "ramp_per_slew": f"{ramp_per_slew(time_scale, derate, share):g}",
         "lead": f"{LEAD_S:g}", "settle": f"{SETTLE_S_V_PER_F:g}", "points_per_window": POINTS_PER_WINDOW,
-        "steps_per_edge": STEPS_PER_EDGE,
+        "steps_per_edge": STEPS_PER_EDGE, "settle_tolerance": f"{SETTLE_TOLERANCE:g}", "extensions": EXTENSIONS,
     }
     for slot in range(SLOTS):
         values[f"level{slot}"] = spare(map(str, levels[slot]))
@@ -147,6 +148,11 @@ def deck_setup(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: d
                "loads": loads, "time_scale": time_scale, "load_scale": load_scale,
                "share": share, "derate": derate, "nodes": nodes, "inputs": inputs}
     return values, context
+
+
+def deck_weight(context: dict) -> int:
+    """Transients of a session, so that a pool can start the longest first."""
+    return 2 * len(context["states"]) * len(context["slews"]) * len(context["loads"])
 
 
 def ramp_per_slew(time_scale: float, derate: float, share: dict) -> float:
@@ -161,7 +167,7 @@ def arc_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dic
     values["rises"] = spare(map(str, rises))
     text = fill("arc.sp", values)
     return Deck(name=f"{name} at {corner.name}", text=text,
-                check=lambda measured: reduce_session(measured, context))
+                check=lambda measured: reduce_session(measured, context), weight=deck_weight(context))
 
 
 # ---------------------------------------------------------------------------

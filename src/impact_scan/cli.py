@@ -2,15 +2,13 @@
 # cli.py   impact-scan command line
 # ---------------------------------------------------------------------------
 import argparse
-import datetime
-import resource
+import dataclasses
 import sys
-import tempfile
 import time
 from pathlib import Path
 
-from . import (__version__, arcs, bench, capacitance, characterise, compare, corners, direct, grids, kit, liberty,
-               mapping, path_report, path_stage, peer, peer_report, pending, runner, spice, threestate)
+from . import (arcs, bench, budget, compare, corners, direct, grids, kit, libraries, mapping, path_report, path_stage,
+               peer, peer_report, pending, threestate)
 from .corners import BUILD
 from .errors import ScanError
 from .files import read_json, write_json
@@ -21,10 +19,11 @@ def library_cells(arguments) -> list[str]:
 
 
 def command_kit(arguments) -> None:
-    corner = corners.corner(arguments.corner)
-    data = kit.read_kit(corner, library_cells(arguments), arguments.kit)
-    kit.write_kit(data, kit.kit_path(corner.name))
-    print(f"kit: {len(data['cells'])} cells at {corner.name} -> {kit.kit_path(corner.name)}")
+    for name in corners.expand(arguments.corners or [arguments.corner]):
+        corner = corners.corner(name)
+        data = kit.read_kit(corner, library_cells(arguments), arguments.kit)
+        kit.write_kit(data, kit.kit_path(corner.name))
+        print(f"kit: {len(data['cells'])} cells at {corner.name} -> {kit.kit_path(corner.name)}")
 
 
 def command_arcs(arguments) -> None:
@@ -34,134 +33,80 @@ def command_arcs(arguments) -> None:
     print(f"arcs: {count} side states in {len(data)} cells -> {arcs.ARCS_PATH}")
 
 
-def characterise_corner(corner_name: str, cells: list[str], workers: int | None) -> dict:
-    corner = corners.corner(corner_name)
-    kit_data = kit.load_kit(corner.name)
-    arc_data = arcs.load_arcs()
-    missing = [name for name in cells if name not in kit_data["cells"] or name not in arc_data]
-    if missing:
-        raise ScanError(600, f"cells {missing} are not in the kit or arcs stage; rerun those stages")
-    decks, pin_decks, first_slews = {}, {}, {}
-    for name in cells:
-        cell = kit_data["cells"][name]
-        grid = grids.load_grid(name, cell, corner.name)
-        print(f"lib: {name} at {corner.name} on the {'refined' if grid else 'kit'} grid")
-        decks[name] = threestate.cell_decks(name, cell, arc_data[name], corner, kit_data["header"], grid)
-        pin_decks[name] = capacitance.cell_decks(name, cell, arc_data[name], corner, kit_data["header"], grid,
-                                                 kit_data["cells"])
-        first_slews[name] = capacitance.first_point(name, cell, arc_data[name], grid)[0]
-    slews = sorted(set(first_slews.values()))
-    references = [capacitance.reference_deck(corner, kit_data["header"], slew, kit_data["cells"]) for slew in slews]
-    sessions = runner.run_groups(list(decks.values()) + list(pin_decks.values()) + [references], workers)
-    curves = dict(zip(slews, sessions[-1]))
-    load_scale = characterise.units(kit_data["header"])[1]
-    definition = corners.library_data()["input_capacitance"]
-    results = {}
-    for index, name in enumerate(cells):
-        result = characterise.cell_result(arc_data[name], sessions[index])
-        result = capacitance.with_matched(result, sessions[len(cells) + index], arc_data[name]["inputs"],
-                                          curves[first_slews[name]], load_scale, f"{name} at {corner.name}")
-        results[name] = capacitance.written(result, definition)
-    return results
-
-
 def command_lib(arguments) -> None:
-    cell_set = corners.cell_set(arguments.set)
-    cells = arguments.cells or cell_set.cells
+    sets = []
+    for name in arguments.sets:
+        cell_set = corners.cell_set(name)
+        sets.append(dataclasses.replace(cell_set, cells=arguments.cells or cell_set.cells,
+                                        corners=corners.expand(arguments.corners) if arguments.corners
+                                        else cell_set.corners))
     started = time.time()
-    results = characterise_corner(arguments.corner, cells, arguments.jobs)
-    corner = corners.corner(arguments.corner)
-    name = corners.library_name(corner.name)
-    folder = cell_set.folder / corner.name
-    tables = write_json(folder / f"{name}.tables.json", results)
-    path = liberty.write_library(corner, name, kit.load_kit(corner.name), results, folder)
-    print(f"lib: {len(cells)} cells of the {arguments.set} set at {corner.name} in "
-          f"{time.time() - started:.1f} s -> {path}, {tables}")
+    written, spent = libraries.build(sets, arguments.jobs)
+    wall = round(time.time() - started, 1)
+    for path, tables in written:
+        print(f"lib: {path}, {tables.name}")
+    for corner_name, seconds in spent.items():
+        print(f"lib: {corner_name}: {seconds} s of one worker")
+    path = write_json(BUILD / "times" / "lib.json", {"sets": arguments.sets, "wall": wall, "corners": spent})
+    print(f"lib: {len(sets)} cell sets in {wall} s -> {path}")
 
 
 def command_direct(arguments) -> None:
-    corner = corners.corner(arguments.corner)
     cell_set = corners.cell_set(arguments.set)
     arc_data = arcs.load_arcs()
     missing = [name for name in cell_set.cells if name not in arc_data]
     if missing:
         raise ScanError(600, f"cells {missing} are not in the arcs stage; rerun it")
     cells = [name for name in cell_set.cells if threestate.three_state(arc_data[name])]
-    path = cell_set.folder / corner.name / f"{corners.library_name(corner.name)}.lib"
-    report = direct.check_library(path, cells, kit.load_kit(corner.name), arc_data, corner, arguments.jobs)
     misses = []
-    for name, cell in report["cells"].items():
-        for item in cell["items"]:
-            verdict = "pass" if item["passed"] else "MISS"
-            print(f"direct: {verdict} {name}/{corner.name}/{item['name']}: table {item['table_ps']:.2f} ps, "
-                  f"direct run {item['direct_ps']:.2f} ps, allowed {item['allowed_ps']:.2f} ps")
-            if not item["passed"]:
-                misses.append(f"{name}/{corner.name}/{item['name']}")
-    print(f"direct: {len(cells)} three-state cells of {path} -> {path.parent / direct.REPORT}")
+    for corner_name in corners.expand(arguments.corners or [arguments.corner]):
+        corner = corners.corner(corner_name)
+        path = cell_set.folder / corner.name / f"{corners.library_name(corner.name)}.lib"
+        report = direct.check_library(path, cells, kit.load_kit(corner.name), arc_data, corner, arguments.jobs)
+        for name, cell in report["cells"].items():
+            for item in cell["items"]:
+                verdict = "pass" if item["passed"] else "MISS"
+                print(f"direct: {verdict} {name}/{corner.name}/{item['name']}: table {item['table_ps']:.2f} ps, "
+                      f"direct run {item['direct_ps']:.2f} ps, allowed {item['allowed_ps']:.2f} ps")
+                if not item["passed"]:
+                    misses.append(f"{name}/{corner.name}/{item['name']}")
+        print(f"direct: {len(cells)} three-state cells of {path} -> {path.parent / direct.REPORT}")
     if misses:
         raise ScanError(610, f"{len(misses)} three-state table entries miss their direct runs: {', '.join(misses)}")
 
 
 def command_grids(arguments) -> None:
-    corner = corners.corner(arguments.corner)
-    kit_data = kit.load_kit(corner.name)
     arc_data = arcs.load_arcs()
-    for name in library_cells(arguments):
-        grid = grids.refine_cell(name, kit_data["cells"][name], arc_data[name], corner,
-                                 kit_data["header"], arguments.jobs)
-        path = grids.write_grid(grid)
-        last = grid["passes"][-1]
-        print(f"grids: {name} at {corner.name}: {len(grid['index_1'])} x {len(grid['index_2'])}, "
-              f"worst {last['worst_share_of_bound']} of the arc bound -> {path}")
-
-
-def processor() -> str:
-    try:
-        for line in Path("/proc/cpuinfo").read_text().splitlines():
-            if line.startswith("model name"):
-                return line.split(":", 1)[1].strip()
-    except OSError:
-        pass
-    return "unknown"
+    for corner_name in corners.expand(arguments.corners or [arguments.corner]):
+        corner = corners.corner(corner_name)
+        kit_data = kit.load_kit(corner.name)
+        for name in library_cells(arguments):
+            grid = grids.refine_cell(name, kit_data["cells"][name], arc_data[name], corner,
+                                     kit_data["header"], arguments.jobs)
+            path = grids.write_grid(grid)
+            last = grid["passes"][-1]
+            print(f"grids: {name} at {corner.name}: {len(grid['index_1'])} x {len(grid['index_2'])}, "
+                  f"worst {last['worst_share_of_bound']} of the arc bound -> {path}")
 
 
 def command_bench(arguments) -> None:
-    corner = corners.corner(arguments.corner)
-    kit_data = kit.load_kit(corner.name)
-    name = arguments.cell
-    cell_arcs = arcs.load_arcs()[name]
-    deck = characterise.arc_deck(name, kit_data["cells"][name], cell_arcs, corner, kit_data["header"])
-    states = sum(len(arc["states"]) for arc in cell_arcs["arcs"])
-    slews, loads = characterise.cell_grid(name, kit_data["cells"][name], cell_arcs["arcs"][0]["output"])
-    points = states * len(slews) * len(loads)
-    with tempfile.TemporaryDirectory() as folder:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        wall = time.time()
-        spice.run_deck(deck, Path(folder) / "cache", Path(folder) / "runs")
-        wall = time.time() - wall
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"""# Benchmark of the arc deck
-
-This file is generated by `make benchmark` (impact-scan {__version__} bench --corner {corner.name} --cell {name}).
-It times one uncached ngspice session of every side state of {name} at {corner.name} on the kit grid.
-Each grid point is two transients, one for each input edge, each from its own operating point.
-
-| Figure | Value |
-|---|---|
-| run | {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC |
-| processor | {processor()} |
-| ngspice | {spice.ngspice_version()} |
-| side states | {states} |
-| grid | {len(slews)} slews by {len(loads)} loads |
-| points | {points} |
-| core seconds | {core:.1f} |
-| wall seconds | {wall:.1f} |
-| core seconds per point | {core / points:.3f} |""")
+    names = corners.expand(arguments.corners or [arguments.corner])
+    sessions = [bench.arc_session(name, arguments.cell) for name in names]
+    for session in sessions:
+        print(f"bench: {arguments.cell} at {session['corner']}: {session['core']:.1f} core-s", file=sys.stderr)
+    build = None
+    if arguments.build_workers:
+        build = bench.build_times(names, corners.cell_set("full").cells, arguments.build_workers)
+    command = f"bench --cell {arguments.cell} --corners {' '.join(names)}"
+    if arguments.build_workers:
+        command += f" --build-workers {arguments.build_workers}"
+    text = bench.report_text(command, sessions, arguments.cell, build)
     if arguments.paired:
-        grid = len(slews) * len(loads)
-        print(bench.paired_text(bench.read_paired(Path(arguments.paired)), name, len(cell_arcs["arcs"]) * grid,
-                                bench.written_groups(cell_arcs) * grid))
+        cell_arcs = sessions[0]["arcs"]
+        grid = sessions[0]["slews"] * sessions[0]["loads"]
+        text += "\n" + bench.paired_text(bench.read_paired(Path(arguments.paired)), arguments.cell,
+                                         len(cell_arcs["arcs"]) * grid, bench.written_groups(cell_arcs) * grid)
+    print(text)
 
 
 def command_map(arguments) -> None:
@@ -217,12 +162,7 @@ def command_peer(arguments) -> None:
     if arguments.no_run:
         stage = read_json(path, 1126, f"run 'impact-scan peer --corner {corner.name}'")
     else:
-        runnable, refused = peer.peer_cells(kit_data, cells)
-        started = time.time()
-        results = peer.run_cells(kit_data, runnable, corner, arguments.jobs)
-        stage = {"corner": corner.name, "seconds": round(time.time() - started, 1),
-                 "run": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
-                 "cells": results, "refused": refused}
+        stage = peer.run_stage(kit_data, cells, corner, arguments.jobs)
         write_json(path, stage)
     for name, result in stage["cells"].items():
         print(f"peer: {name}: {result.get('library') or 'FAILED ' + result['error']}")
@@ -237,9 +177,14 @@ def command_peer(arguments) -> None:
 
 
 def command_compare(arguments) -> None:
-    corner = corners.corner(arguments.corner)
-    path = compare.compare(corner.name, Path(arguments.config), arcs.load_arcs(), Path(arguments.out))
-    print(f"compare: kit error per arc class at {corner.name} -> {path}")
+    for corner_name in corners.expand(arguments.corners or [arguments.corner]):
+        path = compare.compare(corner_name, Path(arguments.config), arcs.load_arcs(), Path(arguments.out))
+        print(f"compare: kit error per arc class at {corner_name} -> {path}")
+
+
+def command_budget(arguments) -> None:
+    path = budget.write_report(Path(arguments.times), Path(arguments.out))
+    print(f"budget: {path}")
 
 
 def command_pending(arguments) -> None:
@@ -264,16 +209,26 @@ def parser() -> argparse.ArgumentParser:
         command.set_defaults(run=run)
         return command
 
-    stage("kit", "read the kit's header, grids, pins and areas", command_kit, cells=True) \
-        .add_argument("--kit", default=None)
+    command = stage("kit", "read the kit's header, grids, pins and areas", command_kit, cells=True)
+    command.add_argument("--kit", default=None)
+    command.add_argument("--corners", nargs="+", help="corners, or 'shipped', in place of --corner")
     stage("arcs", "derive arcs and side states from cell functions", command_arcs)
-    stage("grids", "refine the index grids against midpoint runs", command_grids, cells=True, jobs=True)
-    stage("lib", "characterise the cells and write Liberty", command_lib, cells=True, jobs=True) \
-        .add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
+    command = stage("grids", "refine the index grids against midpoint runs", command_grids, cells=True, jobs=True)
+    command.add_argument("--corners", nargs="+", help="corners, or 'shipped', in place of --corner")
+    command = commands.add_parser("lib", help="characterise cell sets at their corners in one pool and write Liberty")
+    command.add_argument("--sets", nargs="+", default=["sample"], help="cell sets of data/library.toml")
+    command.add_argument("--corners", nargs="+", help="corners, or 'shipped', in place of each set's own")
+    command.add_argument("--cells", nargs="*", help="cells in place of each set's own")
+    command.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
+    command.set_defaults(run=command_lib)
     command = stage("direct", "check written three-state tables against direct runs", command_direct, jobs=True)
-    command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
-    command = stage("bench", "time one uncached arc session", command_bench)
+    command.add_argument("--set", default="threestate", help="cell set of data/library.toml (default: threestate)")
+    command.add_argument("--corners", nargs="+", help="corners, or 'shipped', in place of --corner")
+    command = stage("bench", "time one uncached arc session per corner, and the build", command_bench)
     command.add_argument("--cell", default="sg13g2_a21oi_1")
+    command.add_argument("--corners", nargs="+", help="corners (default: --corner)")
+    command.add_argument("--build-workers", type=int, default=0,
+                         help="also time the full build of the corners on this many workers")
     command.add_argument("--paired", default=None, help="figure rows of a paired run against CharLib")
 
     command = commands.add_parser("map", help="map the small designs onto written libraries with Yosys")
@@ -291,8 +246,14 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--no-run", action="store_true", help="report on the last run of the corner")
 
     command = stage("compare", "kit error per arc class from signoff's output", command_compare)
+    command.add_argument("--corners", nargs="+", help="corners, or 'shipped', in place of --corner")
     command.add_argument("--config", default="signoff/impact_scan_full.toml")
     command.add_argument("--out", default="reports")
+
+    command = commands.add_parser("budget", help="CI stage times against the budget")
+    command.add_argument("--times", default="build/ci/times.tsv")
+    command.add_argument("--out", default="build/ci/ci_budget.md")
+    command.set_defaults(run=command_budget)
 
     command = commands.add_parser("pending", help="print the pending list and refuse rows that may not stand")
     command.add_argument("--config", default="signoff/impact_scan.toml")

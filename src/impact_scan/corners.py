@@ -48,10 +48,11 @@ class CellSet:
     name: str
     cells: list[str]
     folder: Path
+    corners: list[str]
 
 
-def cell_set(name: str, data: dict | None = None) -> CellSet:
-    """Cells of one written library and the folder its corners go to."""
+def cell_set(name: str, data: dict | None = None, limits: Path = LIMITS) -> CellSet:
+    """Cells of one written library, the corners it is built at and the folder they go to."""
     data = data or library_data()
     sets = data.get("sets", {})
     if name not in sets:
@@ -61,7 +62,7 @@ def cell_set(name: str, data: dict | None = None) -> CellSet:
     strangers = [cell for cell in cells if cell not in data["cells"]]
     if strangers:
         raise ScanError(107, f"cell set '{name}' names {strangers}, which the full build does not hold")
-    return CellSet(name, list(cells), BUILD / entry["folder"])
+    return CellSet(name, list(cells), BUILD / entry["folder"], expand(entry.get("corners", ["shipped"]), limits))
 
 
 def library_name(corner_name: str) -> str:
@@ -102,6 +103,18 @@ def corners(limits: Path = LIMITS) -> dict[str, Corner]:
             )
         except KeyError as error:
             raise ScanError(104, f"corner entry in {limits} lacks {error}") from None
+    return found
+
+
+def expand(names: list[str], limits: Path = LIMITS) -> list[str]:
+    """Corner names, where 'shipped' stands for every corner with a kit Liberty."""
+    known = corners(limits)
+    found = []
+    for name in names:
+        for one in ([known_name for known_name, entry in known.items() if entry.shipped] if name == "shipped"
+                    else [corner(name, limits).name]):
+            if one not in found:
+                found.append(one)
     return found
 
 

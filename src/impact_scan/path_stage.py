@@ -27,7 +27,7 @@ def libraries(corner: Corner, cell_set: corners.CellSet, kit_data: dict, folder:
     name = corners.library_name(corner.name)
     written = cell_set.folder / corner.name / f"{name}.lib"
     tables = cell_set.folder / corner.name / f"{name}.tables.json"
-    remedy = f"run `impact-scan lib --set {cell_set.name} --corner {corner.name}` first"
+    remedy = f"run `impact-scan lib --sets {cell_set.name} --corners {corner.name}` first"
     if not written.is_file():
         raise ScanError(1070, f"missing {written}; {remedy}")
     results = read_json(tables, 1070, remedy)

@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
 # peer.py   CharLib as a peer characteriser
 # ---------------------------------------------------------------------------
+import datetime
 import itertools
 import json
 import os
 import shutil
 import statistics
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -197,6 +199,16 @@ def run_cells(kit_data: dict, cells: list[str], corner: Corner, workers: int | N
 
     with ThreadPoolExecutor(workers or os.cpu_count()) as pool:
         return dict(zip(cells, pool.map(one, cells)))
+
+
+def run_stage(kit_data: dict, cells: list[str], corner: Corner, workers: int | None = None) -> dict:
+    """CharLib's results on the cells it can run, and the others with their reason."""
+    runnable, refused = peer_cells(kit_data, cells)
+    started = time.time()
+    results = run_cells(kit_data, runnable, corner, workers)
+    return {"corner": corner.name, "seconds": round(time.time() - started, 1),
+            "run": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
+            "cells": results, "refused": refused}
 
 
 # ---------------------------------------------------------------------------

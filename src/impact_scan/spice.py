@@ -44,6 +44,7 @@ class Deck:
     name: str
     text: str
     check: Callable[[dict], dict] = field(default=lambda values: values)
+    weight: int = 1
 
 
 # ---------------------------------------------------------------------------

@@ -14,13 +14,14 @@ On a fresh machine the whole set-up is these two commands, run from the project'
     $ make lib
     $ make test
 
-`make lib` builds the CI sample at the default corner (typ_1p20V_25C) and writes
-`build/lib/typ_1p20V_25C/impact_scan_typ_1p20V_25C.lib`. `make test` runs the unit tests. Both
-create the virtual environment `.venv` from `requirements.lock` on first use.
+`make lib` builds the two CI samples: four cells at every shipped corner under `build/lib/CORNER/`
+and five cells, with the three-state cell, at typ_1p20V_25C under `build/threestate/`. `make test`
+runs the unit tests. Both create the virtual environment `.venv` from `requirements.lock` on first
+use.
 
-`make all` builds every cell of the full build under `build/full/`, and `make signoff-full` signs
-it off with `signoff/impact_scan_full.toml` and writes the kit error per arc class to `reports/`.
-Both run outside CI.
+`make all` builds every cell of the full build at every shipped corner under `build/full/`, and
+`make signoff-full` signs it off with `signoff/impact_scan_full.toml` and writes the kit error per
+arc class to `reports/`. Both run outside CI.
 
 The tools below must be on the path. The project installs none of them.
 
@@ -40,21 +41,23 @@ ngspice run sets `PDK=ihp-sg13g2` itself, because the machine's default `PDK` na
 
 ## 2. Stages
 
-Each stage reads the output of the one before it and can be rerun alone. The `Makefile` chains
-them for one corner (`CORNER=...`, default typ_1p20V_25C).
+Each stage reads the output of the one before it and can be rerun alone. A corner argument takes
+`shipped` for the six corners with a kit Liberty. The `Makefile` chains the stages, and `CORNERS`
+sets the corners of the full build (default `shipped`).
 
 | Stage | Command | Writes |
 |---|---|---|
-| kit | `impact-scan kit --corner C` | `build/kit/C.json`: header, thresholds, units, templates, pins, functions, areas and index grids |
+| kit | `impact-scan kit --corners C ...` | `build/kit/C.json`: header, thresholds, units, templates, pins, functions, areas and index grids |
 | arcs | `impact-scan arcs` | `build/arcs.json`: arcs, side states, senses, `when` and `sdf_cond` |
-| grids | `impact-scan grids --corner C` | `grids/CELL.C.json`: refined index grids (committed) |
-| lib | `impact-scan lib --corner C [--set full]` | `build/lib/C/impact_scan_C.lib` (CI sample) or `build/full/C/impact_scan_C.lib`, each with its tables as JSON |
-| direct | `impact-scan direct --corner C [--set full]` | `direct.json` beside the library: its three-state tables against direct runs at their external loads |
+| grids | `impact-scan grids --corners C ...` | `grids/CELL.C.json`: refined index grids (committed) |
+| lib | `impact-scan lib [--sets S ...] [--corners C ...]` | for each cell set of `data/library.toml` at each of its corners, `build/FOLDER/C/impact_scan_C.lib` with its tables as JSON; every session of the call runs in one pool |
+| direct | `impact-scan direct --set S --corners C ...` | `direct.json` beside the library: its three-state tables against direct runs at their external loads |
 | map | `impact-scan map LIB ...` | mapped cell counts of each small design on each library (`make map` maps every built one) |
 | path | `impact-scan path --corner C [--sets sample full] [--designs D ...] [--report F]` | `build/paths/C/`: OpenSTA's worst path of each small design against a transistor-level run (`make path-report` writes `reports/path_typ_1p20V_25C.md`) |
-| bench | `impact-scan bench --corner C --cell CELL [--paired F]` | seconds of one core per grid point, and the paired figures against CharLib of file F (`make benchmark` writes `reports/benchmark.md`) |
+| bench | `impact-scan bench --corners C ... --cell CELL [--build-workers N] [--paired F]` | seconds of one core per grid point at each corner, the full build's time from an empty cache and unchanged, and the paired figures against CharLib of file F (`make benchmark` writes `reports/benchmark.md`) |
 | peer | `impact-scan peer --corner C [--report F]` | `build/peer/C/`: CharLib's Liberty of each combinational cell (`make peer` writes `reports/charlib_typ_1p20V_25C.md`) |
-| compare | `impact-scan compare --corner C --config F` | `reports/reference_C.md` and a histogram per arc class from signoff's output of configuration F |
+| compare | `impact-scan compare --corners C ... --config F` | `reports/reference_C.md` and a histogram per arc class from signoff's output of configuration F |
+| budget | `impact-scan budget` | `build/ci/ci_budget.md`: wall time of each stage of `.ci/run` against `data/budget.toml` |
 | pending | `impact-scan pending` | prints `signoff/pending` and refuses rows that may not stand there |
 
 The kit stage reads the shipped Liberty of the corner for its header and for each cell's index
@@ -63,19 +66,21 @@ the kit is read into the output.
 
 ## 3. Cells and arcs
 
-Two cell sets are written, as `data/library.toml` lists them. The full build holds the study cells
-and the support cells, and the CI sample holds the cells that CI builds at every run.
+Three cell sets are written, as `data/library.toml` lists them. The full build holds the study
+cells and the support cells at every shipped corner. CI builds two samples at every run: four cells
+at every shipped corner, and the same four with sg13g2_ebufn_2 at typ_1p20V_25C, because the
+three-state cell is the dearest to build.
 
-| Cell | Arcs and side states | Default sense | Grid at typ_1p20V_25C | CI sample |
+| Cell | Arcs and side states | Default sense | Grid at typ_1p20V_25C | CI samples |
 |---|---|---|---|---|
-| sg13g2_inv_1 | A | negative unate | 8 x 10 | yes |
-| sg13g2_nand2_1 | A, B | negative unate | 8 x 10 | yes |
-| sg13g2_a21oi_1 | A1, A2, B1 under three states | negative unate | 10 x 10 | yes |
+| sg13g2_inv_1 | A | negative unate | 8 x 10 | both |
+| sg13g2_nand2_1 | A, B | negative unate | 8 x 10 | both |
+| sg13g2_a21oi_1 | A1, A2, B1 under three states | negative unate | 10 x 10 | both |
 | sg13g2_mux2_1 | A0 and A1 under two states each, S under two states | S non-unate | 8 x 10 | no |
 | sg13g2_xor2_1 | A and B under two states each | non-unate | 10 x 10 | no |
 | sg13g2_nor3_2 | A, B, C | negative unate | 10 x 11 | no |
-| sg13g2_ebufn_2 | A with TE_B low; TE_B enable (Z to 1 with A high, Z to 0 with A low); TE_B disable (0 to Z with A low, 1 to Z with A high) | A positive unate, enable negative unate, disable positive unate | 16 x 17 | yes |
-| sg13g2_buf_8 | A | positive unate | 7 x 9 | yes |
+| sg13g2_ebufn_2 | A with TE_B low; TE_B enable (Z to 1 with A high, Z to 0 with A low); TE_B disable (0 to Z with A low, 1 to Z with A high) | A positive unate, enable negative unate, disable positive unate | 16 x 17 | typ_1p20V_25C only |
+| sg13g2_buf_8 | A | positive unate | 7 x 9 | both |
 
 Arcs are derived from each cell's Liberty function. For every input pin, each assignment of the
 other inputs under which the output follows that pin is a side state, and it fixes the arc's
@@ -219,8 +224,9 @@ each table names the template of its own shape. ABC reads a table's index only w
 match its template's, and aborts in its Liberty reader otherwise, while OpenSTA reads either. The
 writer refuses a table whose index does not match its template.
 
-`make sample` copies the typ_1p20V_25C library to `liberty/`, where it is committed. The sign-off
-configuration holds the copy to the library just built.
+`make sample` copies the five-cell typ_1p20V_25C library of `build/threestate/` to `liberty/`,
+where it is committed. The sign-off configuration `signoff/impact_scan_threestate.toml` holds the
+copy to the library just built.
 
 ## 6. Cache and runs
 
@@ -233,17 +239,27 @@ default, each deck in a run folder of its own under `build/runs`.
 
 ## 7. Sign-off
 
-`signoff/impact_scan.toml` includes the locked `signoff/impact_scan.limits.toml`, lists the CI
-sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_ebufn_2 and sg13g2_buf_8) and names
-the built typ_1p20V_25C library. The locked files are copied from the shared lock with
-`rsync -rl --exclude pending ../shared/lock/ .`. `.ci/run` checks that ngspice, sta and yosys are
-on the path, runs the test command above, builds the CI sample, maps the small designs onto every
-library it wrote, checks the three-state tables against direct runs (`make direct`), times one
-small design's worst path against a transistor-level run (`make path`, section 9), runs
-`signoff run`, writes the kit error per arc class of the CI sample under `build/reports` and prints
-the pending list. It fails when the mapping, the direct-run check or the path stage fails, when signoff fails, when
-the compare step fails, or when a pending row names an accuracy gate (arcs or reference at a built
-corner, the held-out fit, the timed path) or a shipped corner whose Liberty is built.
+CI signs off two samples, because the three-state cell is the dearest to build. The configurations
+are below.
+
+| Configuration | Limits (locked) | Cells | Corners |
+|---|---|---|---|
+| `signoff/impact_scan.toml` | `signoff/impact_scan.limits.toml` | sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_buf_8 | the six shipped corners (`build/lib/`); the two reduced-supply corners stand on the pending list until release 2 |
+| `signoff/impact_scan_threestate.toml` | `signoff/impact_scan.typ.limits.toml` | the same four and sg13g2_ebufn_2 | typ_1p20V_25C (`build/threestate/`), which is also the committed sample |
+| `signoff/impact_scan_full.toml` | `signoff/impact_scan.limits.toml` | all eight cells | the six shipped corners (`build/full/`), outside CI |
+
+The locked files are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`.
+`.ci/run` checks that ngspice, sta and yosys are on the path, installs the environment, runs the
+test command above, and builds both CI samples with `make lib`, whose sessions of every corner and
+cell run in one pool. It then maps the small designs onto every library it wrote, checks the
+three-state tables against direct runs (`make direct`), times one small design's worst path against a
+transistor-level run (`make path`, section 9), runs `signoff run` on both configurations, writes
+the kit error per arc class of each shipped corner under `build/reports`, prints the pending list
+and writes the wall time of each stage against the budget (`build/ci/ci_budget.md`). It fails when
+the mapping, the direct-run check or the path stage fails, when signoff fails (a missed kit median
+at a shipped corner among them), when the compare step fails, or when a pending row names an
+accuracy gate (arcs or reference at a built corner, the held-out fit, the timed path) or a shipped
+corner whose Liberty is built.
 
 signoff's arcs check simulates a three-state output at the written index, which holds Z's own
 capacitance, so it loads Z 5 to 6 fF above the external load that the table was written for and
@@ -274,7 +290,7 @@ items are the corners not built yet, all on the pending list.
 signoff reads each library with Yosys but maps no design, so mapping is the project's own check.
 `make map` runs `yosys/map.ys` (`synth`, `abc -liberty`, `stat -liberty`, `write_verilog`) on the
 small designs of `designs/` (a 4-bit equality comparator, a 4-bit parity tree and a 4-bit adder
-whose select picks sum bit 3 or the carry) for every library under `build/lib` and `build/full`,
+whose select picks sum bit 3 or the carry) for every library under `build/lib`, `build/threestate` and `build/full`,
 and prints the mapped cell counts. It fails when Yosys or ABC exits non-zero or prints an error, or
 when a gate of the design is left unmapped. Yosys keeps a merged SCL copy of each Liberty file in
 the temporary folder, keyed by the file's path and modification time, and maps a library rewritten
@@ -282,7 +298,7 @@ within the same second from that stale copy. The step therefore maps a copy name
 content hash under `build/map`. The planted fault `tests/faults/one_template.patch` puts the kit's
 single 7 by 7 template back on every table, and signoff runs it to show that `make map` fails.
 
-sg13g2_buf_8 and sg13g2_nand2_1 are in the CI sample because ABC cannot map the other cells alone.
+sg13g2_buf_8 and sg13g2_nand2_1 are in both CI samples because ABC cannot map the other cells alone.
 The comparator and the parity tree were mapped on 2026-12-19 onto libraries cut down from the kit's own typ_1p20V_25C
 file, and ABC's default script (`&nf`) failed on each of them that lacked nand2_1 or buf_8, as the
 table below gives. The project's own library of inv_1, nand2_1 and a21oi_1 fails in the same way
