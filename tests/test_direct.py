@@ -103,6 +103,16 @@ def test_run_at_another_slew_or_load_than_its_point_is_an_error(key, shift):
         direct.compare(written(), runs, BOUND, PS_PER_NS)
 
 
+@pytest.mark.parametrize("shift, passes", [(1.09e-7, True), (1.11e-7, False), (-1.11e-7, False)])
+def test_loads_of_the_rise_and_fall_tables_meet_within_the_written_digits(shift, passes):
+    # index 0.0527 and capacitance 0.0057 are each kept to six digits, in units
+    # of 1e-7 and 1e-8, so the two external loads may part by 1.1e-7
+    own = {"rise": 0.0057, "fall": 0.0051}
+    assert direct.same_load(0.047, 0.047 + shift, 0.0527, own) is passes
+    assert direct.written_unit(0.0527) == pytest.approx(1e-7)
+    assert direct.written_unit(0.0057) == pytest.approx(1e-8)
+
+
 def test_group_with_a_condition_is_refused():
     cell = written()
     cell["groups"][0]["when"] = "(A)"

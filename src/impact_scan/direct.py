@@ -2,6 +2,7 @@
 # direct.py   Written three-state tables against direct runs
 # ---------------------------------------------------------------------------
 import hashlib
+import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -11,7 +12,7 @@ from .errors import ScanError
 from .files import read_json, write_json
 from .grids import arc_bound, interpolate
 from .kit import TABLES
-from .liberty import read_library
+from .liberty import DIGITS, read_library
 from .runner import run_groups
 from .threestate import timing_decks
 
@@ -107,6 +108,17 @@ def same(first: float, second: float) -> bool:
     return abs(first - second) <= 1e-6 * max(abs(first), abs(second))
 
 
+def written_unit(value: float) -> float:
+    """Unit of the last significant digit that the Liberty writer keeps."""
+    return 10.0 ** (math.floor(math.log10(abs(value))) - (DIGITS - 1)) if value else 0.0
+
+
+def same_load(external_load: float, run_load: float, index_load: float, own: dict) -> bool:
+    """A table's external load and its run's are each a written index less a
+    written capacitance, so they may part by a unit of each."""
+    return abs(external_load - run_load) <= written_unit(index_load) + max(map(written_unit, own.values()))
+
+
 def compare(written: dict, runs: dict, bound: tuple[float, float], time_scale_ps: float) -> list[Item]:
     """Every written table at every check point against the direct run there.
     runs maps each point name to its slew, its external load and the result
@@ -125,7 +137,7 @@ def compare(written: dict, runs: dict, bound: tuple[float, float], time_scale_ps
                     raise ScanError(449, f"no direct run at {name}")
                 run = runs[name]
                 load_there = external(load, edge, written["capacitance"])
-                if not same(slew, run["slew"]) or not same(load_there, run["load"]):
+                if not same(slew, run["slew"]) or not same_load(load_there, run["load"], load, written["capacitance"]):
                     raise ScanError(450, f"{label} {kind} {name} lies at slew {slew:g} and external load "
                                          f"{load_there:g}, its run at {run['slew']:g} and {run['load']:g}")
                 value = interpolate(table["index_1"], table["index_2"], table["values"], slew, load) * time_scale_ps
