@@ -17,10 +17,10 @@ The report was made from the run below.
 | signoff kit median | 2.79 % |
 | reference entries | 12196 from signoff, 1088 of the project's own |
 | direct-run items | 240, of which 16 under a 'tool:' row |
-| 'tool:' rows on the arcs check | 2 in `signoff/pending`, lines 28, 29 |
+| 'tool:' rows on the arcs check | 12 in `signoff/pending`, lines 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29 |
 | cells not in the arcs stage | none |
-| project commit | 74d38dc |
-| made | 2026-12-20 03:30 UTC |
+| project commit | 8d99b84 with uncommitted changes |
+| made | 2026-12-20 06:55 UTC |
 
 ## 2. Classes
 
