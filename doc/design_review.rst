@@ -125,7 +125,9 @@ The third table holds the findings on run time.
      - high
      - Refinement runs in ``make grids`` only. The refined grids are committed under
        ``grids/``, and ``make lib`` characterises on them.
-     - ``test_grid_file_from_another_kit_grid_is_refused``; the passes recorded in each grid file
+     - ``test_grid_file_from_another_kit_grid_is_refused``; the passes recorded in each grid file.
+       ``.ci/run`` at 3fcf9a8 characterised on the committed grids of all six shipped corners and
+       refined none
    * - B2
      - The Monte Carlo line is short by 2.3 times (same fault as O1).
      - high
@@ -257,9 +259,10 @@ the CI sample, templates per table shape, the default transition, the three-stat
    * - C3
      - A four-cell CI sample without buf_8 cannot be mapped by ABC at any corner.
      - high
-     - The CI sample holds all five cells with buf_8, and CI maps both small designs onto every
-       library it writes. Built at typ_1p20V_25C. The other corners are not built yet.
-     - ``make map`` in ``.ci/run``; the corners' ``present`` rows in ``signoff/pending``
+     - Both CI samples hold buf_8: four cells at every shipped corner and five, with ebufn_2, at
+       typ_1p20V_25C. CI maps the three small designs onto every library it writes.
+     - ``make map`` in ``.ci/run``: at 3fcf9a8 on 2 cores it mapped each design onto all seven
+       libraries
    * - C4
      - The Monte Carlo budget used the inv_1 chain cost. The buf_8 chains take 4.95 s of one
        core per local sample, and CI would reach 57 min.
@@ -586,3 +589,13 @@ The last table holds the findings of the review of the release 2 plan that are b
        the CI sample (3 classes per start edge, 6 whole-design transients, OpenSTA on five
        libraries) took 10 s of a 3 min 55 s run.
      - ``make path`` in ``.ci/run``; ``test_seventeen_classes_keep_sixteen_and_drop_the_least_delay``
+   * - E5
+     - Fault rebuilds and nine signoff corners were missing from the budget. The hot-cold copy
+       must re-characterise from patched decks, and signoff at one corner took 1 min.
+     - medium
+     - Each fault's copy rebuilds with the build cache carried over, so only patched decks run.
+       The budget gives signoff with the fault copies 8 min. Release 1's part is measured in
+       ``reports/ci_budget.md``; the hot-cold fault and the reduced-supply corners come with
+       release 2.
+     - ``reports/ci_budget.md``: at 3fcf9a8 on 2 cores both configurations (seven corner
+       libraries) with their two fault copies took 1.5 min of signoff

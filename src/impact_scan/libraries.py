@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # libraries.py   Cell sets characterised at corners in one pool
 # ---------------------------------------------------------------------------
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -39,7 +40,7 @@ def plan_corner(corner_name: str, cells: list[str], arc_data: dict, kit_data: di
     for name in cells:
         cell = kit_data["cells"][name]
         grid = grids.load_grid(name, cell, corner.name)
-        print(f"lib: {name} at {corner.name} on the {'refined' if grid else 'kit'} grid")
+        print(f"lib: {name} at {corner.name} on the {'refined' if grid else 'kit'} grid", file=sys.stderr)
         timing.append(threestate.cell_decks(name, cell, arc_data[name], corner, header, grid))
         pins.append(capacitance.cell_decks(name, cell, arc_data[name], corner, header, grid, kit_data["cells"]))
         first_slews[name] = capacitance.first_point(name, cell, arc_data[name], grid)[0]
