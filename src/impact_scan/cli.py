@@ -177,8 +177,10 @@ def command_peer(arguments) -> None:
 
 
 def command_compare(arguments) -> None:
+    commit = compare.project_commit()
     for corner_name in corners.expand(arguments.corners or [arguments.corner]):
-        path = compare.compare(corner_name, Path(arguments.config), arcs.load_arcs(), Path(arguments.out))
+        path = compare.compare(corner_name, Path(arguments.config), arcs.load_arcs(), Path(arguments.out),
+                               commit=commit)
         print(f"compare: kit error per arc class at {corner_name} -> {path}")
 
 

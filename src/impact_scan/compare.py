@@ -456,9 +456,11 @@ def report_text(corner: str, config: Path, signoff: dict, classes: dict, picture
     return "\n".join(lines) + "\n"
 
 
-def compare(corner: str, config: Path, arcs: dict, out: Path, pending: Path = PENDING) -> Path:
-    # the commit is read before this run rewrites its own histograms
-    commit = project_commit()
+def compare(corner: str, config: Path, arcs: dict, out: Path, pending: Path = PENDING,
+            commit: str | None = None) -> Path:
+    # the commit is read before this run rewrites its own histograms, or given
+    # by a caller that writes several corners' reports
+    commit = commit or project_commit()
     data = read_toml(config)
     name = data.get("name", config.stem)
     folder = ROOT / "build" / "signoff" / name
