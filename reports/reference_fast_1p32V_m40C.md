@@ -19,8 +19,8 @@ The report was made from the run below.
 | direct-run items | 240, of which 16 under a 'tool:' row |
 | 'tool:' rows on the arcs check | 12 in `signoff/pending`, lines 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29 |
 | cells not in the arcs stage | none |
-| project commit | 8d99b84 with uncommitted changes |
-| made | 2026-12-20 06:56 UTC |
+| project commit | ab9560e |
+| made | 2026-12-20 07:38 UTC |
 
 ## 2. Classes
 
