@@ -265,7 +265,8 @@ and writes the wall time of each stage against the budget (`build/ci/ci_budget.m
 the mapping, the direct-run check or the path stage fails, when signoff fails (a missed kit median
 at a shipped corner among them), when the compare step fails, or when a pending row names an
 accuracy gate (arcs or reference at a built corner, the held-out fit, the timed path) or a shipped
-corner whose Liberty is built.
+corner whose Liberty is built. `reports/ci_budget.md` is that report from a run of `.ci/run` on a
+clean clone with an empty HOME on 2 cores, and it names the run.
 
 signoff's arcs check simulates a three-state output at the written index, which holds Z's own
 capacitance, so it loads Z 5 to 6 fF above the external load that the table was written for and
@@ -286,7 +287,7 @@ signoff runs it to show that `make direct` fails.
 `make signoff-full` builds the full configuration at every shipped corner, checks its three-state
 tables against direct runs at each corner, signs it off with `signoff/impact_scan_full.toml` and
 writes `reports/reference_CORNER.md` for each corner. It runs outside CI, and its rows in
-`signoff/pending` stand under its own name (`impact_scan_full:`). Its run at commit RUNCOMMIT ended
+`signoff/pending` stand under its own name (`impact_scan_full:`). Its run at commit ab9560e ended
 SIGNOFF OPEN. The logic (48 of 48), reference (6 of 6) and liberty items passed, but for the two
 reduced-supply corners, which are not built yet. The arcs check passed 1475 of 1542 items, and the
 67 open ones are sg13g2_ebufn_2's A and enable items at the six corners, under the 'tool:' rows
