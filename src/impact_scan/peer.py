@@ -219,18 +219,25 @@ def same_axis(written: list[float], expected: list[float]) -> bool:
         abs(a - b) <= 1e-4 * max(abs(a), abs(b)) for a, b in zip(written, expected))
 
 
+def load_peer(path: Path):
+    if not path.is_file():
+        raise ScanError(1130, f"missing CharLib Liberty {path}")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise ScanError(1131, f"cannot parse CharLib Liberty {path}: {type(error).__name__}") from None
+
+
 def read_peer(path: Path, cell: str, slews: list[float], loads: list[float], slew_factor: float) -> dict:
+    return peer_tables(load_peer(path), path, cell, slews, loads, slew_factor)
+
+
+def peer_tables(library, path: Path, cell: str, slews: list[float], loads: list[float], slew_factor: float) -> dict:
     """CharLib's group per related pin, each table in ps on the kit grid.
 
     CharLib writes the whole ramp as index_1, so it is divided by the factor
     it was fed with and then must equal the kit's 20 to 80 % index.
     """
-    if not path.is_file():
-        raise ScanError(1130, f"missing CharLib Liberty {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise ScanError(1131, f"cannot parse CharLib Liberty {path}: {type(error).__name__}") from None
     found = [group for group in library.get_groups("cell") if str(group.args[0]).lower() == cell.lower()]
     if len(found) != 1:
         raise ScanError(1132, f"{path} holds {len(found)} cells named {cell}, not one")

@@ -4,8 +4,6 @@
 import itertools
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from . import corners, peer
 from .characterise import TABLES, cell_grid
 from .compare import project_commit, time_scale_ps
@@ -41,11 +39,11 @@ def compare_cells(stage: dict, kit_data: dict, own_path: Path) -> dict:
         slews, loads = cell_grid(name, cell, output)
         path = Path(result["library"])
         kit_groups = peer.library_groups(kit_library, name, kit_scale, slews, loads, "kit Liberty")
+        peer_library = peer.load_peer(path)
         points = peer.cell_points(
-            name, peer.read_peer(path, name, slews, loads, factor),
+            name, peer.peer_tables(peer_library, path, name, slews, loads, factor),
             peer.library_groups(own_library, name, own_scale, slews, loads, str(own_path)),
             kit_groups, slews, loads, limits)
-        peer_library = parse_liberty(path.read_text())
         cells[name] = {"points": points, "kit_repeats": peer.repeated_groups(kit_groups),
                        "capacitance": {"peer": peer.pin_capacitances(peer_library, name, str(path)),
                                        "own": peer.pin_capacitances(own_library, name, str(own_path)),
