@@ -58,3 +58,31 @@ def test_committed_budget_covers_every_stage_of_ci():
     stages = {stage for line in read_toml(budget.BUDGET)["line"] for stage in line["stages"]}
     assert stages == {"install", "tests", "lib", "map", "direct", "path", "signoff impact_scan",
                       "signoff impact_scan_threestate", "compare"}
+
+
+POOL = {"wall": 700.0, "workers": 2, "corners": {"typ_1p20V_25C": {"core": 301.4, "wall": 1225.0},
+                                                 "slow_1p08V_125C": {"core": 180.0, "wall": 700.2}}}
+
+
+def test_corner_table_gives_core_and_session_wall_seconds(tmp_path):
+    pool = budget.corner_seconds(POOL, tmp_path / "lib.json")
+    text = budget.report_text({"install": 30.0, "tests": 91.0, "lib": 700.0}, BUDGET, pool)
+    assert "one pool of 2 workers, whose wall time was 700 s" in text
+    assert "| typ_1p20V_25C | 301 | 1225 |" in text and "| slow_1p08V_125C | 180 | 700 |" in text
+
+
+@pytest.mark.parametrize("change", [{"workers": 0}, {"corners": {}}, {"corners": {"typ": {"wall": 1.0}}},
+                                    {"corners": {"typ": {"core": "fast", "wall": 1.0}}}, {"wall": None}])
+def test_garbled_pool_seconds_fail(tmp_path, change):
+    with pytest.raises(ScanError, match="IS-1163"):
+        budget.corner_seconds({**POOL, **change}, tmp_path / "lib.json")
+
+
+def test_earlier_run_stands_beside_with_its_name(tmp_path):
+    before = write(tmp_path, "# .ci/run at 0b32dac\ninstall\t40\ntests\t80\n")
+    earlier = {"notes": budget.run_notes(before), "times": budget.read_times(before)}
+    text = budget.report_text({"install": 30.0, "tests": 91.0, "lib": 700.0}, BUDGET, None, earlier)
+    assert "- .ci/run at 0b32dac" in text
+    assert "| install and unit tests | 2.0 | 2.0 | NO | 2.0 |" in text
+    assert "| samples | 11.7 | 13.0 | yes | not run |" in text
+    assert "| install | 30 | 40 |" in text and "| lib | 700 | not run |" in text

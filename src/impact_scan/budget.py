@@ -14,13 +14,16 @@ BUDGET = ROOT / "data" / "budget.toml"
 
 
 def read_times(path: Path) -> dict[str, float]:
-    """Wall seconds per stage; a stage timed twice adds up."""
+    """Wall seconds per stage; a stage timed twice adds up. Lines starting
+    with # name the run."""
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise ScanError(1160, f"missing stage times {path}") from None
     times = {}
     for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("#"):
+            continue
         fields = line.split("\t")
         try:
             stage, seconds = fields[0], float(fields[1])
@@ -51,14 +54,44 @@ def budget_lines(times: dict[str, float], budget: dict) -> list[dict]:
     return lines
 
 
+def run_notes(path: Path) -> list[str]:
+    return [line.lstrip("# ").rstrip() for line in path.read_text().splitlines() if line.startswith("#")]
+
+
+def corner_seconds(data: dict, path: Path) -> dict:
+    """The lib stage's pool: its wall seconds, workers and each corner's core
+    and wall seconds summed over its sessions."""
+    try:
+        found = {"wall": float(data["wall"]), "workers": int(data["workers"]),
+                 "corners": {str(name): {"core": float(seconds["core"]), "wall": float(seconds["wall"])}
+                             for name, seconds in data["corners"].items()}}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ScanError(1163, f"{path}: missing or unreadable {error}") from None
+    if not found["corners"] or found["workers"] < 1:
+        raise ScanError(1163, f"{path}: no corner or no worker")
+    return found
+
+
 def minutes(seconds: float) -> str:
     return f"{seconds / 60:.1f}"
 
 
-def report_text(times: dict[str, float], budget: dict, corners_seconds: dict | None) -> str:
+def before_minutes(before: dict[str, float] | None, stages: list[str]) -> str:
+    if before is None:
+        return ""
+    if any(stage not in before for stage in stages):
+        return " not run |"
+    return f" {minutes(sum(before[stage] for stage in stages))} |"
+
+
+def report_text(times: dict[str, float], budget: dict, corners_seconds: dict | None,
+                before: dict | None = None) -> str:
+    """The run's stages against the budget, beside an earlier run's where one
+    is given as {"notes": [...], "times": {...}}."""
     lines = budget_lines(times, budget)
     total = sum(times.values())
     budgeted = sum(line["budget"] for line in lines)
+    earlier = before["times"] if before else None
     text = [
         "# CI budget",
         "",
@@ -73,31 +106,45 @@ def report_text(times: dict[str, float], budget: dict, corners_seconds: dict | N
         f"| project commit | {project_commit()} |",
         f"| processors available | {len(os.sched_getaffinity(0))} |",
         f"| whole run | {minutes(total)} min of timed stages, limit {budget['limit_minutes']} min |",
-        "",
-        "## 2. Budget lines",
-        "",
-        "| Line | Wall (min) | Budget (min) | Within |",
-        "|---|---|---|---|",
     ]
-    for line in lines:
+    if before:
+        text += ["", "The earlier run in the column headed Before is this one.", "",
+                 *[f"- {note}" for note in before["notes"]]]
+    head, rule = ("| Line | Wall (min) | Budget (min) | Within |", "|---|---|---|---|")
+    if before:
+        head, rule = head + " Before (min) |", rule + "---|"
+    text += ["", "## 2. Budget lines", "", "Each budget line follows with the stages that it covers.", "", head, rule]
+    for line, entry in zip(lines, budget["line"]):
         text.append(f"| {line['item']} | {minutes(line['seconds'])} | {minutes(line['budget'])} | "
-                    f"{'yes' if line['seconds'] <= line['budget'] else 'NO'} |")
+                    f"{'yes' if line['seconds'] <= line['budget'] else 'NO'} |"
+                    + before_minutes(earlier, entry["stages"]))
     text.append(f"| release 1 in all | {minutes(total)} | {minutes(budgeted)} | "
-                f"{'yes' if total <= budgeted else 'NO'} |")
-    text += ["", "## 3. Stages", "", "| Stage | Wall (s) |", "|---|---|"]
-    text += [f"| {stage} | {seconds:.0f} |" for stage, seconds in times.items()]
+                f"{'yes' if total <= budgeted else 'NO'} |"
+                + (f" {minutes(sum(earlier.values()))} |" if before else ""))
+    text += ["", "## 3. Stages", "", "The wall time of each stage follows.", "",
+             "| Stage | Wall (s) |" + (" Before (s) |" if before else ""), "|---|---|" + ("---|" if before else "")]
+    for stage, seconds in times.items():
+        text.append(f"| {stage} | {seconds:.0f} |"
+                    + ((f" {earlier[stage]:.0f} |" if stage in earlier else " not run |") if before else ""))
     if corners_seconds:
         text += ["", "## 4. Corners", "",
-                 "The CI samples' sessions ran in one pool, so a corner has no wall time of its own. Its seconds",
-                 f"of one worker follow (the pool's wall time was {corners_seconds['wall']:.0f} s).", "",
-                 "| Corner | Seconds of one worker |", "|---|---|"]
-        text += [f"| {name} | {seconds:.0f} |" for name, seconds in corners_seconds["corners"].items()]
+                 f"The CI samples' sessions ran in one pool of {corners_seconds['workers']} workers, whose wall time "
+                 f"was {corners_seconds['wall']:.0f} s,",
+                 "so a corner has no wall time of its own. Its core seconds are the CPU seconds of its ngspice",
+                 "processes. Its session wall seconds add up each session's wall time.", "",
+                 "| Corner | Core seconds | Session wall seconds |", "|---|---|---|"]
+        text += [f"| {name} | {seconds['core']:.0f} | {seconds['wall']:.0f} |"
+                 for name, seconds in corners_seconds["corners"].items()]
     return "\n".join(text) + "\n"
 
 
-def write_report(times_path: Path, out: Path, budget_path: Path = BUDGET) -> Path:
+def write_report(times_path: Path, out: Path, budget_path: Path = BUDGET, before_path: Path | None = None) -> Path:
     times = read_times(times_path)
-    corners_seconds = read_json(BUILD / "times" / "lib.json", 1163, "run 'make lib'") if "lib" in times else None
+    corners_seconds = None
+    if "lib" in times:
+        path = BUILD / "times" / "lib.json"
+        corners_seconds = corner_seconds(read_json(path, 1163, "run 'make lib'"), path)
+    before = {"notes": run_notes(before_path), "times": read_times(before_path)} if before_path else None
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report_text(times, read_toml(budget_path), corners_seconds))
+    out.write_text(report_text(times, read_toml(budget_path), corners_seconds, before))
     return out
