@@ -12,6 +12,10 @@ CORNERS ?= shipped
 
 SAMPLE  := liberty/impact_scan_typ_1p20V_25C.lib
 
+# Workers of every pool: one per processor that the run may use, or JOBS
+JOBS    ?=
+WORKERS := $(if $(JOBS),--jobs $(JOBS))
+
 # The editable install names this checkout's sources by absolute path, so a
 # copy of the project (a planted-fault run) would import the original's.
 export PYTHONPATH := $(CURDIR)/src
@@ -22,11 +26,11 @@ export PYTHONPATH := $(CURDIR)/src
 # The CI samples: four cells at every shipped corner and the five-cell
 # sample with the three-state cell at typ_1p20V_25C, in one pool
 lib: arcs
-	$(SCAN) lib --sets sample threestate
+	$(SCAN) lib --sets sample threestate $(WORKERS)
 
 # Every cell of the full build at its corners
 all: arcs
-	$(SCAN) lib --sets full --corners $(CORNERS)
+	$(SCAN) lib --sets full --corners $(CORNERS) $(WORKERS)
 
 kit: $(STAMP)
 	$(SCAN) kit --corners shipped
@@ -41,10 +45,10 @@ map: $(STAMP)
 # signoff loads a three-state output at its full index, so the written
 # three-state tables are checked against direct runs at their external loads
 direct: $(STAMP)
-	$(SCAN) direct --set threestate --corners typ_1p20V_25C
+	$(SCAN) direct --set threestate --corners typ_1p20V_25C $(WORKERS)
 
 direct-full: $(STAMP)
-	$(SCAN) direct --set full --corners $(CORNERS)
+	$(SCAN) direct --set full --corners $(CORNERS) $(WORKERS)
 
 # OpenSTA's worst path of a small design against a transistor-level run. CI
 # times one design on the CI sample; the report covers every design on the
@@ -52,10 +56,11 @@ direct-full: $(STAMP)
 PATH_DESIGN ?= designs/add4sel.v
 
 path: $(STAMP)
-	$(SCAN) path --corner typ_1p20V_25C --sets sample --designs $(PATH_DESIGN)
+	$(SCAN) path --corner typ_1p20V_25C --sets sample --designs $(PATH_DESIGN) $(WORKERS)
 
 path-report: all lib
-	$(SCAN) path --corner typ_1p20V_25C --sets sample full --report reports/path_typ_1p20V_25C.md
+	$(SCAN) path --corner typ_1p20V_25C --sets sample full --report reports/path_typ_1p20V_25C.md \
+	    $(WORKERS)
 
 # CharLib on the full build's combinational cells at one corner, in an
 # environment of its own (it needs numpy<2 and an older liberty-parser)
@@ -65,7 +70,7 @@ PEER_STAMP  := $(PEER_VENV)/installed
 
 peer: $(PEER_STAMP)
 	$(MAKE) all CORNERS=$(PEER_CORNER)
-	$(SCAN) peer --corner $(PEER_CORNER) --report reports/charlib_$(PEER_CORNER).md
+	$(SCAN) peer --corner $(PEER_CORNER) --report reports/charlib_$(PEER_CORNER).md $(WORKERS)
 
 peer-venv: $(PEER_STAMP)
 
@@ -77,11 +82,11 @@ $(PEER_STAMP): requirements-peer.lock
 # Midpoint refinement of the index grids. It runs only in the full build,
 # and its results are committed under grids/.
 grids: arcs
-	$(SCAN) grids --corners $(CORNERS)
+	$(SCAN) grids --corners $(CORNERS) $(WORKERS)
 
 # The committed Liberty sample is a copy of the five-cell typ_1p20V_25C build.
 sample: arcs
-	$(SCAN) lib --sets threestate
+	$(SCAN) lib --sets threestate $(WORKERS)
 	cp build/threestate/typ_1p20V_25C/impact_scan_typ_1p20V_25C.lib $(SAMPLE)
 
 test: $(STAMP)
@@ -90,7 +95,7 @@ test: $(STAMP)
 # The paired figures against CharLib are rows of a whole-process timing run,
 # kept in reports/benchmark_charlib.txt with the run that made them
 benchmark: arcs
-	$(SCAN) bench --corners shipped --cell sg13g2_a21oi_1 --build-workers 8 \
+	$(SCAN) bench --corners shipped --cell sg13g2_a21oi_1 --build $(WORKERS) \
 	    --paired reports/benchmark_charlib.txt > reports/benchmark.md
 
 signoff: lib

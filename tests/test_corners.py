@@ -8,7 +8,7 @@ import pytest
 
 from impact_scan import bench, corners, kit, libraries, liberty, runner, spice
 from impact_scan.errors import ScanError
-from impact_scan.spice import Deck, cache_key
+from impact_scan.spice import Deck, Usage, cache_key
 
 SHIPPED = ["typ_1p20V_25C", "typ_1p50V_25C", "slow_1p08V_125C", "slow_1p35V_125C", "fast_1p32V_m40C",
            "fast_1p65V_m40C"]
@@ -91,9 +91,10 @@ class Recording(ThreadPoolExecutor):
         super().__init__(max_workers=1)
         self.names = []
 
-    def submit(self, function, deck, *args):
+    def submit(self, job):
+        deck = job.args[0]
         self.names.append(deck.name)
-        return super().submit(lambda: ({"name": deck.name}, 0.0))
+        return super().submit(lambda: ({"name": deck.name}, Usage(), None))
 
 
 @pytest.mark.parametrize("weights, first", [((1, 5), "b"), ((5, 1), "a")])

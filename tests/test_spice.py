@@ -122,6 +122,6 @@ def test_runner_reports_every_failed_deck(one_point, typ, own_cache):
 
 
 def test_grouped_runs_come_back_to_their_own_group(monkeypatch):
-    monkeypatch.setattr(runner, "run_deck", lambda deck: deck.name)
+    monkeypatch.setattr(runner, "run_deck", lambda deck, usage: deck.name)
     groups = [[Deck("a1", ""), Deck("a2", ""), Deck("a3", "")], [Deck("b1", "")], [Deck("c1", ""), Deck("c2", "")]]
     assert runner.run_groups(groups, workers=2) == [["a1", "a2", "a3"], ["b1"], ["c1", "c2"]]

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import datetime
 import re
-import resource
 import tempfile
 import time
 from pathlib import Path
@@ -88,11 +87,6 @@ def processor() -> str:
     return "unknown"
 
 
-def children_core_seconds() -> float:
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def arc_session(corner_name: str, cell: str) -> dict:
     """One uncached ngspice session of every side state of a cell on its kit grid."""
     corner = corners.corner(corner_name)
@@ -101,12 +95,11 @@ def arc_session(corner_name: str, cell: str) -> dict:
     deck = characterise.arc_deck(cell, kit_data["cells"][cell], cell_arcs, corner, kit_data["header"])
     states = sum(len(arc["states"]) for arc in cell_arcs["arcs"])
     slews, loads = characterise.cell_grid(cell, kit_data["cells"][cell], cell_arcs["arcs"][0]["output"])
+    usage = spice.Usage()
     with tempfile.TemporaryDirectory() as folder:
-        core, wall = children_core_seconds(), time.time()
-        spice.run_deck(deck, Path(folder) / "cache", Path(folder) / "runs")
-        core, wall = children_core_seconds() - core, time.time() - wall
+        spice.run_deck(deck, Path(folder) / "cache", Path(folder) / "runs", usage)
     return {"corner": corner.name, "states": states, "slews": len(slews), "loads": len(loads),
-            "points": states * len(slews) * len(loads), "core": core, "wall": wall, "arcs": cell_arcs}
+            "points": states * len(slews) * len(loads), "core": usage.core, "wall": usage.wall, "arcs": cell_arcs}
 
 
 def run_folders(runs: Path) -> int:
@@ -125,6 +118,7 @@ def build_times(corner_names: list[str], cells: list[str], workers: int, arc_dat
             wanted = {name: cells for name in corner_names}
             _, spent = libraries.characterise_cells(wanted, workers, arc_data, kits)
             cold = time.time() - started
+            core = sum(corner["core"] for corner in spent.values())
             sessions = run_folders(spice.RUNS)
             started = time.time()
             libraries.characterise_cells(wanted, workers, arc_data, kits)
@@ -132,7 +126,7 @@ def build_times(corner_names: list[str], cells: list[str], workers: int, arc_dat
             rerun = run_folders(spice.RUNS) - sessions
         finally:
             spice.CACHE, spice.RUNS = saved
-    return {"corners": len(corner_names), "cells": len(cells), "workers": workers, "cold": cold,
+    return {"corners": len(corner_names), "cells": len(cells), "workers": workers, "cold": cold, "core": core,
             "sessions": sessions, "warm": warm, "rerun": rerun, "spent": spent}
 
 
@@ -164,6 +158,7 @@ def report_text(command: str, sessions: list[dict], cell: str, build: dict | Non
                   "are not timed.", "",
                   "| Figure | Value |", "|---|---|",
                   f"| wall seconds from an empty cache | {build['cold']:.1f} |",
+                  f"| core seconds of its ngspice sessions | {build['core']:.0f} |",
                   f"| sessions run | {build['sessions']} |",
                   f"| wall seconds of the unchanged rerun | {build['warm']:.1f} |",
                   f"| sessions run again | {build['rerun']} |"]

@@ -8,10 +8,15 @@ import time
 from pathlib import Path
 
 from . import (arcs, bench, budget, compare, corners, direct, grids, kit, libraries, mapping, path_report, path_stage,
-               peer, peer_report, pending, threestate)
+               peer, peer_report, pending, runner, threestate)
 from .corners import BUILD
 from .errors import ScanError
 from .files import read_json, write_json
+
+
+# Stages that run sessions log each one's seconds to build/times/STAGE.sessions.tsv
+SESSIONS = ("lib", "grids", "direct", "path", "peer", "bench")
+JOBS_HELP = "workers (default: one per processor that this run may use)"
 
 
 def library_cells(arguments) -> list[str]:
@@ -46,8 +51,10 @@ def command_lib(arguments) -> None:
     for path, tables in written:
         print(f"lib: {path}, {tables.name}")
     for corner_name, seconds in spent.items():
-        print(f"lib: {corner_name}: {seconds} s of one worker")
-    path = write_json(BUILD / "times" / "lib.json", {"sets": arguments.sets, "wall": wall, "corners": spent})
+        print(f"lib: {corner_name}: {seconds['core']} core seconds in sessions of {seconds['wall']} wall seconds")
+    path = write_json(BUILD / "times" / "lib.json", {"sets": arguments.sets, "wall": wall,
+                                                       "workers": runner.workers_or_default(arguments.jobs),
+                                                       "corners": spent})
     print(f"lib: {len(sets)} cell sets in {wall} s -> {path}")
 
 
@@ -95,11 +102,11 @@ def command_bench(arguments) -> None:
     for session in sessions:
         print(f"bench: {arguments.cell} at {session['corner']}: {session['core']:.1f} core-s", file=sys.stderr)
     build = None
-    if arguments.build_workers:
-        build = bench.build_times(names, corners.cell_set("full").cells, arguments.build_workers)
+    if arguments.build:
+        build = bench.build_times(names, corners.cell_set("full").cells, runner.workers_or_default(arguments.jobs))
     command = f"bench --cell {arguments.cell} --corners {' '.join(names)}"
-    if arguments.build_workers:
-        command += f" --build-workers {arguments.build_workers}"
+    if arguments.build:
+        command += " --build" + (f" --jobs {arguments.jobs}" if arguments.jobs else "")
     text = bench.report_text(command, sessions, arguments.cell, build)
     if arguments.paired:
         cell_arcs = sessions[0]["arcs"]
@@ -185,7 +192,8 @@ def command_compare(arguments) -> None:
 
 
 def command_budget(arguments) -> None:
-    path = budget.write_report(Path(arguments.times), Path(arguments.out))
+    path = budget.write_report(Path(arguments.times), Path(arguments.out),
+                               before_path=Path(arguments.before) if arguments.before else None)
     print(f"budget: {path}")
 
 
@@ -207,7 +215,7 @@ def parser() -> argparse.ArgumentParser:
         if cells:
             command.add_argument("--cells", nargs="*")
         if jobs:
-            command.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
+            command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
         command.set_defaults(run=run)
         return command
 
@@ -221,16 +229,15 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--sets", nargs="+", default=["sample"], help="cell sets of data/library.toml")
     command.add_argument("--corners", nargs="+", help="corners, or 'shipped', in place of each set's own")
     command.add_argument("--cells", nargs="*", help="cells in place of each set's own")
-    command.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
+    command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     command.set_defaults(run=command_lib)
     command = stage("direct", "check written three-state tables against direct runs", command_direct, jobs=True)
     command.add_argument("--set", default="threestate", help="cell set of data/library.toml (default: threestate)")
     command.add_argument("--corners", nargs="+", help="corners, or 'shipped', in place of --corner")
-    command = stage("bench", "time one uncached arc session per corner, and the build", command_bench)
+    command = stage("bench", "time one uncached arc session per corner, and the build", command_bench, jobs=True)
     command.add_argument("--cell", default="sg13g2_a21oi_1")
     command.add_argument("--corners", nargs="+", help="corners (default: --corner)")
-    command.add_argument("--build-workers", type=int, default=0,
-                         help="also time the full build of the corners on this many workers")
+    command.add_argument("--build", action="store_true", help="also time the full build of the corners")
     command.add_argument("--paired", default=None, help="figure rows of a paired run against CharLib")
 
     command = commands.add_parser("map", help="map the small designs onto written libraries with Yosys")
@@ -255,6 +262,7 @@ def parser() -> argparse.ArgumentParser:
     command = commands.add_parser("budget", help="CI stage times against the budget")
     command.add_argument("--times", default="build/ci/times.tsv")
     command.add_argument("--out", default="build/ci/ci_budget.md")
+    command.add_argument("--before", default=None, help="stage times of an earlier run, shown beside")
     command.set_defaults(run=command_budget)
 
     command = commands.add_parser("pending", help="print the pending list and refuse rows that may not stand")
@@ -266,7 +274,9 @@ def parser() -> argparse.ArgumentParser:
 def main(argv: list[str] | None = None) -> int:
     try:
         arguments = parser().parse_args(argv)
-        arguments.run(arguments)
+        log = BUILD / "times" / f"{arguments.command}.sessions.tsv" if arguments.command in SESSIONS else None
+        with runner.stage(arguments.command, log):
+            arguments.run(arguments)
     except ScanError as error:
         print(f"impact-scan: {error}", file=sys.stderr)
         return 1

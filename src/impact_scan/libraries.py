@@ -66,27 +66,30 @@ def corner_results(plan: CornerPlan, arc_data: dict, sessions: list[list[dict]])
 
 
 def characterise_cells(wanted: dict[str, list[str]], workers: int | None = None, arc_data: dict | None = None,
-                       kits: dict[str, dict] | None = None) -> dict:
-    """Results per corner and cell for the cells wanted at each corner. Every
-    session of every corner runs in one pool, so no corner waits for another's
-    longest session. Arcs and kit data are the stages' files unless given."""
+                       kits: dict[str, dict] | None = None) -> tuple[dict, dict]:
+    """Results per corner and cell for the cells wanted at each corner, and each
+    corner's core and wall seconds summed over its sessions. Every session of
+    every corner runs in one pool, so no corner waits for another's longest
+    session. Arcs and kit data are the stages' files unless given."""
     arc_data = arc_data or arcs.load_arcs()
     kits = kits or {}
     plans = [plan_corner(name, cells, arc_data, kits.get(name)) for name, cells in wanted.items()]
-    seconds = []
-    sessions = runner.run_groups([group for plan in plans for group in plan.groups], workers, seconds)
+    usages = []
+    sessions = runner.run_groups([group for plan in plans for group in plan.groups], workers, usages)
     results, spent, start = {}, {}, 0
     for plan in plans:
         end = start + len(plan.groups)
         results[plan.corner.name] = corner_results(plan, arc_data, sessions[start:end])
-        spent[plan.corner.name] = round(sum(sum(group) for group in seconds[start:end]), 1)
+        corner_usages = [usage for group in usages[start:end] for usage in group]
+        spent[plan.corner.name] = {"core": round(sum(usage.core for usage in corner_usages), 1),
+                                   "wall": round(sum(usage.wall for usage in corner_usages), 1)}
         start = end
     return results, spent
 
 
 def build(sets: list[corners.CellSet], workers: int | None = None) -> tuple[list[tuple[Path, Path]], dict]:
-    """Every set at each of its corners, and each corner's seconds of one
-    worker. A cell that several sets hold is characterised once per corner."""
+    """Every set at each of its corners, and each corner's session seconds. A
+    cell that several sets hold is characterised once per corner."""
     wanted = {}
     for cell_set in sets:
         for corner_name in cell_set.corners:

@@ -2,26 +2,25 @@
 # peer.py   CharLib as a peer characteriser
 # ---------------------------------------------------------------------------
 import datetime
+import functools
 import itertools
 import json
 import os
 import shutil
 import statistics
-import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import corners
+from . import corners, runner
 from .characterise import CAP_UNITS, TABLES, cell_grid, ramp_per_slew, shares, units
 from .compare import table_of, time_scale_ps
 from .corners import BUILD, Corner, kit_file
 from .errors import ScanError
 from .function import Function
-from .spice import Deck, fill, run_deck
+from .spice import Deck, Usage, fill, run_deck, run_process
 
 PEER_DATA = corners.ROOT / "data" / "peer.toml"
 FOLDER = BUILD / "peer"
@@ -173,14 +172,15 @@ def settings(path: Path = PEER_DATA) -> dict:
     return found
 
 
-def launch(folder: Path, python: Path = VENV_PYTHON) -> subprocess.CompletedProcess:
+def launch(folder: Path, usage: Usage, python: Path = VENV_PYTHON) -> int:
+    """One CharLib process on a run folder. Its CPU seconds hold those of the
+    ngspice processes that it started and waited for."""
     if not python.is_file():
         raise ScanError(1124, f"missing {python}; run 'make peer-venv'")
     environment = {**os.environ, "PYTHONHASHSEED": str(settings()["hash_seed"]), "PYTHONPATH": str(PACKAGE_ROOT),
                    "PDK": corners.kit_data()["kit"], "OMP_NUM_THREADS": "1"}
-    with open(folder / "charlib.out", "w") as log:
-        return subprocess.run([str(python), "-m", "impact_scan.charlib_launch", str(folder)],
-                              stdout=log, stderr=subprocess.STDOUT, env=environment, cwd=folder)
+    return run_process([str(python), "-m", "impact_scan.charlib_launch", str(folder)], folder, environment,
+                       folder / "charlib.out", usage)
 
 
 def run_cells(kit_data: dict, cells: list[str], corner: Corner, workers: int | None = None,
@@ -190,15 +190,17 @@ def run_cells(kit_data: dict, cells: list[str], corner: Corner, workers: int | N
     folders = {name: write_run_folder(root / name, kit_data, name, corner) for name in cells}
 
     def one(name):
-        result = launch(folders[name])
+        usage = Usage()
+        returncode = launch(folders[name], usage)
         library = folders[name] / "results" / f"charlib_{corner.name}.lib"
-        if result.returncode != 0 or not library.is_file():
+        if returncode != 0 or not library.is_file():
             lines = (folders[name] / "charlib.out").read_text().strip().splitlines()
-            return {"error": f"exit {result.returncode}: " + (lines[-1] if lines else "no output")}
-        return {"library": str(library)}
+            return {"error": f"exit {returncode}: " + (lines[-1] if lines else "no output")}, usage, None
+        return {"library": str(library)}, usage, None
 
-    with ThreadPoolExecutor(workers or os.cpu_count()) as pool:
-        return dict(zip(cells, pool.map(one, cells)))
+    jobs = [functools.partial(one, name) for name in cells]
+    outcomes = runner.run_pool(jobs, [f"charlib {name}" for name in cells], [1] * len(cells), workers=workers)
+    return {name: result for name, (result, _, _) in zip(cells, outcomes)}
 
 
 def run_stage(kit_data: dict, cells: list[str], corner: Corner, workers: int | None = None) -> dict:

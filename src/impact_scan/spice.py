@@ -9,6 +9,7 @@ import re
 import shutil
 import string
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -47,6 +48,15 @@ class Deck:
     weight: int = 1
 
 
+@dataclass
+class Usage:
+    """Seconds of one session: wall time and the CPU time of its own process,
+    user plus system. A deck replayed from the cache starts no process."""
+    wall: float = 0.0
+    core: float = 0.0
+    cached: bool = False
+
+
 # ---------------------------------------------------------------------------
 # Filling
 # ---------------------------------------------------------------------------
@@ -81,25 +91,55 @@ def ngspice_version() -> str:
     return lines[0]
 
 
+@dataclass(frozen=True)
+class ModelFile:
+    """A model or netlist file as read once: its bytes and the files it includes."""
+    data: bytes
+    includes: tuple[Path, ...]
+
+
+@functools.lru_cache(maxsize=256)
+def _model_file(path: Path, stamp: tuple[int, int, int]) -> ModelFile:
+    data = path.read_bytes()
+    includes = []
+    for line in data.decode(errors="replace").splitlines():
+        included = include_path(line, path.parent)
+        if included and included not in includes:
+            includes.append(included)
+    return ModelFile(data, tuple(includes))
+
+
+def model_file(path: Path) -> ModelFile:
+    """The file's bytes and includes, read once per process and read again only
+    when its size, change time or inode differ, so that keys follow an edit."""
+    try:
+        status = path.stat()
+    except FileNotFoundError:
+        raise ScanError(304, f"deck includes missing file {path}") from None
+    return _model_file(path, (status.st_mtime_ns, status.st_size, status.st_ino))
+
+
+def include_path(line: str, folder: Path) -> Path | None:
+    match = INCLUDE_LINE.match(line)
+    if not match:
+        return None
+    name = next(group for group in match.groups() if group)
+    path = Path(os.path.expandvars(name.strip("'\"")))
+    return path if path.is_absolute() else folder / path
+
+
 def included_files(deck: str, base: Path) -> list[Path]:
     """Model and netlist files that a deck reads, followed through their own includes."""
     found: list[Path] = []
-    pending = [(line, base) for line in deck.splitlines()]
+    pending = [path for path in (include_path(line, base) for line in deck.splitlines()) if path]
     while pending:
-        line, folder = pending.pop(0)
-        match = INCLUDE_LINE.match(line)
-        if not match:
-            continue
-        name = next(group for group in match.groups() if group)
-        path = Path(os.path.expandvars(name.strip("'\"")))
-        if not path.is_absolute():
-            path = folder / path
+        path = pending.pop(0)
         if path in found:
             continue
         if not path.is_file():
             raise ScanError(304, f"deck includes missing file {path}")
         found.append(path)
-        pending.extend((inner, path.parent) for inner in path.read_text(errors="replace").splitlines())
+        pending.extend(model_file(path).includes)
     return found
 
 
@@ -117,6 +157,8 @@ def osdi_files(spiceinit: str) -> list[Path]:
 
 
 def cache_key(deck: str, spiceinit: Path | None = None) -> str:
+    """The files' bytes go into the digest whole, as they always have, so that
+    reading them once per process leaves every stored key as it was."""
     spiceinit = spiceinit or kit_file("spiceinit")
     digest = hashlib.sha256()
     digest.update(deck.encode())
@@ -124,7 +166,7 @@ def cache_key(deck: str, spiceinit: Path | None = None) -> str:
     digest.update(init_text.encode())
     for path in included_files(deck, Path.cwd()) + osdi_files(init_text):
         digest.update(str(path).encode())
-        digest.update(path.read_bytes())
+        digest.update(model_file(path).data)
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
 
@@ -154,12 +196,34 @@ def parse_output(name: str, output: str) -> dict[str, float]:
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def run_deck(deck: Deck, cache: Path | None = None, runs: Path | None = None) -> dict:
+def run_process(command: list[str], folder: Path, environment: dict, log: Path, usage: Usage) -> int:
+    """Run one process with its output in log, and put its wall seconds and its
+    own CPU seconds into usage. The exit code is returned."""
+    started = time.monotonic()
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=folder, env=environment, stdout=stream, stderr=subprocess.STDOUT)
+        try:
+            _, status, resources = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+    usage.wall = time.monotonic() - started
+    usage.core = resources.ru_utime + resources.ru_stime
+    return process.returncode
+
+
+def run_deck(deck: Deck, cache: Path | None = None, runs: Path | None = None, usage: Usage | None = None) -> dict:
+    """The deck's measurements, from the cache or from one ngspice session. The
+    session's seconds go into usage, also when the run fails."""
     cache = cache or CACHE
     runs = runs or RUNS
+    usage = usage if usage is not None else Usage()
     key = cache_key(deck.text)
     entry = cache / f"{key}.json"
     if entry.is_file():
+        usage.cached = True
         return deck.check(json.loads(entry.read_text()))
 
     folder = runs / key[:16]
@@ -168,13 +232,10 @@ def run_deck(deck: Deck, cache: Path | None = None, runs: Path | None = None) ->
     shutil.copy(kit_file("spiceinit"), folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck.text)
     environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    output = process.stdout
-    (folder / "run.log").write_text(output)
-    if process.returncode != 0:
-        raise ScanError(313, f"{deck.name}: ngspice exited with {process.returncode} (log {folder / 'run.log'})")
-    values = parse_output(deck.name, output)
+    returncode = run_process(["ngspice", "-b", "deck.sp"], folder, environment, folder / "run.log", usage)
+    if returncode != 0:
+        raise ScanError(313, f"{deck.name}: ngspice exited with {returncode} (log {folder / 'run.log'})")
+    values = parse_output(deck.name, (folder / "run.log").read_text())
     result = deck.check(values)
 
     cache.mkdir(parents=True, exist_ok=True)

@@ -54,10 +54,10 @@ sets the corners of the full build (default `shipped`).
 | direct | `impact-scan direct --set S --corners C ...` | `direct.json` beside the library: its three-state tables against direct runs at their external loads |
 | map | `impact-scan map LIB ...` | mapped cell counts of each small design on each library (`make map` maps every built one) |
 | path | `impact-scan path --corner C [--sets sample full] [--designs D ...] [--report F]` | `build/paths/C/`: OpenSTA's worst path of each small design against a transistor-level run (`make path-report` writes `reports/path_typ_1p20V_25C.md`) |
-| bench | `impact-scan bench --corners C ... --cell CELL [--build-workers N] [--paired F]` | seconds of one core per grid point at each corner, the full build's time from an empty cache and unchanged, and the paired figures against CharLib of file F (`make benchmark` writes `reports/benchmark.md`) |
+| bench | `impact-scan bench --corners C ... --cell CELL [--build] [--jobs N] [--paired F]` | core seconds per grid point at each corner, the full build's wall and core seconds from an empty cache and its wall seconds unchanged, and the paired figures against CharLib of file F (`make benchmark` writes `reports/benchmark.md`) |
 | peer | `impact-scan peer --corner C [--report F]` | `build/peer/C/`: CharLib's Liberty of each combinational cell (`make peer` writes `reports/charlib_typ_1p20V_25C.md`) |
 | compare | `impact-scan compare --corners C ... --config F` | `reports/reference_C.md` and a histogram per arc class from signoff's output of configuration F |
-| budget | `impact-scan budget` | `build/ci/ci_budget.md`: wall time of each stage of `.ci/run` against `data/budget.toml` |
+| budget | `impact-scan budget [--before F]` | `build/ci/ci_budget.md`: wall time of each stage of `.ci/run` against `data/budget.toml`, beside an earlier run's stage times F, and the core seconds of each corner |
 | pending | `impact-scan pending` | prints `signoff/pending` and refuses rows that may not stand there |
 
 The kit stage reads the shipped Liberty of the corner for its header and for each cell's index
@@ -238,10 +238,29 @@ Results are cached by deck under `build/cache`. The key is the SHA-256 of the de
 of every model and netlist file it includes (followed through their own includes), the kit's
 `.spiceinit` and the OSDI files it loads, and the ngspice version. Corner, temperature and section
 are part of the deck text, so a result is never replayed at another corner. Only a complete,
-error-free run is stored. Decks run on a `concurrent.futures` executor, one worker per core by
-default, each deck in a run folder of its own under `build/runs`. Every session of one
-`impact-scan lib` call, at every corner and for every cell set, runs in one pool, the heaviest
-(most transients) first, and a cell that several sets hold is run once per corner.
+error-free run is stored. Each model, netlist and OSDI file is read and scanned for includes once
+per process and read again only when its size, change time or inode differ. Its bytes still go
+whole into every key, so the keys are those of earlier builds and no cache is emptied.
+
+Decks run on a `concurrent.futures` executor, each deck in a run folder of its own under
+`build/runs`, with one single-threaded ngspice session per worker. The default number of workers
+is the number of processors that the process may run on (`os.sched_getaffinity`), which follows
+`taskset` and the affinity that a CI machine sets. `--jobs N` on any stage, or `JOBS=N` on `make`,
+sets it. A CPU quota of a control group is not read. Every session of one `impact-scan lib` call,
+at every corner and for every cell set, runs in one pool, the heaviest (most transients) first,
+and a cell that several sets hold is run once per corner.
+
+Each stage that runs sessions (lib, grids, direct, path, peer, bench) writes one line per session
+to `build/times/STAGE.sessions.tsv` as the session ends: the deck, whether it ran, was replayed
+from the cache or failed, its wall seconds and the CPU seconds (user plus system) of its own
+process, a failed one included. `impact-scan lib` also writes `build/times/lib.json` with the
+pool's wall time and each corner's core and session wall seconds. As sessions end, a pool prints
+to stderr how many of how many are done, the time spent and an estimate of the time left, at most
+one line in ten seconds and always one after the last session. The estimate weighs each arc
+session by its number of transients, counts any other session as one, and leaves out sessions
+replayed from the cache, because the sessions of one pool differ in length by more than ten times. These lines are the project's own.
+tqdm was considered. Its estimate counts sessions alike, and it redraws one line with carriage
+returns, which a CI log keeps as one long line.
 
 ## 7. Sign-off
 
