@@ -81,8 +81,8 @@ def test_failed_session_raises_its_number_with_its_seconds(one_point, typ, own_c
     assert logged[deck.name]["status"] == "run"
 
 
-@pytest.mark.parametrize("line", ["a\trun\t1.0\n", "a\tslow\t1.0\t0.5\n", "a\trun\tfast\t0.5\n",
-                                  "a\trun\t1.0\t-0.5\n", "a\trun\t1.0\t0.5\tmore\n"])
+@pytest.mark.parametrize("line", ["a\trun\t4\t1.0\n", "a\tslow\t4\t1.0\t0.5\n", "a\trun\t4\tfast\t0.5\n",
+                                  "a\trun\t4\t1.0\t-0.5\n", "a\trun\t4\t1.0\t0.5\tmore\n"])
 def test_garbled_session_line_is_an_error(tmp_path, line):
     path = tmp_path / "lib.sessions.tsv"
     path.write_text(runner.SESSION_COLUMNS + "\n" + line)
@@ -93,7 +93,7 @@ def test_garbled_session_line_is_an_error(tmp_path, line):
 def test_missing_or_headless_session_log_is_an_error(tmp_path):
     with pytest.raises(ScanError, match="IS-322"):
         runner.read_sessions(tmp_path / "none.tsv")
-    (tmp_path / "bare.tsv").write_text("a\trun\t1.0\t0.5\n")
+    (tmp_path / "bare.tsv").write_text("a\trun\t4\t1.0\t0.5\n")
     with pytest.raises(ScanError, match="IS-323"):
         runner.read_sessions(tmp_path / "bare.tsv")
 

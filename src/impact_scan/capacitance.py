@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # capacitance.py   Input pin capacitance definitions
 # ---------------------------------------------------------------------------
-from .characterise import (LEAD_S, SETTLE_S_V_PER_F, SETTLE_TOLERANCE, SLOTS, cell_grid, cell_output, read_point,
-                           shares, spare, units, ramp_per_slew)
+from .characterise import (LEAD_S, PIN_WEIGHT, REFERENCE_WEIGHT, SETTLE_S_V_PER_F, SETTLE_TOLERANCE, SLOTS, cell_grid,
+                           cell_output, ramp_per_slew, read_point, shares, spare, units)
 from .corners import Corner, kit_file
 from .errors import ScanError
 from .spice import Deck, fill
@@ -50,7 +50,8 @@ def reference_deck(corner: Corner, header: dict, slew: float, kit_cells: dict) -
     values["caps"] = spare(f"{value:g}f" for value in REFERENCE_FF)
     text = fill("driver_reference.sp", values)
     label = f"{DRIVER} into reference capacitors at {corner.name}, slew {slew:g}"
-    return Deck(name=label, text=text, check=lambda measured: reduce_reference(measured, context, label))
+    return Deck(name=label, text=text, check=lambda measured: reduce_reference(measured, context, label),
+                weight=REFERENCE_WEIGHT)
 
 
 def pin_states(cell_arcs: dict, pin: str) -> list[dict]:
@@ -94,7 +95,7 @@ def pin_deck(name: str, cell: dict, cell_arcs: dict, pin: str, corner: Corner, h
     text = fill("input_capacitance.sp", values)
     label = f"{name} pin {pin} on {DRIVER} at {corner.name}"
     context.update({"states": states, "label": label})
-    return Deck(name=label, text=text, check=lambda measured: reduce_pin(measured, context))
+    return Deck(name=label, text=text, check=lambda measured: reduce_pin(measured, context), weight=PIN_WEIGHT)
 
 
 def cell_decks(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,

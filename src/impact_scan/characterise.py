@@ -150,9 +150,20 @@ def deck_setup(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: d
     return values, context
 
 
-def deck_weight(context: dict) -> int:
-    """Transients of a session, so that a pool can start the longest first."""
-    return 2 * len(context["states"]) * len(context["slews"]) * len(context["loads"])
+# Pool weights are in arc-deck transients (0.124 core-s each in the full
+# build of make benchmark at 43451f3). There an enable transient took 0.070
+# core-s, a disable transient 0.0033, a pin deck about 2 core-s and a
+# reference deck about 8.5.
+PIN_WEIGHT = 16
+REFERENCE_WEIGHT = 70
+ENABLE_WEIGHT_SHARE = 0.5
+DISABLE_WEIGHT_SHARE = 0.03
+
+
+def deck_weight(context: dict, share: float = 1.0) -> int:
+    """Transients of a session, as arc-deck transients, so that a pool can
+    start the longest first and estimate the time left."""
+    return max(1, round(share * 2 * len(context["states"]) * len(context["slews"]) * len(context["loads"])))
 
 
 def ramp_per_slew(time_scale: float, derate: float, share: dict) -> float:

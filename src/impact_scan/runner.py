@@ -15,7 +15,7 @@ from .errors import ScanError
 from .spice import Deck, Usage, run_deck
 
 EVERY = 10.0
-SESSION_COLUMNS = "deck\tstatus\twall_s\tcore_s"
+SESSION_COLUMNS = "deck\tstatus\tweight\twall_s\tcore_s"
 
 
 def default_workers() -> int:
@@ -109,10 +109,10 @@ class SessionLog:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(SESSION_COLUMNS + "\n")
 
-    def add(self, name: str, usage: Usage, failed: bool) -> None:
+    def add(self, name: str, weight: float, usage: Usage, failed: bool) -> None:
         status = "failed" if failed else "cached" if usage.cached else "run"
         with self.lock, open(self.path, "a") as stream:
-            stream.write(f"{name}\t{status}\t{usage.wall:.3f}\t{usage.core:.3f}\n")
+            stream.write(f"{name}\t{status}\t{weight:g}\t{usage.wall:.3f}\t{usage.core:.3f}\n")
 
 
 _stage = {"label": "impact-scan", "log": None}
@@ -141,12 +141,13 @@ def read_sessions(path: Path) -> list[dict]:
     for number, line in enumerate(lines[1:], 2):
         fields = line.split("\t")
         try:
-            name, status, wall, core = fields[0], fields[1], float(fields[2]), float(fields[3])
+            name, status = fields[0], fields[1]
+            weight, wall, core = float(fields[2]), float(fields[3]), float(fields[4])
         except (IndexError, ValueError):
             raise ScanError(323, f"{path}:{number}: unparsed line '{line}'") from None
-        if len(fields) != 4 or status not in ("run", "cached", "failed") or wall < 0 or core < 0:
+        if len(fields) != 5 or status not in ("run", "cached", "failed") or min(weight, wall, core) < 0:
             raise ScanError(323, f"{path}:{number}: unparsed line '{line}'")
-        sessions.append({"deck": name, "status": status, "wall": wall, "core": core})
+        sessions.append({"deck": name, "status": status, "weight": weight, "wall": wall, "core": core})
     return sessions
 
 
@@ -184,7 +185,7 @@ def run_pool(jobs: list[Callable[[], Outcome]], names: list[str], weights: list[
             outcomes[index] = future.result()
             _, usage, error = outcomes[index]
             if log:
-                log.add(names[index], usage, error is not None)
+                log.add(names[index], weights[index], usage, error is not None)
             progress.end(index, usage.cached)
     finally:
         if own:

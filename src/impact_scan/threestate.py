@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
 # threestate.py   Enable, disable and floating-output decks
 # ---------------------------------------------------------------------------
-from .characterise import (CHARGE_MEASURES, CHARGES, SETTLE_TOLERANCE, SLOTS, arc_deck, deck_setup, deck_weight,
-                           edge_result, input_crossing, point_label, read_point, spare)
+from .characterise import (CHARGE_MEASURES, CHARGES, DISABLE_WEIGHT_SHARE, ENABLE_WEIGHT_SHARE, SETTLE_TOLERANCE, SLOTS,
+                           arc_deck, deck_setup, deck_weight, edge_result, input_crossing, point_label, read_point,
+                           spare)
 from .corners import Corner
 from .errors import ScanError
 from .spice import Deck, fill
@@ -52,7 +53,8 @@ def enable_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: 
     values, context = deck_setup(name, cell, cell_arcs, corner, header, grid, ENABLE)
     text = fill("enable.sp", edge_values(values, context))
     return Deck(name=f"{name} enable at {corner.name}", text=text,
-                check=lambda measured: reduce_enable(measured, context), weight=deck_weight(context))
+                check=lambda measured: reduce_enable(measured, context),
+                weight=deck_weight(context, ENABLE_WEIGHT_SHARE))
 
 
 def disable_values(values: dict, context: dict, current: str, saved: str) -> dict:
@@ -66,7 +68,8 @@ def disable_deck(name: str, cell: dict, cell_arcs: dict, corner: Corner, header:
     values, context = deck_setup(name, cell, cell_arcs, corner, header, grid, DISABLE)
     text = fill("disable.sp", disable_values(values, context, "i(Vzz_hold)", "all"))
     return Deck(name=f"{name} disable at {corner.name}", text=text,
-                check=lambda measured: reduce_disable(measured, context), weight=deck_weight(context))
+                check=lambda measured: reduce_disable(measured, context),
+                weight=deck_weight(context, DISABLE_WEIGHT_SHARE))
 
 
 def floating_values(name: str, values: dict, context: dict, cell_arcs: dict) -> dict:
