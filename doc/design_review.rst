@@ -578,6 +578,30 @@ The last table holds the findings of the review of the release 2 plan that are b
      - Severity
      - Fix or reason for none
      - Covered by
+   * - E1
+     - Arcs that miss move to the pending list and out of the figures, so ``fit_held_out``
+       cannot fail and the a-b fault passes. With a and b exchanged every held-out point
+       misses, every arc would leave the stored file, and a miss count over the file would
+       read 0.
+     - high
+     - The leave-out decision is taken on the fit in memory, before it is stored. The figures
+       read the stored file and play back every arc it holds, and fail when the stored arcs
+       and the arcs listed as ``study:fit:ARC`` do not together make up every swept arc, or
+       when an arc is in both.
+     - ``tests/faults/fit_a_b_swap.patch`` in ``signoff run``;
+       ``test_figures_fail_unless_stored_and_listed_arcs_make_up_the_swept_ones``,
+       ``test_exchanged_a_and_b_in_the_stored_file_show_as_misses``,
+       ``test_an_arc_whose_held_out_points_miss_is_left_out_before_storing``
+   * - E2
+     - A fit domain that ended at 1.20 V, inside the bisection range and close to the known
+       crossings (a21oi_1 A1 rising at ss near 1.15 V), could not predict a crossing above it.
+     - high
+     - The fit domain is 0.60 to 1.50 V, every second 50 mV supply of it is fitted, and the
+       model refuses a supply or temperature outside it. The inversion figure, its
+       magnitude and its prediction over the same domain come with the inversion stage.
+     - ``test_model_refuses_a_point_just_past_its_domain``; ``study:`` and
+       ``impact_scan:spec:inversion_supply`` rows on ``signoff/pending`` until the
+       inversion stage is built
    * - E4
      - An exhaustive transistor-level search of side inputs blows the path budget. 8 inputs
        give 2^7 vectors on each of two edges, 256 whole-design transients of 2 to 5 core-s,

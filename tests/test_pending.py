@@ -32,11 +32,40 @@ def test_unbuilt_corner_and_cell_rows_may_stand(tmp_path):
     "impact_scan:arcs",
     "impact_scan:arcs:*",
     "impact_*:reference:*",
-    "impact_scan:spec:timed_path_error_pct",
-    "impact_scan:spec:fit_heldout_error_pct",
+    "impact_scan:spec:timed_path",
+    "impact_scan:spec:fit_held_out",
+    "impact_scan:spec:inversion_supply",
 ])
 def test_accuracy_gate_rows_are_refused(key, tmp_path):
     assert len(found(f"{key}  27 % over\n", tmp_path)) == 1
+
+
+ROW_BENCHES = {"fit_held_out": "fit", "inversion_supply": "inversion", "timed_path": "path", "worst_corner": "corners"}
+
+
+def spec_found(text, tmp_path, benches):
+    return pending.violations(rows(text, tmp_path), "impact_scan", BUILT, SHIPPED, {}, benches, ROW_BENCHES)
+
+
+def test_gate_spec_row_stands_as_not_built_while_no_bench_prints_its_figure(tmp_path):
+    text = "impact_scan:spec:fit_held_out  not built yet\nimpact_scan:spec:timed_path  not built yet\n"
+    assert spec_found(text, tmp_path, {"inversion"}) == []
+    refused = spec_found(text, tmp_path, {"fit"})
+    assert len(refused) == 1 and "bench 'fit'" in refused[0]
+
+
+def test_gate_spec_row_with_another_reason_or_a_wildcard_is_refused(tmp_path):
+    assert len(spec_found("impact_scan:spec:inversion_supply  60 mV off\n", tmp_path, set())) == 1
+    assert len(spec_found("impact_scan:spec:*  60 mV off\n", tmp_path, set())) == 3
+
+
+def test_other_spec_rows_are_not_gates(tmp_path):
+    assert spec_found("impact_scan:spec:worst_corner  2 arcs disagree\n", tmp_path, {"corners"}) == []
+
+
+def test_locked_gate_rows_name_their_benches():
+    assert {gate: bench for gate, bench in pending.spec_benches().items() if gate in pending.GATE_SPEC_ROWS} == \
+        {"fit_held_out": "fit", "inversion_supply": "inversion", "timed_path": "path"}
 
 
 def test_built_shipped_corner_row_is_refused(tmp_path):
@@ -69,7 +98,8 @@ def test_project_list_passes_its_own_guard():
     listed = pending.read_rows()
     checks = {tuple(row.key.split(":")[2].split("/")[:2]): True for row in listed if row.reason.startswith("tool:")}
     shipped = {corner.name for corner in pending.corners().values() if corner.shipped}
-    assert pending.violations(listed, "impact_scan", pending.built_corners(config), shipped, checks) == []
+    assert pending.violations(listed, "impact_scan", pending.built_corners(config), shipped, checks,
+                              pending.config_benches(config), pending.spec_benches()) == []
 
 
 # ---------------------------------------------------------------------------

@@ -118,7 +118,7 @@ def report_text(times: dict[str, float], budget: dict, corners_seconds: dict | N
         text.append(f"| {line['item']} | {minutes(line['seconds'])} | {minutes(line['budget'])} | "
                     f"{'yes' if line['seconds'] <= line['budget'] else 'NO'} |"
                     + before_minutes(earlier, entry["stages"]))
-    text.append(f"| release 1 in all | {minutes(total)} | {minutes(budgeted)} | "
+    text.append(f"| all lines | {minutes(total)} | {minutes(budgeted)} | "
                 f"{'yes' if total <= budgeted else 'NO'} |"
                 + (f" {minutes(sum(earlier.values()))} |" if before else ""))
     text += ["", "## 3. Stages", "", "The wall time of each stage follows.", "",

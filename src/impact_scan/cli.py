@@ -7,15 +7,15 @@ import sys
 import time
 from pathlib import Path
 
-from . import (arcs, bench, budget, compare, corners, direct, grids, kit, libraries, mapping, path_report, path_stage,
-               peer, peer_report, pending, runner, threestate)
+from . import (arcs, bench, budget, compare, corners, direct, fit_report, grids, kit, libraries, mapping, path_report,
+               path_stage, peer, peer_report, pending, playback, runner, sweep, threestate)
 from .corners import BUILD
 from .errors import ScanError
 from .files import read_json, write_json
 
 
 # Stages that run sessions log each one's seconds to build/times/STAGE.sessions.tsv
-SESSIONS = ("lib", "grids", "direct", "path", "peer", "bench")
+SESSIONS = ("lib", "grids", "direct", "path", "peer", "bench", "sweep", "fit", "figures")
 JOBS_HELP = "workers (default: one per processor that this run may use)"
 
 
@@ -197,6 +197,56 @@ def command_budget(arguments) -> None:
     print(f"budget: {path}")
 
 
+def sweep_stage(set_name: str, plan: sweep.Study, jobs: int | None) -> Path:
+    cell_set = corners.cell_set(set_name)
+    data = sweep.run(cell_set.cells, kit.load_kit(plan.reference_corner), arcs.load_arcs(), plan, jobs)
+    path = sweep.write(data, sweep.sweep_path(cell_set.name))
+    print(f"sweep: {len(data['arcs'])} arcs of {len(cell_set.cells)} cells over {len(plan.supplies)} supplies, "
+          f"{len(plan.temperatures)} temperatures and {len(plan.processes)} processes -> {path}", file=sys.stderr)
+    return path
+
+
+def fit_stage(set_name: str, plan: sweep.Study) -> tuple[dict, dict, Path]:
+    """Fit every swept arc, leave out those whose held-out points miss, and store the rest."""
+    sweep_file = sweep.sweep_path(set_name)
+    data = sweep.read(sweep_file)
+    kept, missed = playback.fit_all(data, plan)
+    path = playback.write_fit(playback.fit_path(set_name), kept, sweep_file, data, plan)
+    print(f"fit: {len(kept)} of {len(data['arcs'])} arcs stored -> {path}", file=sys.stderr)
+    for name, entry in missed.items():
+        worst = entry["held_out"]["worst_pct"]
+        print(f"fit: MISS {name}: {len(entry['held_out']['misses'])} held-out points miss, worst "
+              f"{worst['pct']:.1f} % ({worst['ps']:.1f} ps) at {worst['vdd']:g} V and {worst['temp']:g} C; "
+              f"it is left out and must stand on {pending.PENDING.name} as study:fit:{name}", file=sys.stderr)
+    return kept, missed, path
+
+
+def command_sweep(arguments) -> None:
+    sweep_stage(arguments.set, sweep.study(), arguments.jobs)
+
+
+def command_fit(arguments) -> None:
+    plan = sweep.study()
+    kept, missed, path = fit_stage(arguments.set, plan)
+    if arguments.report:
+        data = sweep.read(sweep.sweep_path(arguments.set))
+        command = f"impact-scan fit --set {arguments.set} --report {arguments.report}"
+        fit_report.write_report(Path(arguments.report), data, playback.read_fit(path), missed, plan, command)
+        print(f"fit: report -> {arguments.report}", file=sys.stderr)
+
+
+def command_figures(arguments) -> None:
+    """Rerun the study's stages through the deck cache, then print its figures
+    from the stored files as name = value lines."""
+    plan = sweep.study()
+    sweep_file = sweep_stage(arguments.set, plan, arguments.jobs)
+    _, _, path = fit_stage(arguments.set, plan)
+    found = playback.figures(path, sweep_file, sweep.read(sweep_file), plan, pending.read_rows())
+    for name in ("held_out_misses", "held_out_worst_pct", "held_out_worst_ps"):
+        print(f"{name} = {found[name]:.6g}")
+    print(f"figures: {found['arcs']} stored arcs, {found['held_out_points']} held-out points", file=sys.stderr)
+
+
 def command_pending(arguments) -> None:
     rows = pending.check(Path(arguments.config))
     print(f"pending: {len(rows)} rows in {pending.PENDING}")
@@ -264,6 +314,22 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--out", default="build/ci/ci_budget.md")
     command.add_argument("--before", default=None, help="stage times of an earlier run, shown beside")
     command.set_defaults(run=command_budget)
+
+    command = commands.add_parser("sweep", help="sweep every arc over supply, temperature and process")
+    command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
+    command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
+    command.set_defaults(run=command_sweep)
+
+    command = commands.add_parser("fit", help="fit the chapter's delay form per arc and play back held-out points")
+    command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
+    command.add_argument("--report", default=None, help="write the Markdown report here")
+    command.set_defaults(run=command_fit)
+
+    command = commands.add_parser("figures", help="rerun a study through the cache and print its figures")
+    command.add_argument("study", choices=["fit"])
+    command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
+    command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
+    command.set_defaults(run=command_figures)
 
     command = commands.add_parser("pending", help="print the pending list and refuse rows that may not stand")
     command.add_argument("--config", default="signoff/impact_scan.toml")

@@ -11,11 +11,13 @@ from .corners import ROOT, corners, read_toml
 from .errors import ScanError
 
 PENDING = ROOT / "signoff" / "pending"
+STUDY_LIMITS = ROOT / "signoff" / "impact_scan.study.limits.toml"
 
-# Accuracy gates never stand on the list. The spec rows are those of the
-# release 2 figures (timed path and held-out fit).
+# Accuracy gates never stand on the list once built. A locked spec row of a
+# gate may stand only as not built yet, while no bench prints its figure.
 GATE_CHECKS = ("arcs", "reference")
-GATE_SPEC_ROWS = ("timed_path*", "fit_heldout*")
+GATE_SPEC_ROWS = ("fit_held_out", "inversion_supply", "timed_path")
+NOT_BUILT = "not built yet"
 
 
 @dataclass(frozen=True)
@@ -89,8 +91,41 @@ def tool_row_stands(row: Row, check: str, item: str, checks: dict[tuple[str, str
     return checks.get((parts[0], parts[1]), False)
 
 
+def spec_benches(limits: Path = STUDY_LIMITS) -> dict[str, str]:
+    """The bench whose figure each locked spec row judges."""
+    found = {}
+    for entry in read_toml(limits).get("spec", []):
+        try:
+            found[entry["name"]] = entry["figure"].split(".", 1)[0]
+        except (KeyError, AttributeError) as error:
+            raise ScanError(703, f"{limits}: a spec row lacks {error}") from None
+    return found
+
+
+def config_benches(config: Path) -> set[str]:
+    return {entry.get("name", "") for entry in read_toml(config).get("bench", [])}
+
+
+def gate_spec_violations(row: Row, item: str, benches: set[str], row_benches: dict[str, str]) -> list[str]:
+    found = []
+    for gate in GATE_SPEC_ROWS:
+        if not fnmatch.fnmatch(gate, item):
+            continue
+        if gate not in row_benches:
+            found.append(f"line {row.line}: {row.key} names the accuracy gate '{gate}', which the locked "
+                         "study limits do not hold")
+        elif row.reason != NOT_BUILT:
+            found.append(f"line {row.line}: {row.key} names the accuracy gate '{gate}' of the specification, "
+                         f"which may stand only as '{NOT_BUILT}'")
+        elif row_benches[gate] in benches:
+            found.append(f"line {row.line}: {row.key} names the accuracy gate '{gate}', whose bench "
+                         f"'{row_benches[gate]}' the configuration defines")
+    return found
+
+
 def violations(rows: list[Row], name: str, built: set[str], shipped: set[str],
-               checks: dict[tuple[str, str], bool] | None = None) -> list[str]:
+               checks: dict[tuple[str, str], bool] | None = None, benches: set[str] | None = None,
+               row_benches: dict[str, str] | None = None) -> list[str]:
     found = []
     for row in rows:
         configuration, check, item = row.parts
@@ -103,8 +138,8 @@ def violations(rows: list[Row], name: str, built: set[str], shipped: set[str],
                              "check of its cell and corner on the library as built")
         elif check in GATE_CHECKS and at_built:
             found.append(f"line {row.line}: {row.key} names the accuracy gate '{check}' at a built corner")
-        if check == "spec" and any(fnmatch.fnmatch(item, pattern) for pattern in GATE_SPEC_ROWS):
-            found.append(f"line {row.line}: {row.key} names an accuracy gate of the specification")
+        if check == "spec":
+            found += gate_spec_violations(row, item, benches or set(), row_benches or {})
         if check == "liberty" and item.endswith("/present"):
             target = item[: -len("/present")]
             if target in shipped and target in built:
@@ -116,7 +151,8 @@ def check(config: Path, path: Path = PENDING) -> list[Row]:
     rows = read_rows(path)
     name = read_toml(config).get("name", config.stem)
     shipped = {corner.name for corner in corners().values() if corner.shipped}
-    found = violations(rows, name, built_corners(config), shipped, stand_ins(config))
+    found = violations(rows, name, built_corners(config), shipped, stand_ins(config), config_benches(config),
+                       spec_benches())
     if found:
         raise ScanError(702, f"{path} holds rows that may not stand there:\n  " + "\n  ".join(found))
     return rows
