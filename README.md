@@ -58,6 +58,9 @@ sets the corners of the full build (default `shipped`).
 | peer | `impact-scan peer --corner C [--report F]` | `build/peer/C/`: CharLib's Liberty of each combinational cell (`make peer` writes `reports/charlib_typ_1p20V_25C.md`) |
 | compare | `impact-scan compare --corners C ... --config F` | `reports/reference_C.md` and a histogram per arc class from signoff's output of configuration F |
 | budget | `impact-scan budget [--before F]` | `build/ci/ci_budget.md`: wall time of each stage of `.ci/run` against `data/budget.toml`, beside an earlier run's stage times F, and the core seconds of each corner |
+| sweep | `impact-scan sweep --set S` | `build/sweep/S/sweep.json`: every arc's delay over supply, temperature and process (section 11) |
+| fit | `impact-scan fit --set S [--report F]` | `build/fit/S/fit.json`: the delay fit of every arc whose held-out points pass (`make fit-report` writes `reports/fit.md`) |
+| figures | `impact-scan figures fit --set S` | reruns the sweep and the fit through the cache and prints the held-out figures |
 | pending | `impact-scan pending` | prints `signoff/pending` and refuses rows that may not stand there |
 
 The kit stage reads the shipped Liberty of the corner for its header and for each cell's index
@@ -524,7 +527,54 @@ CharLib writes one timing group per related pin, from the side state of greatest
 the grid, and it is compared with impact-scan's default group. Its `capacitance` is the slope of the
 pin's AC admittance at the DC operating point, set beside impact-scan's charge over swing.
 
-## 11. Packages
+## 11. Supply and temperature
+
+`impact-scan sweep --set S` runs every combinational arc of the cell set (each side state and
+output edge) at one reference point per cell, the middle slew and load of its committed
+typ_1p20V_25C grid (a three-state output at its external load), over the supplies, temperatures
+and processes of `data/study.toml`: 1.50 V down to 0.60 V in 50 mV steps with 1.08 V and 1.32 V
+between them, -40, 0, 25, 85 and 125 C, tt and ss. One session per cell, process and temperature
+(`decks/sweep.sp`) loops over the arcs and the supplies from the highest down, and the input swing
+and every threshold follow the supply. A point's window starts at three times the settling time
+of the supply above it, or at the arc deck's window where that is longer, and doubles at most six
+times while the output has not settled. A point that does not settle fails (IS-411). The sweep's
+enable and disable arcs of sg13g2_ebufn_2 are not built, and they stand on the pending list.
+`probes/sweep_step` sets the sweep's step against one four times finer (0.32 % at most).
+
+`impact-scan fit --set S` fits t = VDD / (b (VDD - Vt)^a) per arc and process by least squares on
+relative error, at 0.60, 0.70 ... 1.50 V and at -40, 25 and 125 C, and makes a, ln b and Vt
+quadratic in temperature through those three fits. The model refuses a supply or temperature
+outside 0.60 to 1.50 V and -40 to 125 C (IS-1206). Every other supply and temperature of the
+sweep is held out (75 points an arc), and a point misses when the fit is off its direct run by
+more than 5 % and more than 2 ps. An arc that misses is left out before the fit is stored in
+`build/fit/S/fit.json`, and it must stand on the pending list as `study:fit:ARC` with its error.
+`impact-scan figures fit --set S` reruns the sweep and the fit through the deck cache, reads the
+stored fit back from its file and plays back every arc it holds. It prints `held_out_misses`,
+`held_out_worst_pct` and `held_out_worst_ps`, and it fails when the stored and the listed arcs of
+the swept cells do not make up every swept arc, or when an arc is in both. It is the `fit` bench
+of `signoff/impact_scan.toml` (the CI sample) and `signoff/impact_scan_full.toml`, judged by the
+locked row `fit_held_out`. The planted fault `tests/faults/fit_a_b_swap.patch` exchanges a and ln b
+where the fit is stored, and signoff runs it to show that the row then fails.
+
+`make fit-report` sweeps and fits the full build and writes `reports/fit.md` with its plots. Its
+run at commit f3ca380 gave the figures below.
+
+| Figure | Value |
+|---|---|
+| arcs swept | 92 (8 cells, tt and ss) |
+| arcs stored | 51, the other 41 on the pending list |
+| worst held-out error of a stored arc | 4.85 % |
+| misses of the left-out arcs | 150 points, 112 of them at 0.75 V or below, the worst at 0.65 V and -40 C for 38 arcs |
+| straight line between the shipped supplies, at 0.90 V | 14.2 to 33.3 % below the direct run at tt and 25 C, 8.8 to 21.8 % at ss and 125 C |
+| the same at 1.08 V, tt and 25 C | 3.8 to 11.0 % below |
+| the fit at the same points | -4.1 to +2.8 % |
+
+The second assumption, that delay scales linearly with supply between corners, therefore
+underestimates the delay at 0.90 V by 9 to 33 %, where the fit is within 4.1 %. The fit misses at
+150 held-out points of 41 arcs, most of them at 0.75 V or below and at cold, where the delay grows
+toward threshold faster than the form follows.
+
+## 12. Packages
 
 The Python packages are pinned in `requirements.lock` and come from PyPI. Liberty is read and
 written with liberty-parser 0.0.29, and the histograms are drawn with matplotlib 3.11.2.

@@ -11,10 +11,9 @@ prints the greatest difference in delay between the two over every arc, edge and
 
 ## 2. Result
 
-The run at commit f73f343, with the sweep deck of the working tree that followed it, printed the
-figures below. The temperature slope of sg13g2_a21oi_1 A1 at ss changes sign between 1.10 V and
-1.15 V on the rising output, where -40 C is 1.0 % slower than 125 C at 1.10 V, so a step error
-of 0.3 % leaves the sign of each per-cent difference intact.
+The run at commit f3ca380 printed the figures below. The temperature slope of sg13g2_a21oi_1 A1
+at ss changes sign between 1.10 V and 1.15 V on the rising output, where -40 C is 1.0 % slower
+than 125 C at 1.10 V, so a step error of 0.3 % leaves the sign of each per-cent difference intact.
 
 | Temperature | Greatest difference |
 |---|---|
