@@ -5,8 +5,8 @@ Design review
 The findings below are kept with their failing case, severity, the fix or the reason for none,
 and the test or run that covers them. Findings O, L, B and P come from the review of the plan.
 Findings S come from a second review of the plan, findings C from the review of the changes
-after the first landing, findings D were found while building release 1, and findings E come from
-the review of the release 2 plan. A part that is not built yet is named, and it stands on ``signoff/pending``.
+after the first landing, findings D were found while building release 1 and repairing it, and
+findings E come from the review of the release 2 plan. A part that is not built yet is named, and it stands on ``signoff/pending``.
 
 1. Ordinary operation
 =====================
@@ -563,6 +563,26 @@ The last table holds the findings made while release 1 was built.
        heaviest first, and characterises a cell that several sets hold once per corner.
      - ``test_heaviest_deck_starts_first_and_results_keep_their_order``,
        ``test_a_cell_of_two_sets_is_characterised_once_per_corner``; ``reports/ci_budget.md``
+   * - D29
+     - Every pool took ``os.cpu_count()`` workers, which ignores the affinity that CI sets. On
+       2 processors the lib stage ran 8 ngspice sessions at once, and the budget report's
+       seconds of one worker (1239 s at typ_1p20V_25C in ``.ci/run`` at 0b32dac) were wall
+       seconds of sessions that shared a core four ways.
+     - medium
+     - Pools default to one worker per processor that the process may run on, ``--jobs`` and
+       ``JOBS`` set it, and every session records the CPU seconds of its own process beside
+       its wall seconds. The budget report gives core seconds per corner.
+     - ``test_default_workers_follow_the_affinity``,
+       ``test_core_seconds_of_a_real_run_are_within_its_wall_seconds``; ``reports/ci_budget.md``
+   * - D30
+     - The unchanged rerun of the full build took 5.8 s against its 5 s line, because every
+       cache key read and scanned the model files for includes again (13 ms a key).
+     - low
+     - Each model, netlist and OSDI file is read and scanned once per process, and read again
+       only when its size, change time or inode differ. The bytes still go into every key, so
+       no key changed. ``make benchmark`` at 43451f3 gave 1.7 s.
+     - ``test_key_is_the_digest_of_deck_files_and_version_in_order``,
+       ``test_keys_agree_within_one_process_and_across_two``; ``reports/benchmark.md``
 
 8. Release 2 plan
 =================

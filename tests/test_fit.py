@@ -7,7 +7,7 @@ import math
 import numpy
 import pytest
 
-from impact_scan import fit, pending, playback, sweep
+from impact_scan import fit, fit_report, pending, playback, sweep
 from impact_scan.errors import ScanError
 
 PLAN = sweep.study()
@@ -263,3 +263,19 @@ def test_straight_line_between_two_supplies_by_hand():
     assert rows_found[0]["linear_pct"] == pytest.approx((line - direct[0.9]) / direct[0.9] * 100)
     ss = playback.linear_scaling(swept_arc("ss"), SUPPLIES, None)
     assert ss[1]["vdd"] == 1.08 and ss[1]["linear_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_report_gives_the_held_out_error_of_a_hand_calculation(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit_report, "project_commit", lambda: "abc1234")
+    bent = swept_arc(scale=lambda vdd, temp: 1.03 if (vdd, temp) == (0.75, 85.0) else 1.0)
+    data, sweep_file, path, missed = stored_case(tmp_path, {GOOD: bent})
+    stored = playback.read_fit(path)
+    entry = json.loads(path.read_text())["arcs"][GOOD]
+    a, ln_b, vt = (entry[name][0] + entry[name][1] * 85.0 + entry[name][2] * 85.0 ** 2 for name in ("a", "ln_b", "vt"))
+    direct = true_delay(0.75, 85.0) * 1.03
+    by_hand = abs(0.75 / (math.exp(ln_b) * (0.75 - vt) ** a) - direct) / direct * 100
+    results = {GOOD: playback.play_back(stored["models"][GOOD], data["arcs"][GOOD], SUPPLIES, PLAN)}
+    text = fit_report.report_text({**data, "arcs": data["arcs"]}, stored, results, missed, PLAN, "test", [])
+    row = next(line for line in text.splitlines() if line.startswith(f"| {GOOD} | 75 |"))
+    assert row.split("|")[3].strip() == f"{by_hand:.2f}" and "0.75 V, 85 C" in row
+    assert 2.5 < by_hand < 3.5

@@ -5,7 +5,9 @@ import dataclasses
 
 import pytest
 
+from conftest import CASES
 from impact_scan import characterise, corners, sweep
+from impact_scan.corners import kit_file
 from impact_scan.errors import ScanError
 from impact_scan.spice import cache_key, run_deck
 
@@ -84,3 +86,16 @@ def test_window_that_follows_the_supply_above_gives_the_delay_of_a_point_alone(k
 def test_sweep_corner_takes_the_process_section(typ):
     corner = sweep.sweep_corner("ss", -40.0, 1.5)
     assert corner.section == corners.kit_data()["sections"]["ss"] and corner.temp == -40.0
+
+
+def test_a_sweep_session_that_fails_fails_the_sweep(kit_typ, arcs_typ, monkeypatch, own_cache):
+    plan = dataclasses.replace(PLAN, supplies=(0.60,), processes=("tt",), temperatures=(25.0,))
+    real = sweep.sweep_deck
+
+    def failing(*args, **kwargs):
+        deck = real(*args, **kwargs)
+        deck.text = deck.text.replace(str(kit_file("netlist")), str(CASES / "broken_netlist.spice"))
+        return deck
+    monkeypatch.setattr(sweep, "sweep_deck", failing)
+    with pytest.raises(ScanError, match="IS-320 1 of 1 decks failed"):
+        sweep.run([CELL], kit_typ, arcs_typ, plan)
