@@ -21,7 +21,7 @@ WORKERS := $(if $(JOBS),--jobs $(JOBS))
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: all lib kit arcs grids map direct direct-full path path-report peer peer-venv sample test benchmark \
-        sweep fit fit-report signoff signoff-full compare clean
+        sweep fit fit-report inversion inversion-report signoff signoff-full compare clean
 
 # The CI samples: four cells at every shipped corner and the five-cell
 # sample with the three-state cell at typ_1p20V_25C, in one pool
@@ -79,8 +79,8 @@ $(PEER_STAMP): requirements-peer.lock
 	$(PEER_VENV)/bin/pip install --quiet --no-deps -r requirements-peer.lock
 	touch $@
 
-# Supply and temperature sweep of the CI sample's arcs and the delay fit.
-# The report sweeps and fits every cell of the full build.
+# Supply and temperature sweep of the CI sample's arcs, the delay fit and
+# the inversion supply. The reports run every cell of the full build.
 sweep: arcs
 	$(SCAN) sweep --set sample $(WORKERS)
 
@@ -90,6 +90,12 @@ fit: sweep
 fit-report: arcs
 	$(SCAN) sweep --set full $(WORKERS)
 	$(SCAN) fit --set full --report reports/fit.md
+
+inversion: fit
+	$(SCAN) inversion --set sample $(WORKERS)
+
+inversion-report: fit-report
+	$(SCAN) inversion --set full --report reports/inversion.md $(WORKERS)
 
 # Midpoint refinement of the index grids. It runs only in the full build,
 # and its results are committed under grids/.

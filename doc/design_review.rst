@@ -611,17 +611,20 @@ The last table holds the findings of the review of the release 2 plan that are b
      - ``tests/faults/fit_a_b_swap.patch`` in ``signoff run``;
        ``test_figures_fail_unless_stored_and_listed_arcs_make_up_the_swept_ones``,
        ``test_exchanged_a_and_b_in_the_stored_file_show_as_misses``,
-       ``test_an_arc_whose_held_out_points_miss_is_left_out_before_storing``
+       ``test_an_arc_whose_held_out_points_miss_is_left_out_before_storing``; for the inversion
+       figure ``test_figure_fails_unless_results_and_listed_arcs_make_up_the_swept_ones`` and
+       ``test_figure_solves_the_prediction_again_from_the_stored_fit``
    * - E2
      - A fit domain that ended at 1.20 V, inside the bisection range and close to the known
        crossings (a21oi_1 A1 rising at ss near 1.15 V), could not predict a crossing above it.
      - high
      - The fit domain is 0.60 to 1.50 V, every second 50 mV supply of it is fitted, and the
-       model refuses a supply or temperature outside it. The inversion figure, its
-       magnitude and its prediction over the same domain come with the inversion stage.
-     - ``test_model_refuses_a_point_just_past_its_domain``; ``study:`` and
-       ``impact_scan:spec:inversion_supply`` rows on ``signoff/pending`` until the
-       inversion stage is built
+       model refuses a supply or temperature outside it. The prediction is solved over the
+       same domain as the bisection, and the figure is the greatest magnitude of the
+       difference.
+     - ``test_model_refuses_a_point_just_past_its_domain``,
+       ``test_a_difference_misses_past_fifty_millivolts_in_either_sense`` (+49, +51, -49 and
+       -51 mV), ``test_worst_difference_is_the_greatest_magnitude_in_either_order``
    * - E4
      - An exhaustive transistor-level search of side inputs blows the path budget. 8 inputs
        give 2^7 vectors on each of two edges, 256 whole-design transients of 2 to 5 core-s,

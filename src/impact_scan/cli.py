@@ -7,15 +7,16 @@ import sys
 import time
 from pathlib import Path
 
-from . import (arcs, bench, budget, compare, corners, direct, fit_report, grids, kit, libraries, mapping, path_report,
-               path_stage, peer, peer_report, pending, playback, runner, sweep, threestate)
+from . import (arcs, bench, budget, compare, corners, direct, fit_report, grids, inversion, inversion_report, kit,
+               libraries, mapping, path_report, path_stage, peer, peer_report, pending, playback, runner, sweep,
+               threestate)
 from .corners import BUILD
 from .errors import ScanError
 from .files import read_json, write_json
 
 
 # Stages that run sessions log each one's seconds to build/times/STAGE.sessions.tsv
-SESSIONS = ("lib", "grids", "direct", "path", "peer", "bench", "sweep", "fit", "figures")
+SESSIONS = ("lib", "grids", "direct", "path", "peer", "bench", "sweep", "fit", "inversion", "figures")
 JOBS_HELP = "workers (default: one per processor that this run may use)"
 
 
@@ -221,6 +222,28 @@ def fit_stage(set_name: str, plan: sweep.Study) -> tuple[dict, dict, Path]:
     return kept, missed, path
 
 
+def inversion_stage(set_name: str, plan: sweep.Study, jobs: int | None) -> tuple[dict, dict, Path]:
+    """Bisect every swept arc's crossing on direct runs, predict it from the
+    stored fit, leave out the arcs that miss, and store the rest."""
+    sweep_file, fit_file = sweep.sweep_path(set_name), playback.fit_path(set_name)
+    data, stored = sweep.read(sweep_file), playback.read_fit(fit_file)
+    measure = inversion.direct_measure(data, kit.load_kit(plan.reference_corner), arcs.load_arcs(), plan, jobs)
+    results, missed = inversion.run(data, stored, measure, plan)
+    path = inversion.write(inversion.inversion_path(set_name), results, missed, sweep_file, fit_file)
+    print(f"inversion: {len(results)} of {len(data['arcs'])} arcs stored -> {path}", file=sys.stderr)
+    for name, entry in missed.items():
+        print(f"inversion: MISS {name}: bisected {inversion_supplies(entry['bisected_v'])}, predicted "
+              f"{inversion_supplies(entry['predicted_v'])}, {entry['reason'] or 'off by more than 50 mV'}; "
+              f"it must stand on {pending.PENDING.name} as study:inversion:{name}", file=sys.stderr)
+    return results, missed, path
+
+
+def inversion_supplies(supplies: list[float] | None) -> str:
+    if supplies is None:
+        return "nothing"
+    return ", ".join(f"{vdd:.3f} V" for vdd in supplies) or "no crossing"
+
+
 def command_sweep(arguments) -> None:
     sweep_stage(arguments.set, sweep.study(), arguments.jobs)
 
@@ -235,16 +258,34 @@ def command_fit(arguments) -> None:
         print(f"fit: report -> {arguments.report}", file=sys.stderr)
 
 
+def command_inversion(arguments) -> None:
+    plan = sweep.study()
+    results, missed, path = inversion_stage(arguments.set, plan, arguments.jobs)
+    if arguments.report:
+        command = f"impact-scan inversion --set {arguments.set} --report {arguments.report}"
+        inversion_report.write_report(Path(arguments.report), sweep.read(sweep.sweep_path(arguments.set)),
+                                      inversion.read(path), plan, command)
+        print(f"inversion: report -> {arguments.report}", file=sys.stderr)
+
+
 def command_figures(arguments) -> None:
     """Rerun the study's stages through the deck cache, then print its figures
     from the stored files as name = value lines."""
     plan = sweep.study()
     sweep_file = sweep_stage(arguments.set, plan, arguments.jobs)
-    _, _, path = fit_stage(arguments.set, plan)
-    found = playback.figures(path, sweep_file, sweep.read(sweep_file), plan, pending.read_rows())
-    for name in ("held_out_misses", "held_out_worst_pct", "held_out_worst_ps"):
+    _, _, fit_file = fit_stage(arguments.set, plan)
+    rows = pending.read_rows()
+    if arguments.study == "fit":
+        found = playback.figures(fit_file, sweep_file, sweep.read(sweep_file), plan, rows)
+        names = ("held_out_misses", "held_out_worst_pct", "held_out_worst_ps")
+        print(f"figures: {found['arcs']} stored arcs, {found['held_out_points']} held-out points", file=sys.stderr)
+    else:
+        _, _, path = inversion_stage(arguments.set, plan, arguments.jobs)
+        found = inversion.figures(path, playback.read_fit(fit_file), sweep.read(sweep_file), plan, rows)
+        names = ("worst_difference_mv", "arcs_with_inversion", "arcs_without_inversion")
+        print(f"figures: worst difference at {found['worst_arc']}", file=sys.stderr)
+    for name in names:
         print(f"{name} = {found[name]:.6g}")
-    print(f"figures: {found['arcs']} stored arcs, {found['held_out_points']} held-out points", file=sys.stderr)
 
 
 def command_pending(arguments) -> None:
@@ -325,8 +366,14 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--report", default=None, help="write the Markdown report here")
     command.set_defaults(run=command_fit)
 
+    command = commands.add_parser("inversion", help="bisect and predict each arc's temperature-inversion supply")
+    command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
+    command.add_argument("--report", default=None, help="write the Markdown report here")
+    command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
+    command.set_defaults(run=command_inversion)
+
     command = commands.add_parser("figures", help="rerun a study through the cache and print its figures")
-    command.add_argument("study", choices=["fit"])
+    command.add_argument("study", choices=["fit", "inversion"])
     command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
     command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     command.set_defaults(run=command_figures)
