@@ -574,6 +574,42 @@ underestimates the delay at 0.90 V by 9 to 33 %, where the fit is within 4.1 %. 
 150 held-out points of 41 arcs, most of them at 0.75 V or below and at cold, where the delay grows
 toward threshold faster than the form follows.
 
+### 11.1 Temperature inversion
+
+`impact-scan inversion --set S` bisects, per swept arc and process, the supply at which the delay
+at -40 C equals the delay at 125 C. It starts from each pair of neighbouring sweep supplies where
+the log ratio of cold to hot delay changes sign and halves the bracket on direct runs (each a
+cached sweep deck of the arc's one state at one supply) until it is at most 5 mV wide, then takes
+the zero of the straight line through the last bracket. An arc without a sign change has "no
+inversion between 0.60 V and 1.50 V" with its sign. The prediction solves the stored fit for the
+same equality over 0.60 to 1.50 V. An arc whose prediction is more than 50 mV off, whose fit and
+runs disagree on whether it crosses, or that the stored fit leaves out, is left out of
+`build/inversion/S/inversion.json` and must stand on the pending list as `study:inversion:ARC`
+with both supplies. `impact-scan figures inversion --set S` reruns the sweep, the fit and the
+bisection through the cache, solves each prediction again from the stored fit, and prints
+`worst_difference_mv` (the greatest magnitude), `arcs_with_inversion` and
+`arcs_without_inversion`. It is the `inversion` bench of both configurations, judged by the locked
+row `inversion_supply`, and it fails like the fit's figures when the results and the listed arcs do
+not make up every swept arc.
+
+`make inversion-report` runs the full build and writes `reports/inversion.md` with the slower
+temperature of every arc at every supply and a plot of sg13g2_a21oi_1 at ss. Its run at commit
+e90d941 gave the figures below.
+
+| Figure | Value |
+|---|---|
+| arcs with a bisected crossing | 42 of 46 at tt (1.099 to 1.482 V), 41 of 46 at ss (1.082 to 1.459 V) |
+| arcs without one | sg13g2_nor3_2's falling output at both processes, sg13g2_ebufn_2 A rising at tt and both edges at ss, all -40 C slower throughout |
+| arcs in the results | 40 of 92, 38 of them with a crossing |
+| worst difference, predicted against bisected | 45.3 mV |
+| arcs left out | 41 left out of the fit, 11 more off by more than 50 mV or crossing in the runs only (sg13g2_mux2_1, sg13g2_buf_8 A rising at ss) |
+| slope of the log ratio at the crossing | -0.12 to -0.53 per volt |
+| slower temperature at 1.08 V and ss | -40 C for every arc |
+
+The first assumption, that the slow corner is the hot one, does not hold at the kit's slow
+corner's own supply: at 1.08 V and ss every arc is slower at -40 C than at 125 C, by 0.1 % to 28 %
+(the log ratio is 0.001 to 0.243).
+
 ## 12. Packages
 
 The Python packages are pinned in `requirements.lock` and come from PyPI. Liberty is read and
