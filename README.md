@@ -272,22 +272,25 @@ are below.
 
 | Configuration | Limits (locked) | Cells | Corners |
 |---|---|---|---|
-| `signoff/impact_scan.toml` | `signoff/impact_scan.limits.toml` | sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_buf_8 | the six shipped corners (`build/lib/`); the two reduced-supply corners stand on the pending list until release 2 |
+| `signoff/impact_scan.toml` | `signoff/impact_scan.limits.toml` and `signoff/impact_scan.study.limits.toml` | sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_buf_8 | the six shipped corners (`build/lib/`); the two reduced-supply corners stand on the pending list until release 2 |
 | `signoff/impact_scan_threestate.toml` | `signoff/impact_scan.typ.limits.toml` | the same four and sg13g2_ebufn_2 | typ_1p20V_25C (`build/threestate/`), which is also the committed sample |
-| `signoff/impact_scan_full.toml` | `signoff/impact_scan.limits.toml` | all eight cells | the six shipped corners (`build/full/`), outside CI |
+| `signoff/impact_scan_full.toml` | `signoff/impact_scan.limits.toml` and `signoff/impact_scan.study.limits.toml` | all eight cells | the six shipped corners (`build/full/`), outside CI |
 
 The locked files are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`.
 `.ci/run` checks that ngspice, sta and yosys are on the path, installs the environment, runs the
 test command above, and builds both CI samples with `make lib`, whose sessions of every corner and
 cell run in one pool. It then maps the small designs onto every library it wrote, checks the
 three-state tables against direct runs (`make direct`), times one small design's worst path against a
-transistor-level run (`make path`, section 9), runs `signoff run` on both configurations, writes
+transistor-level run (`make path`, section 9), sweeps the four-cell sample's arcs, fits them and
+bisects their inversion supplies (`make inversion`, section 11), runs `signoff run` on both
+configurations, whose `fit` and `inversion` benches rerun those stages through the cache, writes
 the kit error per arc class of each shipped corner under `build/reports`, prints the pending list
 and writes the wall time of each stage against the budget (`build/ci/ci_budget.md`). It fails when
-the mapping, the direct-run check or the path stage fails, when signoff fails (a missed kit median
-at a shipped corner among them), when the compare step fails, or when a pending row names an
-accuracy gate (arcs or reference at a built corner, the held-out fit, the timed path) or a shipped
-corner whose Liberty is built. `reports/ci_budget.md` is that report from a run of `.ci/run` on a
+the mapping, the direct-run check, the path stage or the sweep fails, when signoff fails (a missed
+kit median at a shipped corner or a missed study row among them), when the compare step fails, or
+when a pending row names an accuracy gate or a shipped corner whose Liberty is built. The gates are
+arcs and reference at a built corner, and the locked rows `fit_held_out`, `inversion_supply` and
+`timed_path`, which may stand only as "not built yet" while no bench prints their figure. `reports/ci_budget.md` is that report from a run of `.ci/run` on a
 clean clone with an empty HOME on 2 cores, and it names the run.
 
 signoff's arcs check simulates a three-state output at the written index, which holds Z's own
