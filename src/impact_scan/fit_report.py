@@ -69,6 +69,10 @@ def plot_arc(path: Path, name: str, arc: dict, supplies: list[float], model: fit
     axes.set_title(f"{name}: runs (points) and fit (lines" + (", left out)" if left_out else ")"), fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
+    return save_figure(figure, path)
+
+
+def save_figure(figure, path: Path) -> Path:
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)

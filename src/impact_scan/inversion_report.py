@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
 
 from .compare import project_commit  # noqa: E402
+from .fit_report import save_figure  # noqa: E402
 from .inversion import BOUND_MV, NO_INVERSION, RESOLUTION_V, sweep_points  # noqa: E402
 from .sweep import Study  # noqa: E402
 
@@ -94,11 +95,7 @@ def plot(path: Path, sweep_data: dict, stored: dict) -> Path:
     axes.set_title(f"{PLOT_CELL} at {PLOT_PROCESS}: sweep (lines) and bisected crossings (points)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    pyplot.close(figure)
-    return path
+    return save_figure(figure, path)
 
 
 def report_text(sweep_data: dict, stored: dict, plan: Study, command: str, plot_path: Path) -> str:
