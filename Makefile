@@ -6,9 +6,10 @@ VENV    := .venv
 SCAN    := $(VENV)/bin/impact-scan
 STAMP   := $(VENV)/installed
 
-# Corners of the full build, its direct-run check and its report: every
-# corner with a kit Liberty, or names given on the command line
-CORNERS ?= shipped
+# Corners of the full build and its direct-run check: every corner of the
+# specification, or names given on the command line. The kit error per arc
+# class is written at the corners with a kit Liberty.
+CORNERS ?= shipped low_power_cold low_power_hot
 
 SAMPLE  := liberty/impact_scan_typ_1p20V_25C.lib
 
@@ -21,7 +22,7 @@ WORKERS := $(if $(JOBS),--jobs $(JOBS))
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: all lib kit arcs grids map direct direct-full path path-report peer peer-venv sample test benchmark \
-        sweep fit fit-report inversion inversion-report signoff signoff-full compare clean
+        sweep fit fit-report inversion inversion-report corners-report signoff signoff-full compare clean
 
 # The CI samples: four cells at every shipped corner and the five-cell
 # sample with the three-state cell at typ_1p20V_25C, in one pool
@@ -33,7 +34,7 @@ all: arcs
 	$(SCAN) lib --sets full --corners $(CORNERS) $(WORKERS)
 
 kit: $(STAMP)
-	$(SCAN) kit --corners shipped
+	$(SCAN) kit --corners shipped low_power_cold low_power_hot
 
 arcs: kit
 	$(SCAN) arcs --corner typ_1p20V_25C
@@ -97,6 +98,11 @@ inversion: fit
 inversion-report: fit-report
 	$(SCAN) inversion --set full --report reports/inversion.md $(WORKERS)
 
+# The worst reduced-supply corner per arc of the full build, and each arc's
+# delay at every corner
+corners-report: all
+	$(SCAN) corners --set full --report reports/corners.md $(WORKERS)
+
 # Midpoint refinement of the index grids. It runs only in the full build,
 # and its results are committed under grids/.
 grids: arcs
@@ -129,7 +135,7 @@ signoff-full: all
 	$(MAKE) compare
 
 compare: $(STAMP)
-	$(SCAN) compare --corners $(CORNERS) --config signoff/impact_scan_full.toml --out reports
+	$(SCAN) compare --corners shipped --config signoff/impact_scan_full.toml --out reports
 
 $(STAMP): pyproject.toml requirements.lock
 	$(PYTHON) -m venv $(VENV)

@@ -129,12 +129,14 @@ while arc < length(rises) - 1
       let lo = lo_rise*vdd
       let hi = hi_rise*vdd
       let target = vdd
+      let far = hi
     else
       set direction = fall
       let mid = mid_fall*vdd
       let lo = lo_fall*vdd
       let hi = hi_fall*vdd
       let target = 0
+      let far = lo
     end
 
     let i = 0
@@ -155,6 +157,19 @@ while arc < length(rises) - 1
         alterparam t1 = $&t1
         reset
         tran $&tstep $&tend
+
+* lengthen the window while the output has not passed its far threshold,
+* because the edge cannot be probed before (sg13g2_mux2_1 at 0.90 V). A
+* window that holds the edge is left as it was.
+        meas tran reach find v(zz_out) at=$&tstop
+        while abs(target - reach) > abs(target - far) & extension < extensions
+          let tstop = t1 + 2*(tstop - t1)
+          let tend = tstop + lead
+          let tstep = (tstop - t1)/points
+          tran $&tstep $&tend
+          meas tran reach find v(zz_out) at=$&tstop
+          let extension = extension + 1
+        end
 
 * rerun when the output edge holds too few steps. ngspice caps its step at
 * tstep, and a strong cell's edge can be far shorter than the window that

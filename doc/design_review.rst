@@ -625,6 +625,16 @@ The last table holds the findings of the review of the release 2 plan that are b
      - ``test_model_refuses_a_point_just_past_its_domain``,
        ``test_a_difference_misses_past_fifty_millivolts_in_either_sense`` (+49, +51, -49 and
        -51 mV), ``test_worst_difference_is_the_greatest_magnitude_in_either_order``
+   * - E3
+     - The specification's hot-cold fault gives only low_power_cold's deck the hot
+       temperature, so both reduced-supply libraries come from hot runs and tie. A count
+       of disagreements that skips ties would stay 0 and the fault would pass.
+     - high
+     - The fault patches one corner's arc decks (``tests/faults/hot_cold_swap.patch``). A tie
+       where the slow-process sweep at 0.90 V has a strict order counts as a disagreement.
+     - the hot-cold fault in ``signoff run``;
+       ``test_a_tie_disagrees_with_a_strict_order_and_agrees_with_a_tie``,
+       ``test_disagreements_against_a_hand_count``
    * - E4
      - An exhaustive transistor-level search of side inputs blows the path budget. 8 inputs
        give 2^7 vectors on each of two edges, 256 whole-design transients of 2 to 5 core-s,

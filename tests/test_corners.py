@@ -32,7 +32,9 @@ def test_shipped_stands_for_the_six_corners_with_a_kit_liberty():
 
 
 def test_cell_sets_carry_their_corners():
-    assert corners.cell_set("sample").corners == SHIPPED
+    assert corners.cell_set("sample").corners == SHIPPED + ["low_power_cold", "low_power_hot"]
+    assert corners.cell_set("full").cells_at("low_power_cold") == \
+        [name for name in corners.cell_set("full").cells if name != "sg13g2_ebufn_2"]
     assert corners.cell_set("threestate").corners == ["typ_1p20V_25C"]
     assert "sg13g2_ebufn_2" in corners.cell_set("threestate").cells
     assert "sg13g2_ebufn_2" not in corners.cell_set("sample").cells

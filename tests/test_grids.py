@@ -152,3 +152,32 @@ def test_curved_state_table_is_a_miss():
     probe = result_with_default([0.3], [0.01, 0.02], curved, curved)
     worst = grids.interval_misses(base, probe, (5, 2), 1000)
     assert worst[(0.3, 0.01)][0] > 1 and worst[(0.3, 0.01)][1] == "B#0 cell_rise"
+
+
+# ---------------------------------------------------------------------------
+# Slew axis at a corner the kit does not ship
+# ---------------------------------------------------------------------------
+def transition_result(rise, fall):
+    state = {"rise_transition": rise, "fall_transition": fall}
+    return {"arcs": [{"related_pin": "A", "state_tables": [state], "default": state}]}
+
+
+def test_greatest_transition_of_a_table_whose_corners_all_differ():
+    rise = [[0.11, 0.52], [0.23, 3.31]]
+    fall = [[0.12, 0.61], [0.27, 2.97]]
+    assert grids.greatest_transition(transition_result(rise, fall)) == 3.31
+    assert grids.greatest_transition(transition_result(fall, rise)) == 3.31
+
+
+def test_slew_axis_reaches_just_past_the_greatest_transition():
+    axis = [0.0186, 0.6408, 1.263, 2.5074]
+    assert grids.extended(axis, 2.5074) == axis
+    longer = grids.extended(axis, 2.5075)
+    assert longer[:4] == axis and len(longer) == 5 and longer[-1] >= 2.5075
+    assert longer[-1] == pytest.approx(2.5074 * 2.5074 / 1.263, abs=1e-4)
+    assert grids.extended(axis, 9.0)[-1] >= 9.0
+
+
+def test_slew_axis_that_does_not_rise_is_an_error():
+    with pytest.raises(ScanError, match="IS-425"):
+        grids.extended([0.5, 0.5], 1.0)

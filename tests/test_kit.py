@@ -87,10 +87,19 @@ def test_missing_pdk_root_is_an_error(typ, monkeypatch):
         kit.read_kit(typ, ["sg13g2_inv_1"])
 
 
-def test_unshipped_corner_has_no_header_yet():
+def test_unshipped_corner_takes_the_named_shipped_header_and_its_own_conditions():
     from impact_scan.corners import corner
-    with pytest.raises(ScanError, match="no shipped Liberty"):
-        kit.read_kit(corner("low_power_cold"), ["sg13g2_inv_1"])
+    cold = kit.read_kit(corner("low_power_cold"), ["sg13g2_inv_1"])
+    slow = kit.read_kit(corner("slow_1p08V_125C"), ["sg13g2_inv_1"])
+    assert cold["header_from"] == "slow_1p08V_125C" and cold["liberty"] == slow["liberty"]
+    assert cold["header"] == slow["header"] and cold["cells"] == slow["cells"]
+    assert (cold["corner"]["vdd"], cold["corner"]["temp"]) == (0.90, -40.0)
+
+
+def test_unshipped_corner_that_names_no_header_is_an_error():
+    from impact_scan.corners import Corner
+    with pytest.raises(ScanError, match="IS-116 corner nokit_cold has no shipped Liberty"):
+        kit.read_kit(Corner("nokit_cold", "ss", 0.9, -40.0, "mos_ss", False), ["sg13g2_inv_1"])
 
 
 def test_kit_net_with_the_generated_prefix_is_an_error(typ, tmp_path, monkeypatch):
@@ -124,3 +133,24 @@ def test_cell_set_naming_a_cell_outside_the_full_build_is_refused():
     data = {"cells": ["sg13g2_inv_1"], "sets": {"small": {"cells": ["sg13g2_inv_2"], "folder": "small"}}}
     with pytest.raises(ScanError, match="IS-107 .*sg13g2_inv_2"):
         cell_set("small", data)
+
+
+def test_a_cell_left_out_at_a_corner_is_not_built_there():
+    from impact_scan.corners import cell_set, library_data
+    data = library_data()
+    data["sets"]["full"] = {**data["sets"]["full"], "corners": ["shipped", "low_power_cold"],
+                            "left_out": {"sg13g2_ebufn_2": {"corners": ["low_power_cold"], "reason": "enable deck"}}}
+    full = cell_set("full", data)
+    assert "sg13g2_ebufn_2" not in full.cells_at("low_power_cold")
+    assert full.cells_at("typ_1p20V_25C") == full.cells
+
+
+@pytest.mark.parametrize("left_out", [{"sg13g2_ebufn_2": {"corners": ["low_power_cold"]}},
+                                      {"sg13g2_ebufn_2": {"corners": ["low_power_hot"], "reason": "enable deck"}},
+                                      {"sg13g2_nokit_1": {"corners": ["low_power_cold"], "reason": "enable deck"}}])
+def test_a_cell_left_out_without_a_reason_or_outside_the_set_is_an_error(left_out):
+    from impact_scan.corners import cell_set, library_data
+    data = library_data()
+    data["sets"]["full"] = {**data["sets"]["full"], "corners": ["shipped", "low_power_cold"], "left_out": left_out}
+    with pytest.raises(ScanError, match="IS-108"):
+        cell_set("full", data)

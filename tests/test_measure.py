@@ -201,3 +201,20 @@ def test_strong_cell_edge_matches_a_fine_step_run(one_point, typ, own_cache, mon
 def test_edge_step_count_reaches_the_deck(one_point, typ, monkeypatch):
     monkeypatch.setattr(characterise, "STEPS_PER_EDGE", 17)
     assert "let steps_per_edge = 17" in one_point(typ).text
+
+
+def test_output_that_has_not_reached_its_far_threshold_lengthens_the_window_first(tmp_path):
+    # sg13g2_mux2_1 S at 0.90 V and -40 C: at the fastest slew and lightest
+    # load the output has not crossed 20 % at the end of the first window
+    from impact_scan import arcs as arc_stage, kit as kit_stage
+    from impact_scan.corners import corner
+    cold = corner("low_power_cold")
+    kit_data = kit_stage.read_kit(cold, ["sg13g2_mux2_1"])
+    cell_arcs = arc_stage.build_arcs(kit_data)["sg13g2_mux2_1"]
+    select = {**cell_arcs, "arcs": [arc for arc in cell_arcs["arcs"] if arc["related_pin"] == "S"]}
+    deck = characterise.arc_deck("sg13g2_mux2_1", kit_data["cells"]["sg13g2_mux2_1"], select, cold,
+                                 kit_data["header"], ([0.0186], [0.001]))
+    result = run_deck(deck, tmp_path / "cache", tmp_path / "runs")
+    first_window = 2 * 0.0186 / 0.6 + 0.1 + 36 * 0.001 / 0.9
+    delays = [state["tables"][kind][0][0] for state in result["states"] for kind in ("cell_rise", "cell_fall")]
+    assert min(delays) > 0 and max(delays) > first_window

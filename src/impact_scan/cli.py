@@ -5,18 +5,19 @@ import argparse
 import dataclasses
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import (arcs, bench, budget, compare, corners, direct, fit_report, grids, inversion, inversion_report, kit,
-               libraries, mapping, path_report, path_stage, peer, peer_report, pending, playback, runner, sweep,
-               threestate)
+from . import (arcs, bench, budget, compare, corners, corners_report, direct, fit_report, grids, inversion,
+               inversion_report, kit, libraries, mapping, path_report, path_stage, peer, peer_report, pending, playback,
+               runner, sweep, threestate, worst)
 from .corners import BUILD
 from .errors import ScanError
 from .files import read_json, write_json
 
 
 # Stages that run sessions log each one's seconds to build/times/STAGE.sessions.tsv
-SESSIONS = ("lib", "grids", "direct", "path", "peer", "bench", "sweep", "fit", "inversion", "figures")
+SESSIONS = ("lib", "grids", "direct", "path", "peer", "bench", "sweep", "fit", "inversion", "corners", "figures")
 JOBS_HELP = "workers (default: one per processor that this run may use)"
 
 
@@ -65,10 +66,10 @@ def command_direct(arguments) -> None:
     missing = [name for name in cell_set.cells if name not in arc_data]
     if missing:
         raise ScanError(600, f"cells {missing} are not in the arcs stage; rerun it")
-    cells = [name for name in cell_set.cells if threestate.three_state(arc_data[name])]
     misses = []
     for corner_name in corners.expand(arguments.corners or [arguments.corner]):
         corner = corners.corner(corner_name)
+        cells = [name for name in cell_set.cells_at(corner.name) if threestate.three_state(arc_data[name])]
         path = cell_set.folder / corner.name / f"{corners.library_name(corner.name)}.lib"
         report = direct.check_library(path, cells, kit.load_kit(corner.name), arc_data, corner, arguments.jobs)
         for name, cell in report["cells"].items():
@@ -84,17 +85,36 @@ def command_direct(arguments) -> None:
 
 
 def command_grids(arguments) -> None:
+    """Every cell at every corner refined side by side, with their sessions in
+    one pool, but for a cell that the full build leaves out at a corner."""
     arc_data = arcs.load_arcs()
-    for corner_name in corners.expand(arguments.corners or [arguments.corner]):
-        corner = corners.corner(corner_name)
-        kit_data = kit.load_kit(corner.name)
-        for name in library_cells(arguments):
-            grid = grids.refine_cell(name, kit_data["cells"][name], arc_data[name], corner,
-                                     kit_data["header"], arguments.jobs)
+    full = corners.cell_set("full")
+    pairs = [(name, corners.corner(corner_name)) for corner_name in corners.expand(arguments.corners or
+                                                                                  [arguments.corner])
+             for name in library_cells(arguments) if name in full.cells_at(corner_name)]
+    kits = {corner.name: kit.load_kit(corner.name) for _, corner in pairs}
+
+    def refine(pair):
+        name, corner = pair
+        return grids.refine_cell(name, kits[corner.name]["cells"][name], arc_data[name], corner,
+                                 kits[corner.name]["header"], executor=sessions)
+
+    failures = []
+    with ThreadPoolExecutor(runner.workers_or_default(arguments.jobs)) as sessions, \
+            ThreadPoolExecutor(len(pairs)) as cells:
+        futures = {cells.submit(refine, pair): pair for pair in pairs}
+        for future in as_completed(futures):
+            try:
+                grid = future.result()
+            except ScanError as error:
+                failures.append(str(error))
+                continue
             path = grids.write_grid(grid)
             last = grid["passes"][-1]
-            print(f"grids: {name} at {corner.name}: {len(grid['index_1'])} x {len(grid['index_2'])}, "
+            print(f"grids: {grid['cell']} at {grid['corner']}: {len(grid['index_1'])} x {len(grid['index_2'])}, "
                   f"worst {last['worst_share_of_bound']} of the arc bound -> {path}")
+    if failures:
+        raise ScanError(620, f"{len(failures)} of {len(pairs)} grids failed:\n  " + "\n  ".join(failures))
 
 
 def command_bench(arguments) -> None:
@@ -268,11 +288,49 @@ def command_inversion(arguments) -> None:
         print(f"inversion: report -> {arguments.report}", file=sys.stderr)
 
 
+def reduced_libraries(set_name: str, jobs: int | None) -> tuple[dict[str, Path], list[str]]:
+    """The set's libraries at both reduced-supply corners, rebuilt through the
+    deck cache so that a figure never reads a stale build, and the cells that
+    both hold. A cell left out at either corner stands on the pending list."""
+    cell_set = dataclasses.replace(corners.cell_set(set_name), corners=[worst.COLD, worst.HOT])
+    written, _ = libraries.build([cell_set], jobs)
+    held = [name for name in cell_set.cells_at(worst.COLD) if name in cell_set.cells_at(worst.HOT)]
+    return {corner: path for corner, (path, _) in zip(cell_set.corners, written)}, held
+
+
+def command_corners(arguments) -> None:
+    plan = sweep.study()
+    cell_set = corners.cell_set(arguments.set)
+    sweep_file = sweep_stage(arguments.set, plan, arguments.jobs)
+    data = sweep.read(sweep_file)
+    named = worst.name_arcs(data, *reduced_libraries(arguments.set, arguments.jobs))
+    found = worst.figures(named)
+    for name, entry in named.items():
+        print(f"corners: {name}: {entry['named']} named worst, the sweep's slower at 0.90 V is {entry['swept']}")
+    print(f"corners: {found['library_worst']} is slower for most arcs; {found['worst_corner_disagreements']} "
+          f"of {found['arcs']} arcs disagree with the sweep")
+    if arguments.report:
+        known = corners.corners()
+        every = {name: cell_set.folder / name / f"{corners.library_name(name)}.lib" for name in cell_set.corners}
+        slow_arcs = list(named)
+        delays = corners_report.corner_delays(data, every, slow_arcs)
+        command = f"impact-scan corners --set {arguments.set} --report {arguments.report}"
+        Path(arguments.report).write_text(corners_report.report_text(
+            data, named, delays, {name: known[name] for name in cell_set.corners}, command))
+        print(f"corners: report -> {arguments.report}")
+
+
 def command_figures(arguments) -> None:
     """Rerun the study's stages through the deck cache, then print its figures
     from the stored files as name = value lines."""
     plan = sweep.study()
     sweep_file = sweep_stage(arguments.set, plan, arguments.jobs)
+    if arguments.study == "corners":
+        held = reduced_libraries(arguments.set, arguments.jobs)
+        found = worst.figures(worst.name_arcs(sweep.read(sweep_file), *held))
+        print(f"figures: {found['library_worst']} is slower for most of {found['arcs']} arcs", file=sys.stderr)
+        print(f"worst_corner_disagreements = {found['worst_corner_disagreements']}")
+        return
     _, _, fit_file = fit_stage(arguments.set, plan)
     rows = pending.read_rows()
     if arguments.study == "fit":
@@ -372,8 +430,14 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     command.set_defaults(run=command_inversion)
 
+    command = commands.add_parser("corners", help="name the worst reduced-supply corner per arc")
+    command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
+    command.add_argument("--report", default=None, help="write the Markdown report here")
+    command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
+    command.set_defaults(run=command_corners)
+
     command = commands.add_parser("figures", help="rerun a study through the cache and print its figures")
-    command.add_argument("study", choices=["fit", "inversion"])
+    command.add_argument("study", choices=["fit", "inversion", "corners"])
     command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
     command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     command.set_defaults(run=command_figures)

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import os
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import ScanError
@@ -49,6 +49,11 @@ class CellSet:
     cells: list[str]
     folder: Path
     corners: list[str]
+    left_out: dict[str, list[str]] = field(default_factory=dict)
+
+    def cells_at(self, corner_name: str) -> list[str]:
+        """The set's cells at one corner, without those left out there."""
+        return [name for name in self.cells if corner_name not in self.left_out.get(name, [])]
 
 
 def cell_set(name: str, data: dict | None = None, limits: Path = LIMITS) -> CellSet:
@@ -62,7 +67,17 @@ def cell_set(name: str, data: dict | None = None, limits: Path = LIMITS) -> Cell
     strangers = [cell for cell in cells if cell not in data["cells"]]
     if strangers:
         raise ScanError(107, f"cell set '{name}' names {strangers}, which the full build does not hold")
-    return CellSet(name, list(cells), BUILD / entry["folder"], expand(entry.get("corners", ["shipped"]), limits))
+    corner_names = expand(entry.get("corners", ["shipped"]), limits)
+    left_out = {}
+    for cell, item in entry.get("left_out", {}).items():
+        try:
+            left_out[cell] = expand(item["corners"], limits)
+            reason = str(item["reason"])
+        except (KeyError, TypeError):
+            raise ScanError(108, f"cell set '{name}': {cell} is left out without corners and a reason") from None
+        if cell not in cells or not reason or not set(left_out[cell]) <= set(corner_names):
+            raise ScanError(108, f"cell set '{name}' leaves out {cell} at {left_out[cell]}, which it does not build")
+    return CellSet(name, list(cells), BUILD / entry["folder"], corner_names, left_out)
 
 
 def library_name(corner_name: str) -> str:

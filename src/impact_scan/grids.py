@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # grids.py   Index refinement against direct midpoint runs
 # ---------------------------------------------------------------------------
+from concurrent.futures import Executor
 from pathlib import Path
 
 from . import __version__
@@ -15,6 +16,7 @@ from .threestate import timing_decks
 GRIDS = ROOT / "grids"
 TARGET = 0.75       # refine until interpolation is within three quarters of the arc bound
 MAX_ADDED = 12      # added points per axis
+EXTENSIONS = 4      # most rounds of lengthening the slew axis at a corner the kit does not ship
 
 
 def arc_bound(limits: Path = LIMITS) -> tuple[float, float]:
@@ -95,11 +97,53 @@ def split_intervals(slew_misses: dict, load_misses: dict, centre_misses: dict) -
     return split_slews, split_loads
 
 
+# ---------------------------------------------------------------------------
+# Slew axis at a corner the kit does not ship
+# ---------------------------------------------------------------------------
+def greatest_transition(result: dict) -> float:
+    """The greatest output transition of any table of a cell result."""
+    return max(value for _, tables in tables_of(result) for kind in ("rise_transition", "fall_transition")
+               if kind in tables for row in tables[kind] for value in row)
+
+
+def extended(slews: list[float], reach: float) -> list[float]:
+    """The slew axis continued at the ratio of its last two points until its
+    last point reaches at least reach."""
+    axis = list(slews)
+    ratio = axis[-1] / axis[-2]
+    if ratio <= 1:
+        raise ScanError(425, f"slew axis {slews} does not rise at its end")
+    while axis[-1] < reach:
+        axis.append(round(axis[-1] * ratio, 4))
+    return axis
+
+
+def extend_slews(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict, slews: list[float],
+                 loads: list[float], workers: int | None, executor: Executor | None = None) -> list[float]:
+    """Slews that reach past the greatest output transition that the cell
+    gives over its loads, so that a chain of the cell stays in its table.
+    The transition grows with the input slew, so the axis is measured again
+    at each new end."""
+    for _ in range(EXTENSIONS):
+        decks = timing_decks(name, cell, cell_arcs, corner, header, (slews, loads))
+        greatest = greatest_transition(cell_result(cell_arcs, run_groups([decks], workers, executor=executor)[0]))
+        if greatest <= slews[-1]:
+            return slews
+        slews = extended(slews, greatest)
+    raise ScanError(426, f"{name} at {corner.name}: the slew axis still ends below the greatest output "
+                         f"transition after {EXTENSIONS} extensions")
+
+
 def refine_cell(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: dict,
-                workers: int | None = None) -> dict:
+                workers: int | None = None, executor: Executor | None = None) -> dict:
+    """The cell's grid refined until bilinear interpolation meets the target
+    share of the arc bound. Cells refined side by side share one executor."""
     output = cell_arcs["arcs"][0]["output"]
     kit_slews, kit_loads = cell_grid(name, cell, output)
     slews, loads = list(kit_slews), list(kit_loads)
+    if not corner.shipped:
+        slews = extend_slews(name, cell, cell_arcs, corner, header, slews, loads, workers, executor)
+    start_slews = list(slews)
     bound = arc_bound()
     time_scale_ps = units(header)[0] * 1e12
     history = []
@@ -108,7 +152,7 @@ def refine_cell(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: 
                  (midpoints(slews), midpoints(loads))]
         decks = [timing_decks(name, cell, cell_arcs, corner, header, grid) for grid in grids]
         base, slew_probe, load_probe, centre_probe = [cell_result(cell_arcs, sessions)
-                                                      for sessions in run_groups(decks, workers)]
+                                                      for sessions in run_groups(decks, workers, executor=executor)]
         slew_misses = interval_misses(base, slew_probe, bound, time_scale_ps)
         load_misses = interval_misses(base, load_probe, bound, time_scale_ps)
         centre_misses = interval_misses(base, centre_probe, bound, time_scale_ps)
@@ -116,7 +160,7 @@ def refine_cell(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: 
         worst_share, worst_label = max({**slew_misses, **load_misses, **centre_misses}.values())
         history.append({"slews": len(slews), "loads": len(loads),
                         "worst_share_of_bound": round(worst_share, 3), "worst_table": worst_label})
-        added_slews = len(slews) - len(kit_slews)
+        added_slews = len(slews) - len(start_slews)
         added_loads = len(loads) - len(kit_loads)
         if not split_slews and not split_loads:
             break
@@ -126,7 +170,7 @@ def refine_cell(name: str, cell: dict, cell_arcs: dict, corner: Corner, header: 
         slews = sorted(set(slews) | split_slews)
         loads = sorted(set(loads) | split_loads)
     return {"cell": name, "corner": corner.name, "output": output,
-            "kit_index_1": kit_slews, "kit_index_2": kit_loads,
+            "kit_index_1": kit_slews, "kit_index_2": kit_loads, "extended_index_1": start_slews,
             "index_1": [round(value, 6) for value in slews],
             "index_2": [round(value, 6) for value in loads],
             "target_share_of_bound": TARGET, "passes": history}

@@ -173,15 +173,25 @@ def cell_pins(cell) -> dict:
 # ---------------------------------------------------------------------------
 # Reader
 # ---------------------------------------------------------------------------
+def header_corner(corner: Corner) -> str:
+    """The shipped corner whose Liberty gives this corner's header and grids."""
+    if corner.shipped:
+        return corner.name
+    source = kit_data().get("header_from", {}).get(corner.name)
+    if not source:
+        raise ScanError(116, f"corner {corner.name} has no shipped Liberty, and data/kit.toml names none "
+                             "to take its header from")
+    return source
+
+
 def read_kit(corner: Corner, cells: list[str], kit: str | None = None) -> dict:
-    if not corner.shipped:
-        raise ScanError(116, f"corner {corner.name} has no shipped Liberty to take a header from")
-    liberty_path = kit_file("liberty", kit, corner=corner.name)
+    source = header_corner(corner)
+    liberty_path = kit_file("liberty", kit, corner=source)
     library = read_liberty(liberty_path)
     areas = lef_areas(kit_file("lef", kit))
     netlist = subckt_ports(kit_file("netlist", kit))
 
-    result = {"kit": kit or kit_data()["kit"], "corner": corner.__dict__,
+    result = {"kit": kit or kit_data()["kit"], "corner": corner.__dict__, "header_from": source,
               "liberty": str(liberty_path), "header": header(library), "cells": {}}
     for name in cells:
         found = library.get_groups("cell", name)

@@ -180,9 +180,17 @@ def table_templates(kit: dict, cells: dict) -> dict[tuple[int, int], Template]:
     return templates
 
 
+def max_transition(cells: dict) -> float | None:
+    """The least last slew index of the library's cells, so that no input
+    slew within the limit lies past the end of a table."""
+    return min((result["slews"][-1] for result in cells.values()), default=None)
+
+
 def library_group(corner: Corner, library_name: str, kit: dict, cells: dict) -> Group:
     header = kit["header"]
-    attributes = [Attribute(name, decode(value)) for name, value in header["attributes"]]
+    limit = max_transition(cells)
+    attributes = [Attribute(name, number(limit) if name == "default_max_transition" and limit is not None
+                            else decode(value)) for name, value in header["attributes"]]
     attributes += [Attribute("nom_process", 1),
                    Attribute("nom_temperature", number(corner.temp)),
                    Attribute("nom_voltage", number(corner.vdd)),

@@ -94,9 +94,10 @@ def build(sets: list[corners.CellSet], workers: int | None = None) -> tuple[list
     for cell_set in sets:
         for corner_name in cell_set.corners:
             cells = wanted.setdefault(corner_name, [])
-            cells += [name for name in cell_set.cells if name not in cells]
+            cells += [name for name in cell_set.cells_at(corner_name) if name not in cells]
     results, spent = characterise_cells(wanted, workers)
-    written = [write_corner(corner_name, cell_set, {name: results[corner_name][name] for name in cell_set.cells})
+    written = [write_corner(corner_name, cell_set, {name: results[corner_name][name]
+                                                    for name in cell_set.cells_at(corner_name)})
                for cell_set in sets for corner_name in cell_set.corners]
     return written, spent
 

@@ -208,11 +208,11 @@ def run_all(decks: list[Deck], executor: Executor | None = None, workers: int | 
 
 
 def run_groups(groups: list[list[Deck]], workers: int | None = None,
-               usages: list[list[Usage]] | None = None) -> list[list[dict]]:
+               usages: list[list[Usage]] | None = None, executor: Executor | None = None) -> list[list[dict]]:
     """Run several groups of decks as one batch and hand back each group's
     results, and each group's session seconds if asked."""
     spent = []
-    results = iter(run_all([deck for group in groups for deck in group], workers=workers, usages=spent))
+    results = iter(run_all([deck for group in groups for deck in group], executor, workers, spent))
     times = iter(spent)
     if usages is not None:
         usages.extend([next(times) for _ in group] for group in groups)

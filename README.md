@@ -60,12 +60,17 @@ sets the corners of the full build (default `shipped`).
 | budget | `impact-scan budget [--before F]` | `build/ci/ci_budget.md`: wall time of each stage of `.ci/run` against `data/budget.toml`, beside an earlier run's stage times F, and the core seconds of each corner |
 | sweep | `impact-scan sweep --set S` | `build/sweep/S/sweep.json`: every arc's delay over supply, temperature and process (section 11) |
 | fit | `impact-scan fit --set S [--report F]` | `build/fit/S/fit.json`: the delay fit of every arc whose held-out points pass (`make fit-report` writes `reports/fit.md`) |
-| figures | `impact-scan figures fit --set S` | reruns the sweep and the fit through the cache and prints the held-out figures |
+| inversion | `impact-scan inversion --set S [--report F]` | `build/inversion/S/inversion.json`: each arc's bisected and predicted inversion supply (`make inversion-report` writes `reports/inversion.md`) |
+| corners | `impact-scan corners --set S [--report F]` | the slower reduced-supply corner per arc from the written libraries against the sweep (`make corners-report` writes `reports/corners.md`) |
+| figures | `impact-scan figures STUDY --set S` | reruns the stages of a study (fit, inversion or corners) through the cache and prints its figures |
 | pending | `impact-scan pending` | prints `signoff/pending` and refuses rows that may not stand there |
 
 The kit stage reads the shipped Liberty of the corner for its header and for each cell's index
 grids, pins, directions and functions, and the kit's LEF for each cell's area. No table value of
-the kit is read into the output.
+the kit is read into the output. The kit ships no Liberty at 0.90 V, so low_power_cold (ss, 0.90 V,
+-40 C) and low_power_hot (ss, 0.90 V, 125 C) take all of these from slow_1p08V_125C's file
+(`header_from` in `data/kit.toml`). Their own supply, temperature, operating conditions and library
+name are written, and signoff's reference check does not apply to them.
 
 ## 3. Cells and arcs
 
