@@ -277,9 +277,9 @@ are below.
 
 | Configuration | Limits (locked) | Cells | Corners |
 |---|---|---|---|
-| `signoff/impact_scan.toml` | `signoff/impact_scan.limits.toml` and `signoff/impact_scan.study.limits.toml` | sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_buf_8 | the six shipped corners (`build/lib/`); the two reduced-supply corners stand on the pending list until release 2 |
+| `signoff/impact_scan.toml` | `signoff/impact_scan.limits.toml` and `signoff/impact_scan.study.limits.toml` | sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_buf_8 | the six shipped corners and low_power_cold and low_power_hot (`build/lib/`) |
 | `signoff/impact_scan_threestate.toml` | `signoff/impact_scan.typ.limits.toml` | the same four and sg13g2_ebufn_2 | typ_1p20V_25C (`build/threestate/`), which is also the committed sample |
-| `signoff/impact_scan_full.toml` | `signoff/impact_scan.limits.toml` and `signoff/impact_scan.study.limits.toml` | all eight cells | the six shipped corners (`build/full/`), outside CI |
+| `signoff/impact_scan_full.toml` | `signoff/impact_scan.limits.toml` and `signoff/impact_scan.study.limits.toml` | all eight cells, but sg13g2_ebufn_2 at the two reduced-supply corners | all eight corners (`build/full/`), outside CI |
 
 The locked files are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`.
 `.ci/run` checks that ngspice, sta and yosys are on the path, installs the environment, runs the
@@ -617,6 +617,30 @@ e90d941 gave the figures below.
 The first assumption, that the slow corner is the hot one, does not hold at the kit's slow
 corner's own supply: at 1.08 V and ss every arc is slower at -40 C than at 125 C, by 0.1 % to 28 %
 (the log ratio is 0.001 to 0.243).
+
+### 11.2 Reduced-supply corners and the worst corner
+
+low_power_cold and low_power_hot are built like the shipped corners, from the slow corner's header
+and kit grids (section 2). Their output slews pass the slow corner's last slew index (2.5074 ns) at
+0.90 V, so `impact-scan grids` first continues each cell's slew axis at the ratio of its last two
+points until it reaches past the greatest output transition that the cell gives over its loads,
+measured again at each new end, and then refines the grid as at every corner. Every library's
+`default_max_transition` is the least last slew index of its cells. At 0.90 V and -40 C the output
+of sg13g2_mux2_1 S has not passed its far threshold at the end of the arc deck's first window, so
+the deck lengthens the window before it probes the edge (`decks/arc.sp`); a point that does not
+settle within four doublings fails. The enable and disable decks of sg13g2_ebufn_2 fail at 0.90 V
+(IS-411 and IS-415), so the cell is left out of the full build at both corners (`left_out` in
+`data/library.toml`) and stands on the pending list.
+
+`impact-scan corners --set S` looks each slow-process arc of the sweep up in the written
+libraries of both corners at its reference point (bilinear), names the slower corner, or a tie,
+and names the corner that is slower for most arcs. `impact-scan figures corners --set S` rebuilds
+both libraries through the deck cache and prints `worst_corner_disagreements`, the arcs whose named
+corner or tie differs from the slower temperature of the slow-process sweep at 0.90 V. A tie where
+the sweep has a strict order is a disagreement. It is the `corners` bench of both configurations,
+judged by the locked row `worst_corner`. The planted fault `tests/faults/hot_cold_swap.patch` fills
+low_power_cold's arc decks with 125 C, so both libraries come from hot runs and tie, and signoff
+runs it to show that the row then fails.
 
 ## 12. Packages
 
