@@ -17,10 +17,10 @@ The report was made from the run below.
 | signoff kit median | 2.79 % |
 | reference entries | 12196 from signoff, 1088 of the project's own |
 | direct-run items | 240, of which 16 under a 'tool:' row |
-| 'tool:' rows on the arcs check | 12 in `signoff/pending`, lines 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29 |
+| 'tool:' rows on the arcs check | 12 in `signoff/pending`, lines 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26 |
 | cells not in the arcs stage | none |
-| project commit | ab9560e |
-| made | 2026-12-20 07:38 UTC |
+| project commit | 124a18d |
+| made | 2026-12-20 12:53 UTC |
 
 ## 2. Classes
 
