@@ -314,14 +314,16 @@ report, for the library as built, passes for the row's cell and corner. The plan
 `tests/faults/z_index_without_own_capacitance.patch` leaves Z's capacitance out of the index, and
 signoff runs it to show that `make direct` fails.
 
-`make signoff-full` builds the full configuration at every shipped corner, checks its three-state
+`make signoff-full` builds the full configuration at all eight corners, checks its three-state
 tables against direct runs at each corner, signs it off with `signoff/impact_scan_full.toml` and
-writes `reports/reference_CORNER.md` for each corner. It runs outside CI, and its rows in
-`signoff/pending` stand under its own name (`impact_scan_full:`). Its run at commit ab9560e ended
-SIGNOFF OPEN. The logic (48 of 48), reference (6 of 6) and liberty items passed, but for the two
-reduced-supply corners, which are not built yet. The arcs check passed 1475 of 1542 items, and the
-67 open ones are sg13g2_ebufn_2's A and enable items at the six corners, under the 'tool:' rows
-above. The kit median of each corner follows.
+writes `reports/reference_CORNER.md` for each shipped corner. It runs outside CI, and its rows in
+`signoff/pending` stand under its own name (`impact_scan_full:`). Its run at commit 124a18d ended
+SIGNOFF OPEN, with every failed item on the pending list. The logic (62 of 62) and reference (6 of
+6) items passed, and so did the liberty items but for sg13g2_ebufn_2 at the two reduced-supply
+corners, where it is not built. The arcs check passed 1953 of 2020 items, and the 67 open ones are
+sg13g2_ebufn_2's A and enable items at the six shipped corners, under the 'tool:' rows above. The
+spec rows `fit_held_out`, `inversion_supply` and `worst_corner` passed, and the others stand as not
+built yet. The kit median of each shipped corner follows.
 
 | Corner | Kit median (%) |
 |---|---|
@@ -641,6 +643,12 @@ the sweep has a strict order is a disagreement. It is the `corners` bench of bot
 judged by the locked row `worst_corner`. The planted fault `tests/faults/hot_cold_swap.patch` fills
 low_power_cold's arc decks with 125 C, so both libraries come from hot runs and tie, and signoff
 runs it to show that the row then fails.
+
+`make corners-report` writes `reports/corners.md`, which also gives each arc's delay at every corner
+and the worst corner of each supply. Its run at commit 1cd09c9 named low_power_cold the slower
+corner for all 44 slow-process arcs of the full build (ebufn_2 left out), by 12 to 21 %, in
+agreement with the sweep for every arc. At the reference point each library's lookup lies within
+0.11 % of the sweep's own run at 0.90 V and the same temperature.
 
 ## 12. Packages
 
