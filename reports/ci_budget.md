@@ -7,10 +7,10 @@ stage of that run against the budget of `data/budget.toml`.
 
 | Figure | Value |
 |---|---|
-| run | 2026-12-20 11:49 UTC |
-| project commit | f73f343 |
+| run | 2026-12-20 13:09 UTC |
+| project commit | 124a18d |
 | processors available | 2 |
-| whole run | 11.3 min of timed stages, limit 60 min |
+| whole run | 16.8 min of timed stages, limit 60 min |
 
 The earlier run in the column headed Before is this one.
 
@@ -23,11 +23,12 @@ Each budget line follows with the stages that it covers.
 
 | Line | Wall (min) | Budget (min) | Within | Before (min) |
 |---|---|---|---|---|
-| install and unit tests | 2.0 | 2.0 | NO | 2.2 |
-| CI samples at the six shipped corners | 7.6 | 13.0 | yes | 8.8 |
-| mapping, direct-run check and timed path | 0.4 | 3.0 | yes | 0.5 |
-| signoff of both configurations with their fault copies | 1.4 | 8.0 | yes | 1.6 |
-| release 1 in all | 11.3 | 26.0 | yes | 13.2 |
+| install and unit tests | 2.1 | 2.0 | NO | 2.2 |
+| CI samples at the six shipped and the two reduced-supply corners | 9.2 | 19.0 | yes | 8.8 |
+| mapping, direct-run check and timed path | 0.3 | 3.0 | yes | 0.5 |
+| sweep, fit and inversion of the four-cell sample's arcs at tt and ss | 2.4 | 6.0 | yes | not run |
+| signoff of both configurations with their fault copies | 2.8 | 8.0 | yes | 1.6 |
+| all lines | 16.8 | 38.0 | yes | 13.2 |
 
 ## 3. Stages
 
@@ -35,27 +36,30 @@ The wall time of each stage follows.
 
 | Stage | Wall (s) | Before (s) |
 |---|---|---|
-| install | 28 | 38 |
-| tests | 93 | 96 |
-| lib | 454 | 531 |
-| map | 5 | 6 |
+| install | 30 | 38 |
+| tests | 99 | 96 |
+| lib | 552 | 531 |
+| map | 6 | 6 |
 | direct | 5 | 7 |
-| path | 13 | 15 |
-| signoff impact_scan | 39 | 51 |
-| signoff impact_scan_threestate | 29 | 30 |
-| compare | 13 | 15 |
+| path | 9 | 15 |
+| sweep | 142 | not run |
+| signoff impact_scan | 118 | 51 |
+| signoff impact_scan_threestate | 35 | 30 |
+| compare | 14 | 15 |
 
 ## 4. Corners
 
-The CI samples' sessions ran in one pool of 2 workers, whose wall time was 444 s,
+The CI samples' sessions ran in one pool of 2 workers, whose wall time was 537 s,
 so a corner has no wall time of its own. Its core seconds are the CPU seconds of its ngspice
 processes. Its session wall seconds add up each session's wall time.
 
 | Corner | Core seconds | Session wall seconds |
 |---|---|---|
-| typ_1p20V_25C | 266 | 266 |
-| typ_1p50V_25C | 122 | 122 |
-| slow_1p08V_125C | 91 | 91 |
-| slow_1p35V_125C | 123 | 123 |
-| fast_1p32V_m40C | 118 | 118 |
-| fast_1p65V_m40C | 166 | 166 |
+| typ_1p20V_25C | 251 | 251 |
+| typ_1p50V_25C | 114 | 114 |
+| slow_1p08V_125C | 88 | 88 |
+| slow_1p35V_125C | 110 | 110 |
+| fast_1p32V_m40C | 116 | 117 |
+| fast_1p65V_m40C | 150 | 150 |
+| low_power_cold | 109 | 109 |
+| low_power_hot | 132 | 132 |
