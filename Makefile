@@ -22,7 +22,8 @@ WORKERS := $(if $(JOBS),--jobs $(JOBS))
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: all lib kit arcs grids map direct direct-full path path-report peer peer-venv sample test benchmark \
-        sweep fit fit-report inversion inversion-report corners-report signoff signoff-full compare clean
+        path-cold-report sweep fit fit-report inversion inversion-report corners-report signoff signoff-full compare \
+        clean
 
 # The CI samples: four cells at every shipped corner and the five-cell
 # sample with the three-state cell at typ_1p20V_25C, in one pool
@@ -51,13 +52,18 @@ direct: $(STAMP)
 direct-full: $(STAMP)
 	$(SCAN) direct --set full --corners $(CORNERS) $(WORKERS)
 
-# OpenSTA's worst path of a small design against a transistor-level run. CI
-# times one design on the CI sample; the report covers every design on the
-# CI sample and the full build, and ranks the input capacitance definitions.
+# OpenSTA's worst path of a small design against a transistor-level run, with
+# the SDF round trip. CI times one design on the CI sample at typ_1p20V_25C
+# and at low_power_cold; the reports cover every design on the CI sample and
+# the full build, and rank the input capacitance definitions.
 PATH_DESIGN ?= designs/add4sel.v
 
 path: $(STAMP)
 	$(SCAN) path --corner typ_1p20V_25C --sets sample --designs $(PATH_DESIGN) $(WORKERS)
+	$(SCAN) path --corner low_power_cold --sets sample --designs $(PATH_DESIGN) $(WORKERS)
+
+path-cold-report: all lib
+	$(SCAN) path --corner low_power_cold --sets sample full --report reports/path_low_power_cold.md $(WORKERS)
 
 path-report: all lib
 	$(SCAN) path --corner typ_1p20V_25C --sets sample full --report reports/path_typ_1p20V_25C.md \

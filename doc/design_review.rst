@@ -583,6 +583,18 @@ The last table holds the findings made while release 1 was built.
        no key changed. ``make benchmark`` at 43451f3 gave 1.7 s.
      - ``test_key_is_the_digest_of_deck_files_and_version_in_order``,
        ``test_keys_agree_within_one_process_and_across_two``; ``reports/benchmark.md``
+   * - D31
+     - On the full build at low_power_cold, OpenSTA's worst path of add4sel (falling start)
+       reads 13.6 % above the transistor-level path with the default groups, past the 10 %
+       of ``timed_path``. Stage ``_31_`` (sg13g2_a21oi_1 B1) reads +48 % under case analysis,
+       because its side input A2 is moved by the start edge through a reconvergent branch,
+       and OpenSTA times it under one static side state.
+     - medium
+     - None yet. The row passes on the CI sample (4.4 %), and on the full build it fails in
+       ``signoff run`` and stays open with this cause; the bound, the design and the load
+       stay.
+     - ``make path-cold-report`` (``reports/path_low_power_cold.md``, section 5);
+       ``signoff run signoff/impact_scan_full.toml --only spec``
 
 8. Release 2 plan
 =================

@@ -140,13 +140,14 @@ def test_report_names_the_run_the_best_definition_and_a_stage_past_the_limit():
     libraries = {"window": [44.0, 66.0], "ramp": [40.0, 60.0], "switch": [42.0, 62.0], "matched": [38.0, 57.0],
                  "kit": [41.0, 60.0]}
     hand = design(libraries)
+    hand["sdf"] = {"instance": "_25_", "arc": "A-Y", "edge": "rise", "sdf_ps": 76.166, "sta_ps": 76.166}
     rows = path_stage.figures(hand)
     ranked = path_stage.ranking(rows)
     refused = {"ramp": "sg13g2_inv_1 A fall"}
     stage_data = {"corner": "typ_1p20V_25C", "sets": ["full"], "libraries": {"full": "build/full/x.lib"},
                   "definition": "window",
                   "designs": [hand], "rows": rows, "ranking": ranked, "refused": refused,
-                  "accepted": path_stage.accepted(ranked, refused)["definition"]}
+                  "accepted": path_stage.accepted(ranked, refused)["definition"], "kit": True}
     pins = [{"cell": "sg13g2_inv_1", "pin": "A", **{label: (3.0, 2.9) for label in LABELS}}]
     text = path_report.report_text(stage_data, pins, "impact-scan path --corner typ_1p20V_25C")
     assert ("On this run the best definition is ramp, and the best that signoff's check accepts is switch, which "
@@ -155,3 +156,17 @@ def test_report_names_the_run_the_best_definition_and_a_stage_past_the_limit():
     assert ("| hand.v | full | fall | 100.0 | +10.0 % | +10.0 % | +0.0 % | +0.0 % | +4.0 % | +4.0 % | -5.0 % | -5.0 % "
             "| +1.0 % | +1.0 % |") in text
     assert "44.0 (+10.0 %)*" in text and "40.0 (+0.0 %) |" in text
+    assert "| hand.v | full | _25_ | A-Y | rise | 76.166 | 76.166 |" in text
+
+
+def test_report_without_the_kit_library_leaves_its_columns_out():
+    libraries = {"window": [44.0, 66.0], "ramp": [40.0, 60.0], "switch": [42.0, 62.0], "matched": [38.0, 57.0]}
+    hand = design(libraries)
+    hand["sdf"] = {"instance": "_25_", "arc": "A-Y", "edge": "rise", "sdf_ps": 76.166, "sta_ps": 76.166}
+    rows = path_stage.figures(hand)
+    ranked = path_stage.ranking(rows)
+    stage_data = {"corner": "low_power_cold", "sets": ["sample"], "libraries": {"sample": "build/lib/x.lib"},
+                  "definition": "switch", "designs": [hand], "rows": rows, "ranking": ranked, "refused": {},
+                  "accepted": "switch", "kit": False}
+    text = path_report.report_text(stage_data, [], "impact-scan path --corner low_power_cold")
+    assert "kit default" not in text and "The kit ships no library at this corner" in text

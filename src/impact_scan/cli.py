@@ -170,6 +170,10 @@ def command_path(arguments) -> None:
             print(f"path: {design['design']} on the {design['set']} library, {design['start']} {edge} to "
                   f"{design['end']}: transistor level {transistor:.1f} ps; OpenSTA {errors}")
     best = stage["ranking"][0]
+    for design in stage["designs"]:
+        sdf = design["sdf"]
+        print(f"path: SDF of {design['design']} read back; {sdf['instance']} {sdf['arc']} {sdf['edge']} "
+              f"{sdf['sdf_ps']:.3f} ps in the SDF, {sdf['sta_ps']:.3f} ps in OpenSTA's report")
     print(f"path: best capacitance definition {best['definition']} (greatest case error {best['worst_pct']:.1f} %), "
           f"best accepted by signoff {stage['accepted']}, written {stage['definition']}; {len(designs)} designs "
           f"in {seconds:.0f} s -> {path}")
@@ -320,9 +324,32 @@ def command_corners(arguments) -> None:
         print(f"corners: report -> {arguments.report}")
 
 
+def figures_path(set_name: str, jobs: int | None) -> None:
+    """Rerun the path stage through the deck cache at the timed path's corner
+    and print OpenSTA's worst path error against the transistor level."""
+    entry = corners.library_data()["timed_path"]
+    stage = path_stage.run(entry["corner"], [set_name], [Path(name) for name in entry["designs"]], jobs)
+    worst = path_stage.worst_path_error(stage)
+    print(f"figures: {worst['design']} {worst['edge']} start on {worst['library']} at {stage['corner']}: OpenSTA "
+          f"{worst['timed_ps']:.1f} ps, transistor level {worst['transistor_ps']:.1f} ps", file=sys.stderr)
+    for item in worst["stages"]:
+        print(f"figures:   {item['instance']} {item['cell']} {item['arc']} {item['edges']}: OpenSTA "
+              f"{item['timed_ps']:.1f} ps, transistor level {item['transistor_ps']:.1f} ps", file=sys.stderr)
+    if path_stage.path_misses(worst["error_pct"], path_stage.timed_path_bound()):
+        print(f"figures: the path misses its bound; stages off by more than {path_stage.STAGE_MISS:.0%}: "
+              + (", ".join(f"{item['instance']} {item['error_pct']:+.1f} %" for item in worst["misses"]) or "none"),
+              file=sys.stderr)
+    print(f"worst_path_error_pct = {abs(worst['error_pct']):.6g}")
+    print(f"worst_path_sta_ps = {worst['timed_ps']:.6g}")
+    print(f"worst_path_transistor_ps = {worst['transistor_ps']:.6g}")
+
+
 def command_figures(arguments) -> None:
     """Rerun the study's stages through the deck cache, then print its figures
     from the stored files as name = value lines."""
+    if arguments.study == "path":
+        figures_path(arguments.set, arguments.jobs)
+        return
     plan = sweep.study()
     sweep_file = sweep_stage(arguments.set, plan, arguments.jobs)
     if arguments.study == "corners":
@@ -437,7 +464,7 @@ def parser() -> argparse.ArgumentParser:
     command.set_defaults(run=command_corners)
 
     command = commands.add_parser("figures", help="rerun a study through the cache and print its figures")
-    command.add_argument("study", choices=["fit", "inversion", "corners"])
+    command.add_argument("study", choices=["fit", "inversion", "corners", "path"])
     command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
     command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     command.set_defaults(run=command_figures)

@@ -73,15 +73,21 @@ def design_section(stage: dict) -> list[str]:
     return lines + [""]
 
 
+def labels_of(stage: dict) -> list[str]:
+    """The capacitance definitions, and the kit's library where it ships the corner."""
+    return list(capacitance.DEFINITIONS) + ([KIT] if stage["kit"] else [])
+
+
 def path_section(stage: dict) -> list[str]:
-    labels = list(capacitance.DEFINITIONS) + [KIT]
+    labels = labels_of(stage)
     header = " | ".join(f"{label} default | {label} case" for label in labels)
     lines = [
         "## 3. Path delay",
         "",
         "The table gives the transistor-level path of the slowest simulated vector and OpenSTA's error",
         "against it along the same pins, with the default groups and with `set_case_analysis` for that",
-        "vector, for the written tables under each capacitance definition and for the kit's library.",
+        "vector, for the written tables under each capacitance definition and, where the kit ships the",
+        "corner, for the kit's library.",
         "",
         f"| Design | Library | Start | Transistor level (ps) | {header} |",
         "|---|---|---|---|" + "---|" * (2 * len(labels)),
@@ -122,7 +128,7 @@ def ranking_section(stage: dict) -> list[str]:
 
 
 def stage_section(stage: dict) -> list[str]:
-    labels = list(capacitance.DEFINITIONS) + [KIT]
+    labels = labels_of(stage)
     lines = [
         "## 5. Stages",
         "",
@@ -155,6 +161,8 @@ def stage_section(stage: dict) -> list[str]:
 
 
 def capacitance_section(pins: list[dict]) -> list[str]:
+    if not pins:
+        return ["## 6. Pin capacitances", "", "The kit ships no library at this corner to set the pins against.", ""]
     lines = [
         "## 6. Pin capacitances",
         "",
@@ -181,5 +189,23 @@ def report_text(stage: dict, pins: list[dict], command: str) -> str:
         "",
     ]
     lines += run_section(stage, command) + design_section(stage) + path_section(stage)
-    lines += ranking_section(stage) + stage_section(stage) + capacitance_section(pins)
+    lines += ranking_section(stage) + stage_section(stage) + capacitance_section(pins) + sdf_section(stage)
     return "\n".join(lines).rstrip() + "\n"
+
+
+def sdf_section(stage: dict) -> list[str]:
+    lines = [
+        "## 7. SDF",
+        "",
+        "OpenSTA wrote the SDF of each mapped design on the written library, and a fresh OpenSTA read the",
+        "library, the netlist and the SDF back without a warning. The SDF's delay of the worst path's first",
+        "stage, whose input slew is the input port's own, is set against OpenSTA's report of it.",
+        "",
+        "| Design | Library | Stage | Arc | Output edge | SDF (ps) | OpenSTA (ps) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for design in stage["designs"]:
+        sdf = design["sdf"]
+        lines.append(f"| {design['design']} | {design['set']} | {sdf['instance']} | {sdf['arc']} | {sdf['edge']} | "
+                     f"{sdf['sdf_ps']:.3f} | {sdf['sta_ps']:.3f} |")
+    return lines + [""]

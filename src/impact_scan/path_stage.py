@@ -8,14 +8,16 @@ from liberty.parser import parse_liberty
 
 from . import capacitance, characterise, corners, kit, liberty, mapping, paths, runner, sta
 from .compare import shown
-from .corners import BUILD, Corner
+from .corners import BUILD, ROOT, Corner
 from .errors import ScanError
 from .files import read_json
 
 EDGES = ("rise", "fall")
 STAGE_MISS = 0.05           # a stage off by more than this share is named
 VECTOR_LIMIT = 16           # transistor-level vectors per start edge
+SDF_TOLERANCE_PS = 0.01     # SDF against report: both are rounded, the SDF to 1e-6 ns
 KIT = "kit"
+STUDY_LIMITS = ROOT / "signoff" / "impact_scan.study.limits.toml"
 
 
 # ---------------------------------------------------------------------------
@@ -35,7 +37,9 @@ def libraries(corner: Corner, cell_set: corners.CellSet, kit_data: dict, folder:
     for definition in capacitance.DEFINITIONS:
         cells = {cell: capacitance.written(result, definition) for cell, result in results.items()}
         found[definition] = liberty.write_library(corner, name, kit_data, cells, folder / definition)
-    found[KIT] = sta.cut_library(kit_data["liberty"], list(results), folder / KIT / Path(kit_data["liberty"]).name)
+    # the kit's library stands beside only where it ships one for the corner
+    if corner.shipped:
+        found[KIT] = sta.cut_library(kit_data["liberty"], list(results), folder / KIT / Path(kit_data["liberty"]).name)
     return written, found
 
 
@@ -124,12 +128,29 @@ def time_design(design: Path, corner: Corner, written: Path, variants: dict, kit
     vectors = {edge: transistor[edge]["slowest"]["vector"] for edge in EDGES}
     libraries_timed = {label: timed(library, timing, vectors, folder / "sta" / label)
                        for label, library in variants.items()}
+    sdf = sdf_check(written, mapped.netlist, netlist.top, sdc, worst, kit_data["header"], folder / "sdf")
     return {"design": design.name, "top": netlist.top, "cells": mapped.cells, "start": found.start,
             "end": found.end, "worst": asdict(worst), "classes": len(found.classes),
             "vectors": sum(item.count for item in found.classes), "reconvergent": found.reconvergent,
             "masking": found.excluded,
             "simulated": {edge: len(kept[edge]) for edge in EDGES}, "transistor": transistor,
-            "libraries": libraries_timed}
+            "libraries": libraries_timed, "sdf": sdf}
+
+
+def sdf_check(written: Path, netlist: Path, top: str, sdc: Path, worst: sta.Path, header: dict,
+              folder: Path) -> dict:
+    """The SDF round trip, and the SDF's delay of the worst path's first stage
+    against OpenSTA's report of that stage. The SDF holds one delay per arc,
+    taken at the worst slew that reaches its input, so the stage is the one
+    that an input port drives, whose slew is the port's own."""
+    sdf = sta.sdf_round_trip(written, netlist, top, sdc, folder)
+    stage = worst.stages[0]
+    sdf_ps = sta.sdf_stage_ps(sta.read_sdf(sdf.read_text()), stage, characterise.units(header)[0] * 1e12)
+    if abs(sdf_ps - stage.delay_ps) > SDF_TOLERANCE_PS:
+        raise ScanError(1076, f"the SDF gives {stage.instance} {stage.input_pin}-{stage.output_pin} "
+                              f"{sdf_ps:.3f} ps where OpenSTA reports {stage.delay_ps:.3f} ps")
+    return {"file": str(sdf), "instance": stage.instance, "arc": f"{stage.input_pin}-{stage.output_pin}",
+            "edge": stage.output_edge, "sdf_ps": sdf_ps, "sta_ps": stage.delay_ps}
 
 
 # ---------------------------------------------------------------------------
@@ -221,8 +242,9 @@ def run_set(corner: Corner, set_name: str, designs: list[Path], kit_data: dict, 
                                                     folder / design.stem, workers)}
                for design in designs]
     load_scale = characterise.units(kit_data["header"])[1]
+    pins = pin_capacitances(written.with_suffix(".tables.json"), variants[KIT], load_scale) if KIT in variants else []
     return {"library": shown(written), "definition": written_definition(written, variants), "designs": results,
-            "pins": pin_capacitances(written.with_suffix(".tables.json"), variants[KIT], load_scale)}
+            "pins": pins}
 
 
 def run(corner_name: str, set_names: list[str], designs: list[Path], workers: int | None = None) -> dict:
@@ -244,4 +266,36 @@ def run(corner_name: str, set_names: list[str], designs: list[Path], workers: in
     ranked = ranking(rows)
     return {"corner": corner.name, "sets": set_names, "libraries": {name: entry["library"] for name, entry in sets.items()},
             "definition": definitions.pop(), "designs": results, "rows": rows, "ranking": ranked,
-            "refused": refused, "accepted": accepted(ranked, refused)["definition"], "pins": list(pins.values())}
+            "refused": refused, "accepted": accepted(ranked, refused)["definition"], "pins": list(pins.values()),
+            "kit": corner.shipped}
+
+
+# ---------------------------------------------------------------------------
+# Figure
+# ---------------------------------------------------------------------------
+def worst_path_error(stage: dict) -> dict:
+    """OpenSTA's worst path on the written library, with its default groups,
+    against the transistor-level path: the row of greatest error magnitude."""
+    rows = [row for row in stage["rows"] if row["library"] == stage["definition"] and row["mode"] == "default"]
+    if not rows:
+        raise ScanError(1077, "no path was timed on the written library")
+    worst = rows[0]
+    for row in rows[1:]:
+        if abs(row["error_pct"]) > abs(worst["error_pct"]):
+            worst = row
+    return worst
+
+
+def path_misses(error_pct_value: float, bound_pct: float) -> bool:
+    return abs(error_pct_value) > bound_pct
+
+
+def timed_path_bound(limits: Path = STUDY_LIMITS) -> float:
+    """The locked bound of the row timed_path, in per cent."""
+    for entry in corners.read_toml(limits).get("spec", []):
+        if entry.get("name") == "timed_path":
+            try:
+                return float(entry["max"])
+            except (KeyError, TypeError, ValueError):
+                break
+    raise ScanError(1078, f"{limits} holds no bound of the row timed_path")

@@ -13,6 +13,11 @@ from .corners import ROOT
 from .errors import ScanError
 
 SCRIPT = ROOT / "tcl" / "path.tcl"
+SDF_WRITE = ROOT / "tcl" / "sdf_write.tcl"
+SDF_READ = ROOT / "tcl" / "sdf_read.tcl"
+SDF_CELL = re.compile(r"\(CELL\s*\(CELLTYPE\s+\"([^\"]+)\"\)\s*\(INSTANCE\s*([^\s)]*)\)(.*?)(?=\(CELL\s*\(CELLTYPE|\Z)",
+                      re.DOTALL)
+SDF_IOPATH = re.compile(r"\(IOPATH\s+(\S+)\s+(\S+)\s+\(([^()]*)\)\s*\(([^()]*)\)\s*\)")
 WORST = "worst"
 EDGES = {"^": "rise", "v": "fall"}
 MESSAGE_LINE = re.compile(r"^(Warning|Error)\b")
@@ -267,23 +272,28 @@ def input_files(**files) -> dict[str, pathlib.Path]:
     return found
 
 
-def run_tool(folder: pathlib.Path) -> str:
-    if not SCRIPT.is_file():
-        raise ScanError(1001, f"missing script {SCRIPT}")
+def run_tool(folder: pathlib.Path, script: pathlib.Path = SCRIPT) -> str:
+    if not script.is_file():
+        raise ScanError(1001, f"missing script {script}")
     sta = shutil.which("sta")
     if not sta:
         raise ScanError(1000, "OpenSTA (sta) is not on the path")
-    process = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=folder,
+    process = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = folder / "sta.log"
     log.write_text(process.stdout)
-    messages = [line.strip() for line in process.stdout.splitlines() if MESSAGE_LINE.match(line)]
-    if messages:
-        raise ScanError(1004, f"OpenSTA printed {len(messages)} warning or error lines, first "
-                              f"'{messages[0]}' (log {log})")
+    check_log(process.stdout, log)
     if process.returncode != 0:
         raise ScanError(1003, f"OpenSTA exited with {process.returncode} (log {log})")
     return process.stdout
+
+
+def check_log(text: str, log: pathlib.Path) -> None:
+    """Any warning or error line of an OpenSTA run fails it."""
+    messages = [line.strip() for line in text.splitlines() if MESSAGE_LINE.match(line)]
+    if messages:
+        raise ScanError(1004, f"OpenSTA printed {len(messages)} warning or error lines, first "
+                              f"'{messages[0]}' (log {log})")
 
 
 def check_request(path: Path, request: Request):
@@ -309,6 +319,69 @@ def run_sta(liberty, netlist, top: str, sdc, requests: list[Request],
     for request in requests:
         check_request(paths[request.label], request)
     return worst, paths
+
+
+# ---------------------------------------------------------------------------
+# SDF
+# ---------------------------------------------------------------------------
+def sdf_value(text: str, where: str) -> float:
+    """The greatest of an SDF triple (min:typ:max), any of which may be empty."""
+    parts = text.split(":")
+    if len(parts) != 3:
+        raise ScanError(1020, f"{where}: '({text})' is not a delay triple")
+    try:
+        values = [float(part) for part in parts if part.strip()]
+    except ValueError:
+        raise ScanError(1020, f"{where}: '({text})' is not a delay triple") from None
+    if not values:
+        raise ScanError(1020, f"{where}: '({text})' holds no delay")
+    return max(values)
+
+
+def read_sdf(text: str) -> dict[str, dict]:
+    """Per instance, its cell and its IOPATH delays in the SDF's unit, a
+    list per (input, output) pin pair, each a rise and fall delay."""
+    found = {}
+    for cell, instance, body in SDF_CELL.findall(text):
+        paths = {}
+        for source, sink, rise, fall in SDF_IOPATH.findall(body):
+            where = f"{instance} {source}-{sink}"
+            paths.setdefault((source, sink), []).append({"rise": sdf_value(rise, where),
+                                                         "fall": sdf_value(fall, where)})
+        found[instance] = {"cell": cell, "paths": paths}
+    if not found:
+        raise ScanError(1021, "the SDF holds no CELL")
+    return found
+
+
+def sdf_stage_ps(cells: dict, stage: Stage, time_scale_ps: float) -> float:
+    """The SDF delay of one stage: the greatest of its instance's IOPATH
+    entries for the stage's pins and output edge, as OpenSTA takes the
+    slowest arc of the pins."""
+    if stage.instance not in cells:
+        raise ScanError(1022, f"the SDF holds no cell {stage.instance}")
+    entries = cells[stage.instance]["paths"].get((stage.input_pin, stage.output_pin))
+    if not entries:
+        raise ScanError(1022, f"the SDF holds no IOPATH {stage.input_pin} to {stage.output_pin} "
+                              f"of {stage.instance}")
+    return max(entry[stage.output_edge] for entry in entries) * time_scale_ps
+
+
+def sdf_round_trip(liberty, netlist, top: str, sdc, folder: pathlib.Path) -> pathlib.Path:
+    """OpenSTA writes the design's SDF, and a fresh OpenSTA reads the library,
+    the netlist and the SDF back. A warning or error of either fails."""
+    files = input_files(liberty=liberty, netlist=netlist, sdc=sdc)
+    write, read = pathlib.Path(folder) / "write", pathlib.Path(folder) / "read"
+    write.mkdir(parents=True, exist_ok=True)
+    (write / "settings.tcl").write_text(settings(files, top, []))
+    run_tool(write, SDF_WRITE)
+    sdf = write / "design.sdf"
+    if not sdf.is_file():
+        raise ScanError(1023, f"OpenSTA wrote no SDF in {write}")
+    read.mkdir(parents=True, exist_ok=True)
+    (read / "settings.tcl").write_text(settings({**files, "sdf": sdf.resolve()}, top, []))
+    run_tool(read, SDF_READ)
+    return sdf
 
 
 # ---------------------------------------------------------------------------
