@@ -489,6 +489,39 @@ reads within 0.7 % and the switch definition 4.3 to 5.9 % fast, close to the kit
 
 CI runs `make path`, the path stage on add4sel mapped onto the CI sample, and prints its errors.
 
+### 9.1 The timed path at low_power_cold and the SDF
+
+The path stage runs the same way at low_power_cold (`make path` times add4sel on the CI sample at
+typ_1p20V_25C and at low_power_cold). The kit ships no library at 0.90 V, so nothing stands beside
+the written one there. For every design and corner it times, OpenSTA writes the SDF of the mapped
+design on the written library (`tcl/sdf_write.tcl`), and a fresh OpenSTA reads the library, the
+netlist and the SDF back (`tcl/sdf_read.tcl`). A warning or error from either run fails the stage.
+The SDF's delay of the worst path's first stage is then set against OpenSTA's report of it. The
+SDF holds one delay per arc, taken at the worst slew that reaches the arc's input, so only a stage
+driven by an input port, whose slew is the port's own, can be compared exactly.
+
+`impact-scan figures path --set S` reruns the path stage through the cache on the design and
+corner of `[timed_path]` in `data/library.toml` (add4sel at low_power_cold) and prints
+`worst_path_error_pct`, the greatest magnitude over both start edges of OpenSTA's worst path with
+the default groups against the transistor-level path, with both values and the stage delays on
+stderr. It is the `path` bench of both configurations, judged by the locked row `timed_path` (at
+most 10 %). `make path-cold-report` writes `reports/path_low_power_cold.md`. Its run at commit
+e98172b gave these figures for add4sel, with the switch definition that is written.
+
+| Library | Start | Transistor level (ps) | OpenSTA, default groups | OpenSTA, case analysis |
+|---|---|---|---|---|
+| CI sample | rise | 1361.1 | -4.4 % | -4.4 % |
+| CI sample | fall | 1341.5 | +3.4 % | +3.4 % |
+| full build | rise | 1394.9 | +1.6 % | +1.6 % |
+| full build | fall | 1299.2 | +13.6 % | +5.6 % |
+
+The CI sample meets the row. The full build's falling path misses it: its fifth stage, sg13g2_a21oi_1
+B1 (`_31_`), reads 272.8 ps under case analysis against 184.0 ps at transistor level (+48 %),
+because its side input A2 is moved by the start edge through a reconvergent branch (the report's
+section 5). OpenSTA times the stage under one static side state, which the transistor-level path
+never holds. `signoff run signoff/impact_scan_full.toml --only spec` fails `timed_path` with
+13.6 %, and the miss stays open with this cause.
+
 ## 10. CharLib as a peer
 
 `make peer` runs CharLib 1.0.0 on every combinational cell of the full build at typ_1p20V_25C, on
