@@ -4,22 +4,7 @@
 # settings.tcl in the run folder sets liberty, netlist, top, sdc and requests.
 # Each request is {label start edge end {through pins} {port value ...}}.
 source settings.tcl
-
-# design
-read_liberty $liberty
-read_verilog $netlist
-link_design $top
-
-# constraints, read and reported in ns and pF
-set_cmd_units -time ns -capacitance pF
-read_sdc $sdc
-
-# The kit's Liberty names default_wire_load "1k", the written one names no
-# wire load. OpenSTA 3.1.0 applied neither default (0 wire capacitance on every
-# net), but once set_wire_load_model named "1k" it added 4.47 fF to a net of
-# fanout 2. Every net is therefore set to 0 pF of wire, so both libraries are
-# timed on pin capacitance alone whatever the library or the SDC names.
-set_load 0 [get_nets *]
+source [file join [file dirname [info script]] design.tcl]
 
 # reports framed by marker lines
 proc report_path {label args} {

@@ -1,16 +1,9 @@
 # ---------------------------------------------------------------------------
 # sdf_read.tcl   A fresh OpenSTA reads the SDF back
 # ---------------------------------------------------------------------------
-# settings.tcl in the run folder sets liberty, netlist, top, sdc and sdf.
+# settings.tcl in the run folder sets liberty, netlist, top, sdc and sdf,
+# whose delays stand in place of the library's.
 source settings.tcl
+source [file join [file dirname [info script]] design.tcl]
 
-# design, with the delays of the SDF in place of the library's
-read_liberty $liberty
-read_verilog $netlist
-link_design $top
-read_sdf $sdf
-
-set_cmd_units -time ns -capacitance pF
-read_sdc $sdc
-set_load 0 [get_nets *]
 report_checks -unconstrained -path_delay max -format full -digits 6
