@@ -53,7 +53,7 @@ sets the corners of the full build (default `shipped`).
 | lib | `impact-scan lib [--sets S ...] [--corners C ...]` | for each cell set of `data/library.toml` at each of its corners, `build/FOLDER/C/impact_scan_C.lib` with its tables as JSON; every session of the call runs in one pool |
 | direct | `impact-scan direct --set S --corners C ...` | `direct.json` beside the library: its three-state tables against direct runs at their external loads |
 | map | `impact-scan map LIB ...` | mapped cell counts of each small design on each library (`make map` maps every built one) |
-| path | `impact-scan path --corner C [--sets sample full] [--designs D ...] [--report F]` | `build/paths/C/`: OpenSTA's worst path of each small design against a transistor-level run (`make path-report` writes `reports/path_typ_1p20V_25C.md`) |
+| path | `impact-scan path --corner C [--sets sample full] [--designs D ...] [--report F]` | `build/paths/C/`: OpenSTA's worst path of each small design against a transistor-level run, and the SDF read back (`make path-report` and `make path-cold-report` write `reports/path_typ_1p20V_25C.md` and `reports/path_low_power_cold.md`) |
 | bench | `impact-scan bench --corners C ... --cell CELL [--build] [--jobs N] [--paired F]` | core seconds per grid point at each corner, the full build's wall and core seconds from an empty cache and its wall seconds unchanged, and the paired figures against CharLib of file F (`make benchmark` writes `reports/benchmark.md`) |
 | peer | `impact-scan peer --corner C [--report F]` | `build/peer/C/`: CharLib's Liberty of each combinational cell (`make peer` writes `reports/charlib_typ_1p20V_25C.md`) |
 | compare | `impact-scan compare --corners C ... --config F` | `reports/reference_C.md` and a histogram per arc class from signoff's output of configuration F |
