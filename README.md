@@ -14,12 +14,13 @@ On a fresh machine the whole set-up is these two commands, run from the project'
     $ make lib
     $ make test
 
-`make lib` builds the two CI samples: four cells at every shipped corner under `build/lib/CORNER/`
-and five cells, with the three-state cell, at typ_1p20V_25C under `build/threestate/`. `make test`
+`make lib` builds the two CI samples: four cells at every corner, the six shipped ones and the two
+reduced-supply ones, under `build/lib/CORNER/`, and five cells, with the three-state cell, at
+typ_1p20V_25C under `build/threestate/`. `make test`
 runs the unit tests. Both create the virtual environment `.venv` from `requirements.lock` on first
 use.
 
-`make all` builds every cell of the full build at every shipped corner under `build/full/`, and
+`make all` builds every cell of the full build at all eight corners under `build/full/`, and
 `make signoff-full` signs it off with `signoff/impact_scan_full.toml` and writes the kit error per
 arc class to `reports/`. Both run outside CI.
 
@@ -75,9 +76,10 @@ name are written, and signoff's reference check does not apply to them.
 ## 3. Cells and arcs
 
 Three cell sets are written, as `data/library.toml` lists them. The full build holds the study
-cells and the support cells at every shipped corner. CI builds two samples at every run: four cells
-at every shipped corner, and the same four with sg13g2_ebufn_2 at typ_1p20V_25C, because the
-three-state cell is the dearest to build.
+cells and the support cells at all eight corners, but for sg13g2_ebufn_2 at the two reduced-supply
+corners (section 11.2). CI builds two samples at every run: four cells at all eight corners, and
+the same four with sg13g2_ebufn_2 at typ_1p20V_25C, because the three-state cell is the dearest to
+build.
 
 | Cell | Arcs and side states | Default sense | Grid at typ_1p20V_25C | CI samples |
 |---|---|---|---|---|
@@ -228,7 +230,8 @@ It repeats until nothing is added or an axis has 12 added points. A three-state 
 is refined in external loads, and its grid file holds them. The midpoint runs are costly, so
 they run only in the full build. The refined grids are committed under `grids/` with their
 generator named in each file, and `impact-scan lib` characterises on them. Each cell is refined at
-every shipped corner from its own kit grid at that corner, and CI never refines.
+every corner from its own kit grid at that corner (at a reduced-supply corner, the slow corner's grid
+with its slew axis extended, section 11.2), and CI never refines.
 
 The refined grids differ between cells (section 3), so the written library holds one
 `lu_table_template` for each table shape, named in the kit's pattern (`TIMING_DELAY_8x10ds1`), and
@@ -295,8 +298,9 @@ the mapping, the direct-run check, the path stage or the sweep fails, when signo
 kit median at a shipped corner or a missed study row among them), when the compare step fails, or
 when a pending row names an accuracy gate or a shipped corner whose Liberty is built. The gates are
 arcs and reference at a built corner, and the locked rows `fit_held_out`, `inversion_supply` and
-`timed_path`, which may stand only as "not built yet" while no bench prints their figure. `reports/ci_budget.md` is that report from a run of `.ci/run` on a
-clean clone with an empty HOME on 2 cores, and it names the run.
+`timed_path`, which may stand only as "not built yet" while no bench prints their figure.
+`reports/ci_budget.md` is that report from a run of `.ci/run` on a clean clone with an empty HOME
+on 2 cores, and it names the run.
 
 signoff's arcs check simulates a three-state output at the written index, which holds Z's own
 capacitance, so it loads Z 5 to 6 fF above the external load that the table was written for and
