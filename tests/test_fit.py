@@ -279,3 +279,18 @@ def test_report_gives_the_held_out_error_of_a_hand_calculation(tmp_path, monkeyp
     row = next(line for line in text.splitlines() if line.startswith(f"| {GOOD} | 75 |"))
     assert row.split("|")[3].strip() == f"{by_hand:.2f}" and "0.75 V, 85 C" in row
     assert 2.5 < by_hand < 3.5
+
+
+@pytest.mark.parametrize("text", ["", "{", json.dumps({"arcs": {GOOD: {"a": [1, 2, 3]}}, "domain": PLAN.domain,
+                                                        "sweep": {"sha256": "x"}}),
+                                  json.dumps({"arcs": {}, "domain": PLAN.domain})])
+def test_garbled_or_truncated_fit_file_is_an_error(tmp_path, text):
+    path = tmp_path / "fit.json"
+    path.write_text(text)
+    with pytest.raises(ScanError, match="IS-12(05|20)"):
+        playback.read_fit(path)
+
+
+def test_missing_fit_file_is_an_error(tmp_path):
+    with pytest.raises(ScanError, match="IS-1220"):
+        playback.read_fit(tmp_path / "fit.json")
