@@ -183,7 +183,7 @@ def test_figures_of_the_stored_fit_pass_with_the_missed_arc_listed(tmp_path):
 @pytest.mark.parametrize("keys, says", [((), f"{BENT} is neither"),
                                         ((f"study:fit:{BENT}", f"study:fit:{GOOD}"), f"{GOOD} is both"),
                                         ((f"study:fit:{BENT}", "study:fit:sg13g2_inv_1/A/-/rise/ss"),
-                                         "rise/ss is stored or listed")])
+                                         "rise/ss is in the stored fit or listed")])
 def test_figures_fail_unless_stored_and_listed_arcs_make_up_the_swept_ones(tmp_path, keys, says):
     bent = swept_arc(scale=lambda vdd, temp: 1.3 if temp == 85.0 else 1.0)
     data, sweep_file, path, _ = stored_case(tmp_path, {GOOD: swept_arc(), BENT: bent})

@@ -148,7 +148,7 @@ def test_figure_solves_the_prediction_again_from_the_stored_fit(tmp_path):
 
 
 @pytest.mark.parametrize("listed, says", [((), f"{OTHER} is neither"), ((OTHER, NAME), f"{NAME} is both"),
-                                          ((OTHER, "sg13g2_inv_1/B/-/fall/tt"), "B/-/fall/tt is in the results")])
+                                          ((OTHER, "sg13g2_inv_1/B/-/fall/tt"), "B/-/fall/tt is in the inversion results or listed")])
 def test_figure_fails_unless_results_and_listed_arcs_make_up_the_swept_ones(tmp_path, listed, says):
     path, stored, sweep_data, rows = stored_case(tmp_path, listed=listed)
     with pytest.raises(ScanError, match=f"IS-1233(.|\\n)*{says}"):

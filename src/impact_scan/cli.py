@@ -317,7 +317,7 @@ def command_corners(arguments) -> None:
         known = corners.corners()
         every = {name: cell_set.folder / name / f"{corners.library_name(name)}.lib" for name in cell_set.corners}
         slow_arcs = list(named)
-        delays = corners_report.corner_delays(data, every, slow_arcs)
+        delays = worst.reference_delays(data, every, slow_arcs)
         command = f"impact-scan corners --set {arguments.set} --report {arguments.report}"
         Path(arguments.report).write_text(corners_report.report_text(
             data, named, delays, {name: known[name] for name in cell_set.corners}, command))

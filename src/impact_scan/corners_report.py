@@ -1,29 +1,12 @@
 # ---------------------------------------------------------------------------
 # corners_report.py   Delay per corner and the worst corner per supply
 # ---------------------------------------------------------------------------
-from pathlib import Path
-
 from . import worst
 from .compare import project_commit
 from .corners import Corner
 from .sweep import delays_at
 
 SLOW_CORNER = "slow_1p08V_125C"
-
-
-def corner_delays(sweep_data: dict, libraries: dict[str, Path], names: list[str]) -> dict:
-    """Each arc's delay at the reference point in each corner's written library."""
-    found, groups = {}, {}
-    for name in names:
-        arc = sweep_data["arcs"][name]
-        reference = sweep_data["reference"][arc["cell"]]
-        found[name] = {}
-        for corner, path in libraries.items():
-            if (corner, arc["cell"]) not in groups:
-                groups[(corner, arc["cell"])] = worst.written_groups(path, arc["cell"])
-            found[name][corner] = worst.arc_delay(groups[(corner, arc["cell"])], arc, reference["slew"],
-                                                  reference["load"], f"{name} at {corner}")
-    return found
 
 
 def worst_per_supply(delays: dict[str, float], corners: dict[str, Corner]) -> dict[float, str]:

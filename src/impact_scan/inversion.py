@@ -266,20 +266,12 @@ def read(path: Path) -> dict:
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-def listed_arcs(rows: list[pending.Row], cells: list[str]) -> set[str]:
-    return {row.parts[2] for row in rows if row.parts[0] == "study" and row.parts[1] == PENDING_CHECK
-            and row.parts[2].split("/")[0] in cells}
-
-
 def figures(path: Path, stored_fit: dict, sweep_data: dict, plan: Study, rows: list[pending.Row]) -> dict:
     """The worst difference of predicted and bisected supply over the stored
     results, with each prediction solved again from the stored fit."""
     data = read(path)
-    stored, listed, swept = set(data["arcs"]), listed_arcs(rows, sweep_data["cells"]), set(sweep_data["arcs"])
-    problems = [f"{name} is both in the inversion results and on the pending list" for name in sorted(stored & listed)]
-    problems += [f"{name} is neither in the inversion results nor on the pending list"
-                 for name in sorted(swept - stored - listed)]
-    problems += [f"{name} is in the results or listed but was not swept" for name in sorted((stored | listed) - swept)]
+    listed = pending.listed_items(rows, PENDING_CHECK, sweep_data["cells"])
+    problems = pending.coverage(set(data["arcs"]), listed, set(sweep_data["arcs"]), "the inversion results")
     if problems:
         raise ScanError(1233, "the inversion results and the pending list do not make up the swept arcs:\n  "
                         + "\n  ".join(problems))

@@ -156,3 +156,22 @@ def check(config: Path, path: Path = PENDING) -> list[Row]:
     if found:
         raise ScanError(702, f"{path} holds rows that may not stand there:\n  " + "\n  ".join(found))
     return rows
+
+
+# ---------------------------------------------------------------------------
+# Study results against their listed misses
+# ---------------------------------------------------------------------------
+def listed_items(rows: list[Row], check: str, cells: list[str]) -> set[str]:
+    """Items that stand on the list as study:CHECK:ITEM for one of cells. Rows
+    of other cells belong to another cell set."""
+    return {row.parts[2] for row in rows if row.parts[:2] == ("study", check)
+            and row.parts[2].split("/")[0] in cells}
+
+
+def coverage(kept: set[str], listed: set[str], swept: set[str], what: str) -> list[str]:
+    """Every swept arc is either kept in the results or listed, never both and
+    never neither, and nothing else is kept or listed."""
+    problems = [f"{name} is both in {what} and on the pending list" for name in sorted(kept & listed)]
+    problems += [f"{name} is neither in {what} nor on the pending list" for name in sorted(swept - kept - listed)]
+    problems += [f"{name} is in {what} or listed but was not swept" for name in sorted((kept | listed) - swept)]
+    return problems

@@ -111,34 +111,13 @@ def read_fit(path: Path) -> dict:
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-def listed_arcs(rows: list[pending.Row]) -> dict[str, str]:
-    """Arcs that stand on the pending list as study:fit:ARC, with their reasons."""
-    found = {}
-    for row in rows:
-        configuration, check, item = row.parts
-        if configuration == "study" and check == PENDING_CHECK:
-            found[item] = row.reason
-    return found
-
-
-def coverage(stored: set[str], listed: set[str], swept: set[str]) -> list[str]:
-    """Every swept arc is either stored or listed, never both and never
-    neither, and nothing else is stored or listed."""
-    problems = [f"{name} is both in the stored fit and on the pending list" for name in sorted(stored & listed)]
-    problems += [f"{name} is neither in the stored fit nor on the pending list"
-                 for name in sorted(swept - stored - listed)]
-    problems += [f"{name} is stored or listed but was not swept" for name in sorted((stored | listed) - swept)]
-    return problems
-
-
 def figures(fit_file: Path, sweep_file: Path, sweep: dict, plan: Study, rows: list[pending.Row]) -> dict:
     """Held-out figures of the stored fit, read from its file, over every arc it holds."""
     stored = read_fit(fit_file)
     if stored["sweep"]["sha256"] != digest(sweep_file):
         raise ScanError(1221, f"{fit_file} was fitted to another sweep than {sweep_file}; rerun impact-scan fit")
-    # rows of cells that this sweep did not run belong to another cell set
-    listed = {name for name in listed_arcs(rows) if name.split("/")[0] in sweep["cells"]}
-    problems = coverage(set(stored["models"]), listed, set(sweep["arcs"]))
+    listed = pending.listed_items(rows, PENDING_CHECK, sweep["cells"])
+    problems = pending.coverage(set(stored["models"]), listed, set(sweep["arcs"]), "the stored fit")
     if problems:
         raise ScanError(1222, "the stored fit and the pending list do not make up the swept arcs:\n  "
                         + "\n  ".join(problems))

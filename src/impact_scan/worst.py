@@ -85,26 +85,34 @@ def library_worst(named: dict[str, str]) -> str:
     return COLD if cold > hot else HOT if hot > cold else TIE
 
 
+def reference_delays(sweep_data: dict, libraries: dict[str, Path], names: list[str]) -> dict:
+    """Each named arc's delay at its reference point in each corner's written
+    library, every library's cell read once."""
+    found, groups = {}, {}
+    for name in names:
+        arc = sweep_data["arcs"][name]
+        reference = sweep_data["reference"][arc["cell"]]
+        found[name] = {}
+        for corner, path in libraries.items():
+            if (corner, arc["cell"]) not in groups:
+                groups[(corner, arc["cell"])] = written_groups(path, arc["cell"])
+            found[name][corner] = arc_delay(groups[(corner, arc["cell"])], arc, reference["slew"], reference["load"],
+                                            f"{name} at {corner}")
+    return found
+
+
 def name_arcs(sweep_data: dict, libraries: dict[str, Path], cells: list[str]) -> dict:
     """Per slow-process arc of the sweep whose cell both libraries hold, its
     delay at both corners, the corner named worst and the sweep's slower one."""
-    found = {}
-    cache = {}
-    for name, arc in sweep_data["arcs"].items():
-        if arc["process"] != SWEEP_PROCESS or arc["cell"] not in cells:
-            continue
-        reference = sweep_data["reference"][arc["cell"]]
-        delays = {}
-        for corner, path in libraries.items():
-            key = (corner, arc["cell"])
-            if key not in cache:
-                cache[key] = written_groups(path, arc["cell"])
-            delays[corner] = arc_delay(cache[key], arc, reference["slew"], reference["load"], f"{name} at {corner}")
-        named = slower(delays[COLD], delays[HOT])
-        swept = swept_slower(arc, sweep_data["supplies"])
-        found[name] = {"delays": delays, "named": named, "swept": swept, "disagrees": disagrees(named, swept)}
-    if not found:
+    names = [name for name, arc in sweep_data["arcs"].items()
+             if arc["process"] == SWEEP_PROCESS and arc["cell"] in cells]
+    if not names:
         raise ScanError(1242, "the sweep holds no arc of the slow process to name a worst corner for")
+    found = {}
+    for name, delays in reference_delays(sweep_data, libraries, names).items():
+        named = slower(delays[COLD], delays[HOT])
+        swept = swept_slower(sweep_data["arcs"][name], sweep_data["supplies"])
+        found[name] = {"delays": delays, "named": named, "swept": swept, "disagrees": disagrees(named, swept)}
     return found
 
 
