@@ -22,17 +22,19 @@ WORKERS := $(if $(JOBS),--jobs $(JOBS))
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: all lib kit arcs grids map direct direct-full path path-report peer peer-venv sample test benchmark \
-        path-cold-report sweep fit fit-report inversion inversion-report corners-report signoff signoff-full compare \
-        clean
+        path-cold-report sweep fit fit-report inversion inversion-report corners-report mc mc-report signoff \
+        signoff-full compare clean
 
 # The CI samples: four cells at every shipped corner and the five-cell
 # sample with the three-state cell at typ_1p20V_25C, in one pool
 lib: arcs
 	$(SCAN) lib --sets sample threestate $(WORKERS)
 
-# Every cell of the full build at its corners
+# Every cell of the full build at its corners, and the Monte Carlo of
+# every arc of the study cells
 all: arcs
 	$(SCAN) lib --sets full --corners $(CORNERS) $(WORKERS)
+	$(SCAN) mc --set full $(WORKERS)
 
 kit: $(STAMP)
 	$(SCAN) kit --corners shipped low_power_cold low_power_hot
@@ -108,6 +110,14 @@ inversion-report: fit-report
 # delay at every corner
 corners-report: all
 	$(SCAN) corners --set full --report reports/corners.md $(WORKERS)
+
+# Monte Carlo at the lightest grid point, global and local, two seeds. CI
+# runs the CI sample's arcs; the report runs every cell of the full build.
+mc: arcs
+	$(SCAN) mc --set sample $(WORKERS)
+
+mc-report: all
+	$(SCAN) mc --set full --report reports/mc.md $(WORKERS)
 
 # Midpoint refinement of the index grids. It runs only in the full build,
 # and its results are committed under grids/.

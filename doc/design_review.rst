@@ -6,7 +6,8 @@ The findings below are kept with their failing case, severity, the fix or the re
 and the test or run that covers them. Findings O, L, B and P come from the review of the plan.
 Findings S come from a second review of the plan, findings C from the review of the changes
 after the first landing, findings D were found while building release 1 and repairing it, and
-findings E come from the review of the release 2 plan. A part that is not built yet is named, and it stands on ``signoff/pending``.
+findings E come from the review of the release 2 plan, and findings F from the review of the
+release 3 plan. A part that is not built yet is named, and it stands on ``signoff/pending``.
 
 1. Ordinary operation
 =====================
@@ -25,15 +26,17 @@ The first table holds the findings on normal operation.
    * - O1
      - 400 Monte Carlo decks at 0.34 s a point push CI past 60 minutes on 2 cores.
      - high
-     - A Monte Carlo sample holds the CI arcs and chains in one transient. Not built yet
-       (Monte Carlo stage).
-     - ``study:mc:global-local``; the timed CI run of each release
+     - A Monte Carlo sample holds every CI arc in one transient (``decks/mc.sp``), ten
+       samples a deck. The chains join the same deck with release 3's chains.
+     - the ``mc`` stage of ``.ci/run``, timed in ``reports/ci_budget.md``
    * - O2
      - A 1 ps second-seed check at the middle grid point passes only by chance (same fault as
        L2, B3).
      - high
-     - The Monte Carlo point is the lightest grid point. Not built yet.
-     - ``study:mc:second-seed``
+     - The Monte Carlo point is the first slew and the first load of each cell's committed
+       typ_1p20V_25C grid.
+     - ``test_the_point_is_the_first_slew_and_load_of_the_committed_grid``; the ``mc`` bench
+       in ``signoff run`` (row ``second_seed``)
    * - O3
      - ebufn_2 tables count the Z capacitance twice, and header grids cut off buf_8 (2.4 pF) and
        nor3_2 (0.6 pF).
@@ -74,21 +77,22 @@ The second table holds the findings on limits, failures and changes of mode.
    * - L1
      - Identical Monte Carlo samples give a zero sigma that passes.
      - high
-     - Seed ``1000 S + k`` per chunk, ``mc_source`` between samples, no ``reset`` in a sample.
-       The chain probe found that ngspice 45 repeats draws only when the seed is given with
-       ``setseed`` before the first ``mc_source``; ``set rndseed`` gave new draws on every
-       rerun. Not built yet.
-     - ``study:mc:global-local``
+     - Sample j of seed S calls ``setseed`` with 100000 S + j before its ``mc_source``, and no
+       sample uses ``reset``. The chain probe found that ngspice 45 repeats draws only when the
+       seed is given with ``setseed``; ``set rndseed`` gave new draws on every rerun.
+     - ``test_samples_differ_repeat_on_a_rerun_and_differ_between_seeds``,
+       ``test_a_sample_is_the_same_in_one_chunk_or_in_three``, ``test_too_few_equal_or_garbled_samples_are_an_error``
    * - L2
      - The 1 ps seed check is decided by chance (same fault as O2, B3).
      - high
-     - Lightest grid point, worst per-arc difference per class. Not built yet.
-     - ``study:mc:second-seed``
+     - Lightest grid point, worst per-arc difference per class.
+     - ``test_the_worst_class_is_found_whichever_seed_is_wider``; the ``mc`` bench
    * - L3
      - ss and ff are placed on a distribution taken at another supply and temperature.
      - high
-     - ss and ff are simulated at 1.20 V and 25 C for this comparison. Not built yet.
-     - ``study:mc:corner-spread``
+     - ss and ff run in the Monte Carlo deck at 1.20 V and 25 C, one sample each.
+     - ``test_corners_are_placed_on_the_global_samples``,
+       ``test_a_corner_is_placed_in_sigma_and_percentile_by_hand``; ``reports/mc.md`` section 3
    * - L4
      - Dropping a shipped corner hides a missed kit median.
      - high
@@ -131,7 +135,7 @@ The third table holds the findings on run time.
    * - B2
      - The Monte Carlo line is short by 2.3 times (same fault as O1).
      - high
-     - As O1, with the full arc set only in ``make all``. Not built yet.
+     - As O1, with the full arc set only in ``make all``.
      - as O1
    * - B3
      - Seed agreement cannot reach 1 ps at the middle point (same fault as O2).
@@ -174,7 +178,7 @@ The fourth table holds the two probes that were run before the plan was fixed.
      - Seed check at the lightest point.
      - low
      - None needed. It confirms the fix of O2.
-     - ``study:mc:second-seed``
+     - the ``mc`` bench
 
 5. Second review
 ================
@@ -599,7 +603,7 @@ The last table holds the findings made while release 1 was built.
 8. Release 2 plan
 =================
 
-The last table holds the findings of the review of the release 2 plan that are built.
+The eighth table holds the findings of the review of the release 2 plan that are built.
 
 .. list-table::
    :header-rows: 1
@@ -668,3 +672,47 @@ The last table holds the findings of the review of the release 2 plan that are b
        release 2.
      - ``reports/ci_budget.md``: at 3fcf9a8 on 2 cores both configurations (seven corner
        libraries) with their two fault copies took 1.5 min of signoff
+
+9. Release 3 plan
+=================
+
+The last table holds the findings of the review of the release 3 plan that are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - ngspice draws every ``agauss`` of a load from one stream in instance order, so the same
+       seed gives a device other mismatch when the deck holds other instances before it. Decks
+       of other arc sets, or of other supplies, would then compare unpaired samples.
+     - high
+     - Each sample seeds itself (``setseed`` 100000 S + j before its ``mc_source``), and the
+       instances that two decks share come first in both.
+     - ``test_an_instance_draws_the_same_mismatch_whatever_follows_it``,
+       ``test_a_sample_is_the_same_in_one_chunk_or_in_three``
+   * - F4
+     - Nothing set a Monte Carlo sigma against a second method, so a reduction that reported
+       2 sigma or swapped rise and fall would pass every figure.
+     - medium
+     - sg13g2_inv_1 A is run at tt with each varying parameter one sigma up and one sigma down,
+       globally and per device, and the changes are summed in quadrature. Each edge must agree
+       with the sampled sigma within 25 %, or stand on the pending list.
+     - ``impact-scan mc`` and ``figures mc`` in ``.ci/run``, which fail unless every miss is
+       listed (``test_a_second_method_miss_must_stand_on_the_list_and_an_agreement_must_not``);
+       ``test_the_agreement_misses_just_past_its_bound_on_both_sides``,
+       ``test_a_change_is_half_the_difference_of_its_up_and_down_runs_on_its_own_edge``.
+       The buf_8 gate sigma comes with the chains.
+   * - F5
+     - The expected spread beside the seed difference was that of one sample sigma, too small
+       by sqrt(2).
+     - low
+     - The spread of the difference of two sample sigmas, sigma sqrt(1/(N - 1) + k/(2N)) with
+       the excess kurtosis k.
+     - ``test_expected_spread_of_a_normal_sample_is_sigma_over_root_n_less_one``,
+       ``test_kurtosis_widens_the_expected_spread_by_hand``

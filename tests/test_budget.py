@@ -56,7 +56,7 @@ def test_an_untimed_stage_or_a_stage_of_no_line_fails():
 
 def test_committed_budget_covers_every_stage_of_ci():
     stages = {stage for line in read_toml(budget.BUDGET)["line"] for stage in line["stages"]}
-    assert stages == {"install", "tests", "lib", "map", "direct", "path", "sweep", "signoff impact_scan",
+    assert stages == {"install", "tests", "lib", "map", "direct", "path", "sweep", "mc", "signoff impact_scan",
                       "signoff impact_scan_threestate", "compare"}
 
 

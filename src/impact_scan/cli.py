@@ -9,15 +9,16 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import (arcs, bench, budget, compare, corners, corners_report, direct, fit_report, grids, inversion,
-               inversion_report, kit, libraries, mapping, path_report, path_stage, peer, peer_report, pending, playback,
-               runner, sweep, threestate, worst)
+               inversion_report, kit, libraries, mapping, mc, mc_report, path_report, path_stage, peer, peer_report,
+               pending, playback, runner, second_method, statistical, sweep, threestate, worst)
 from .corners import BUILD
 from .errors import ScanError
 from .files import read_json, write_json
 
 
 # Stages that run sessions log each one's seconds to build/times/STAGE.sessions.tsv
-SESSIONS = ("lib", "grids", "direct", "path", "peer", "bench", "sweep", "fit", "inversion", "corners", "figures")
+SESSIONS = ("lib", "grids", "direct", "path", "peer", "bench", "sweep", "fit", "inversion", "corners", "mc",
+            "figures")
 JOBS_HELP = "workers (default: one per processor that this run may use)"
 
 
@@ -344,11 +345,66 @@ def figures_path(set_name: str, jobs: int | None) -> None:
     print(f"worst_path_transistor_ps = {worst['transistor_ps']:.6g}")
 
 
+def mc_stage(set_name: str, jobs: int | None) -> tuple[dict, Path]:
+    """Read the kit's statistical sections, run every seed of both variations,
+    the corner processes and the second method, and store the samples."""
+    plan = mc.plan()
+    cells = corners.cell_set(set_name).cells
+    kit_data, arc_data = kit.load_kit(plan.reference_corner), arcs.load_arcs()
+    read = statistical.read_sections(corners.kit_file("models"), [plan.sections[name] for name in mc.VARIATIONS],
+                                     plan.not_parsed, plan.least_relative_spread)
+    parameters = {name: read[plan.sections[name]] for name in mc.VARIATIONS}
+    data = mc.run(cells, kit_data, arc_data, plan, jobs)
+    second = second_method.decks(kit_data, arc_data, parameters, plan)
+    variations = list(second["decks"])
+    *results, draws = runner.run_all([second["decks"][name][1] for name in variations]
+                                     + [mc.draws_deck(parameters["global"], plan)], workers=jobs)
+    predictions = {name: second_method.predict(rows, second["decks"][name][0])
+                   for name, rows in zip(variations, results)}
+    data["draws"] = draws
+    data["parameters"] = second_method.parameter_records(parameters, second["devices"])
+    data["second_method"] = {"predictions": predictions,
+                             "agreement": second_method.compare(predictions, data, second["instance"], plan),
+                             "bound_pct": plan.second_bound_pct, "devices": second["devices"]}
+    path = mc.write(data, mc.mc_path(set_name))
+    print(f"mc: {len(data['arcs'])} arcs, {plan.samples} samples of seeds {list(plan.seeds)}, global and local "
+          f"-> {path}", file=sys.stderr)
+    return mc.read(path), path
+
+
+def command_mc(arguments) -> None:
+    data, path = mc_stage(arguments.set, arguments.jobs)
+    found = mc.figures(data)
+    for kind, entry in found["classes"].items():
+        print(f"mc: second seed, {kind}: worst {entry['arc']} {entry['difference_ps']:.3f} ps "
+              f"(expected spread {entry['expected_ps']:.3f} ps)")
+    for arc, entry in mc.corner_placements(data).items():
+        if entry["slower_than_slow"] or entry["faster_than_fast"]:
+            print(f"mc: {arc}: {entry['slower_than_slow']} samples slower than ss, {entry['faster_than_fast']} "
+                  "faster than ff")
+    for name, entry in data["second_method"]["agreement"].items():
+        print(f"mc: second method {name}: {entry['predicted_ps']:.3f} ps predicted, {entry['sampled_ps']:.3f} ps "
+              f"sampled, {entry['error_pct']:+.1f} %")
+    mc.check_listed(data, pending.read_rows())
+    if arguments.report:
+        command = f"impact-scan mc --set {arguments.set} --report {arguments.report}"
+        mc_report.write_report(Path(arguments.report), data, mc.plan(), command)
+        print(f"mc: report -> {arguments.report}")
+
+
 def command_figures(arguments) -> None:
     """Rerun the study's stages through the deck cache, then print its figures
     from the stored files as name = value lines."""
     if arguments.study == "path":
         figures_path(arguments.set, arguments.jobs)
+        return
+    if arguments.study == "mc":
+        data, _ = mc_stage(arguments.set, arguments.jobs)
+        mc.check_listed(data, pending.read_rows())
+        found = mc.figures(data)
+        print(f"figures: worst class {found['worst_class']}, {found['classes'][found['worst_class']]['arc']}",
+              file=sys.stderr)
+        print(f"second_seed_worst_ps = {found['second_seed_worst_ps']:.6g}")
         return
     plan = sweep.study()
     sweep_file = sweep_stage(arguments.set, plan, arguments.jobs)
@@ -463,8 +519,14 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     command.set_defaults(run=command_corners)
 
+    command = commands.add_parser("mc", help="Monte Carlo of every arc, global and local, with a second seed")
+    command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
+    command.add_argument("--report", default=None, help="write the Markdown report here")
+    command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
+    command.set_defaults(run=command_mc)
+
     command = commands.add_parser("figures", help="rerun a study through the cache and print its figures")
-    command.add_argument("study", choices=["fit", "inversion", "corners", "path"])
+    command.add_argument("study", choices=["fit", "inversion", "corners", "path", "mc"])
     command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
     command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     command.set_defaults(run=command_figures)

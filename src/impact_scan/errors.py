@@ -24,3 +24,4 @@ class ScanError(Exception):
 #   10xx path stage (100x-102x OpenSTA, 103x-106x logic and transistor-level paths, 107x-109x stage and report)
 #   11xx CharLib peer (110x launcher, 112x-114x configuration, reader and batch decks, 115x paired timing),
 #        116x CI budget
+#   13xx Monte Carlo (130x statistical sections)

@@ -63,7 +63,8 @@ sets the corners of the full build (default `shipped`).
 | fit | `impact-scan fit --set S [--report F]` | `build/fit/S/fit.json`: the delay fit of every arc whose held-out points pass (`make fit-report` writes `reports/fit.md`) |
 | inversion | `impact-scan inversion --set S [--report F]` | `build/inversion/S/inversion.json`: each arc's bisected and predicted inversion supply (`make inversion-report` writes `reports/inversion.md`) |
 | corners | `impact-scan corners --set S [--report F]` | the slower reduced-supply corner per arc from the written libraries against the sweep (`make corners-report` writes `reports/corners.md`) |
-| figures | `impact-scan figures STUDY --set S` | reruns the stages of a study (fit, inversion or corners) through the cache and prints its figures |
+| mc | `impact-scan mc --set S [--report F]` | `build/mc/S/mc.json`: every arc's delay over two seeds of samples under the kit's global and local sections, the ss, tt and ff runs and the second method (`make mc-report` writes `reports/mc.md`, section 12) |
+| figures | `impact-scan figures STUDY --set S` | reruns the stages of a study (fit, inversion, corners, path or mc) through the cache and prints its figures |
 | pending | `impact-scan pending` | prints `signoff/pending` and refuses rows that may not stand there |
 
 The kit stage reads the shipped Liberty of the corner for its header and for each cell's index
@@ -290,8 +291,9 @@ test command above, and builds both CI samples with `make lib`, whose sessions o
 cell run in one pool. It then maps the small designs onto every library it wrote, checks the
 three-state tables against direct runs (`make direct`), times one small design's worst path against a
 transistor-level run (`make path`, section 9), sweeps the four-cell sample's arcs, fits them and
-bisects their inversion supplies (`make inversion`, section 11), runs `signoff run` on both
-configurations, whose `fit` and `inversion` benches rerun those stages through the cache, writes
+bisects their inversion supplies (`make inversion`, section 11), runs the Monte Carlo of the
+four-cell sample's arcs (`make mc`, section 12), runs `signoff run` on both configurations, whose
+study benches rerun those stages through the cache, writes
 the kit error per arc class of each shipped corner under `build/reports`, prints the pending list
 and writes the wall time of each stage against the budget (`build/ci/ci_budget.md`). It fails when
 the mapping, the direct-run check, the path stage or the sweep fails, when signoff fails (a missed
@@ -687,7 +689,62 @@ corner for all 44 slow-process arcs of the full build (ebufn_2 left out), by 12 
 agreement with the sweep for every arc. At the reference point each library's lookup lies within
 0.11 % of the sweep's own run at 0.90 V and the same temperature.
 
-## 12. Packages
+## 12. Global against local variation
+
+`impact-scan mc --set S` reads the kit's global section `mos_tt_stat` and local section
+`mos_tt_mismatch` from `cornerMOSlv.lib` and the files that they include, and lists every `gauss`
+and `agauss` parameter with its nominal, its written spread and its sigma (`gauss(nom, rvar, n)`
+has the sigma |nom| rvar / n and is drawn once per circuit load, `agauss(nom, avar, n)` has avar / n
+and is drawn per device instance). A line that the reader cannot parse fails the stage (IS-1301)
+unless `[not_parsed]` of `data/mc.toml` lists its parameter with the reason. The kit's pmos `muew`
+line lacks a comma and is listed, pmos `dphiblw` has a spread of 1e-9 of its nominal, and both
+are reported as not varying. A deck of its own prints every global parameter as drawn in the
+first seed's samples, and the stage fails when a held parameter prints two values or when a
+spread lies more than 0.35 from the reader's sigma.
+
+Every combinational arc of the cell set (each side state) is an instance of its own in
+`decks/mc.sp`, at the first slew and the first load of its cell's committed typ_1p20V_25C grid,
+1.20 V and 25 C, and each sample is one transient in which the input rises and later falls. A
+deck loads one section only, because ngspice keeps the first of two definitions of the device
+subcircuits with no more than a warning (IS-1313). Sample j of seed S calls `setseed` with
+100000 S + j before its `mc_source`, so a sample is the same in any chunk and an instance draws
+the same mismatch whatever follows it. Seeds 1 and 2 run 100 samples each under both sections, in
+decks of 10 samples. A sample whose measurement fails or whose output does not settle fails the
+stage. The ss, tt and ff sections run the same deck once each, and every arc's ss and ff delays
+are placed on its global distribution of seed 1, in sigma and as a percentile. The three-state
+enable and disable arcs are not in the decks and stand on the pending list.
+
+The second method runs sg13g2_inv_1 A at tt with each varying global parameter (alterparam and
+reset) and each transistor's own w, l, delvto and factuo (alter) one sigma up and one sigma down.
+Half the difference of the two is the change per sigma, and the changes summed in quadrature
+predict each edge's sigma. A prediction more than 25 % off the sampled sigma of seed 1 must stand
+on the pending list as `study:mc-second:ARC/VARIATION`, and `impact-scan mc` and
+`impact-scan figures mc` fail when the list and the results disagree.
+
+`impact-scan figures mc --set S` reruns the stage through the deck cache and prints
+`second_seed_worst_ps`, the greatest difference of an arc's sigma between the two seeds in the
+worst arc class (global or local, combinational rise or fall). It is the `mc` bench of both
+configurations, judged by the locked row `second_seed`. `make mc-report` runs the full build's
+cells and writes `reports/mc.md` with a histogram of sg13g2_a21oi_1 A1 on its rising input under
+each variation. Its run at commit MC_COMMIT gave the figures below.
+
+| Figure | Global | Local |
+|---|---|---|
+| arcs (output edges) | 46 of 8 cells | 46 |
+| sigma at the point | 0.70 to 6.33 ps on delays of 18.2 to 133.7 ps | 0.27 to 2.42 ps |
+| sigma over mean | 3.6 to 9.2 % | 1.3 to 2.6 % |
+| skew | +0.10 to +0.58 | -0.33 to +0.50 |
+| worst second-seed difference | 0.900 ps (mux2_1 S rise, expected spread 0.586 ps) | 0.429 ps (mux2_1 A1 fall, expected spread 0.176 ps) |
+| second method, sg13g2_inv_1 A rise and fall | -1.7 % and +14.2 % | -2.3 % and +0.7 % |
+
+ss lies 1.7 to 5.4 sigma above the global mean and ff 1.5 to 4.5 sigma below it. On 13 of the 46
+arcs a corner is not a bound of the 100 samples, and every one of them is a falling output. The
+widest are the series-nmos arcs of sg13g2_a21oi_1 A1 and A2, with 3 to 4 samples slower than ss and
+3 faster than ff, and the same holds for xor2_1 and nor3_2 A. In CI the four cells' worst
+difference is 0.406 ps (a21oi_1 A2 fall, global). The chains of the square-root law are not built
+yet, so the rows `sqrt_law_4`, `sqrt_law_16` and `sigma_trend` stand on the pending list.
+
+## 13. Packages
 
 The Python packages are pinned in `requirements.lock` and come from PyPI. Liberty is read and
 written with liberty-parser 0.0.29, and the histograms are drawn with matplotlib 3.11.2.
