@@ -726,7 +726,7 @@ on the pending list as `study:mc-second:ARC/VARIATION`, and `impact-scan mc` and
 worst arc class (global or local, combinational rise or fall). It is the `mc` bench of both
 configurations, judged by the locked row `second_seed`. `make mc-report` runs the full build's
 cells and writes `reports/mc.md` with a histogram of sg13g2_a21oi_1 A1 on its rising input under
-each variation. Its run at commit MC_COMMIT gave the figures below.
+each variation. Its run at commit e196dc0 gave the figures below.
 
 | Figure | Global | Local |
 |---|---|---|
