@@ -1,4 +1,4 @@
-* mc_moves.sp   One-sigma moves of ${cell} ${pin} under ${section}
+* mc_moves.sp   One-sigma moves of ${title} under ${section}
 * ---------------------------------------------------------------------
 * Run 0 is the typical process. Each further run moves one parameter by
 * one sigma and puts it back: a section parameter with alterparam and

@@ -696,18 +696,40 @@ The last table holds the findings of the review of the release 3 plan that are b
        instances that two decks share come first in both.
      - ``test_an_instance_draws_the_same_mismatch_whatever_follows_it``,
        ``test_a_sample_is_the_same_in_one_chunk_or_in_three``
+   * - F2
+     - The fixed-seed square-root check misses about one draw in ten. With about 8 % sampling
+       error on one 100-sample ratio near 1.10 sqrt(n), a draw passes 1.25 with a chance of
+       5 to 9 % at 16 stages, and a listed miss holds the release.
+     - medium
+     - Nine independent 1-stage chains in every sample set the gate sigma, which cuts its
+       sampling error from about 5 % to about 2 % with the definition, the seed and the 100
+       samples unchanged. The figures print their bootstrap 90 % intervals, and ``make all``
+       judges the law again on 400 samples.
+     - ``impact-scan figures mc`` (``sqrt_ratio_N_p5`` and ``_p95``) in ``signoff run``;
+       ``reports/mc.md``; ``test_the_bootstrap_interval_repeats_with_its_seed``
+   * - F3
+     - A figure that divides the measured path sigma by the gate sigma sums no stage sigmas,
+       so a linear-sum patch would leave both square-root rows passing.
+     - medium
+     - The expected path sigma is the quadrature sum of n gate sigmas
+       (``chains.expected_path_sigma``), and the figure sets the measured path sigma against
+       it. The planted patch sums them linearly.
+     - the faults ``linear_sigma_sum_4`` and ``linear_sigma_sum_16`` in ``signoff run``;
+       ``test_the_expected_path_sigma_is_the_quadrature_sum_of_gate_sigmas``
    * - F4
      - Nothing set a Monte Carlo sigma against a second method, so a reduction that reported
        2 sigma or swapped rise and fall would pass every figure.
      - medium
      - sg13g2_inv_1 A is run at tt with each varying parameter one sigma up and one sigma down,
        globally and per device, and the changes are summed in quadrature. Each edge must agree
-       with the sampled sigma within 25 %, or stand on the pending list.
+       with the sampled sigma within 25 %, or stand on the pending list. The local gate sigma of
+       sg13g2_buf_8 is predicted in the same way from every device of a 1-stage chain, its
+       driver and its load included.
      - ``impact-scan mc`` and ``figures mc`` in ``.ci/run``, which fail unless every miss is
        listed (``test_a_second_method_miss_must_stand_on_the_list_and_an_agreement_must_not``);
        ``test_the_agreement_misses_just_past_its_bound_on_both_sides``,
-       ``test_a_change_is_half_the_difference_of_its_up_and_down_runs_on_its_own_edge``.
-       The buf_8 gate sigma comes with the chains.
+       ``test_a_change_is_half_the_difference_of_its_up_and_down_runs_on_its_own_edge``,
+       ``test_the_gate_prediction_pools_both_edges_against_the_chains_gate_sigma``
    * - F5
      - The expected spread beside the seed difference was that of one sample sigma, too small
        by sqrt(2).

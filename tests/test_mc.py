@@ -23,7 +23,7 @@ def inverter(kit_typ, arcs_typ, plan):
 
 def samples(items, section, seed, first, last, plan, kit_typ, arcs_typ, folder):
     deck = mc.mc_deck(items, section, seed, first, last, plan, kit_typ, arcs_typ)
-    return run_deck(deck, folder / "cache", folder / "runs")
+    return run_deck(deck, folder / "cache", folder / "runs")["arcs"]
 
 
 # ---------------------------------------------------------------------------
@@ -140,7 +140,7 @@ def stored(first_sigma=1.0, second_sigma=1.2, arcs=("c/A/-/rise", "c/A/-/fall"))
     runs = {variation: {"1": {arc: delays(first_sigma) for arc in arcs},
                         "2": {arc: delays(second_sigma) for arc in arcs}} for variation in mc.VARIATIONS}
     return {"samples": 100, "seeds": [1, 2], "arcs": list(arcs), "cells": ["c"], "runs": runs,
-            "corners": {"ss": {arc: 25e-12 for arc in arcs}, "tt": {arc: 20e-12 for arc in arcs},
+            "chains": {}, "corners": {"ss": {arc: 25e-12 for arc in arcs}, "tt": {arc: 20e-12 for arc in arcs},
                         "ff": {arc: 15e-12 for arc in arcs}}}
 
 
@@ -234,3 +234,36 @@ def test_a_held_parameter_that_prints_two_values_fails(plan):
 def test_a_missing_draw_fails(plan):
     with pytest.raises(ScanError, match="IS-1324"):
         mc.reduce_draws(draws([1.0, 1.1]), [Drawn("p", True, 0.1)], plan)
+
+
+# ---------------------------------------------------------------------------
+# Chains in the stored results
+# ---------------------------------------------------------------------------
+def chain_entry(samples=2, primary=True, judges=False):
+    row = {"n1": [[1e-11, 2e-11], [6e-11, 7e-11]]}
+    return {"cell": "sg13g2_buf_8", "variation": "local", "vdd": 1.2, "seed": 1, "samples": samples,
+            "judges": judges, "primary": primary, "crossings": [row] * samples}
+
+
+def test_a_truncated_or_garbled_chain_run_fails(tmp_path):
+    data = stored()
+    data["chains"] = {"lead": chain_entry()}
+    (tmp_path / "mc.json").write_text(json.dumps(data))
+    assert mc.read(tmp_path / "mc.json")["chains"]["lead"]["samples"] == 2
+    data["chains"]["lead"]["crossings"] = data["chains"]["lead"]["crossings"][:1]
+    (tmp_path / "mc.json").write_text(json.dumps(data))
+    with pytest.raises(ScanError, match="IS-1317"):
+        mc.read(tmp_path / "mc.json")
+    data["chains"] = {"lead": chain_entry()}
+    data["chains"]["lead"]["crossings"] = [{"n1": [[1e-11, 2e-11], [6e-11]]}] * 2
+    (tmp_path / "mc.json").write_text(json.dumps(data))
+    with pytest.raises(ScanError, match="IS-1317"):
+        mc.read(tmp_path / "mc.json")
+
+
+def test_the_law_is_judged_on_the_marked_run_or_else_on_the_leading_one():
+    assert mc.judged_run({"chains": {"lead": chain_entry()}}) == "lead"
+    both = {"chains": {"lead": chain_entry(), "long": chain_entry(4, primary=False, judges=True)}}
+    assert mc.judged_run(both) == "long"
+    with pytest.raises(ScanError, match="IS-1318"):
+        mc.judged_run({"chains": {"other": chain_entry(primary=False)}})

@@ -91,3 +91,26 @@ def test_the_agreement_misses_just_past_its_bound_on_both_sides(ratio, misses):
 def test_a_sampled_sigma_of_zero_is_an_error():
     with pytest.raises(ScanError, match="IS-1333"):
         second_method.agreement(1e-12, 0.0)
+
+
+def test_each_stage_of_the_gate_chain_moves_its_own_devices(parameters):
+    devices = second_method.cell_devices(kit_file("netlist").read_text(), "sg13g2_buf_8")
+    moves = second_method.local_moves(parameters["local"], devices, "xzz_c0_1")
+    assert len(moves) == 4 * 4 * 2
+    delvto = [move for move in moves if move["name"] == "xzz_c0_1.XN1.delvto"]
+    assert delvto[0]["set"] == "alter @n.xzz_c0_1.xn1.nsg13_lv_nmos[delvto] = {value}"
+    assert delvto[0]["value"] == pytest.approx(0.0039 / (5.92 * 0.13) ** 0.5)
+
+
+def test_the_gate_prediction_pools_both_edges_against_the_chains_gate_sigma():
+    samples = [{"n1": [[0.0, 0.0], [50e-12 + 1e-12 * (-1) ** index, 55e-12 + 2e-12 * (-1) ** index]]}
+               for index in range(100)]
+    data = {"chains": {"lead": {"cell": "sg13g2_buf_8", "primary": True, "crossings": samples}}}
+    plan = dataclasses.replace(mc.plan(), chains=dataclasses.replace(mc.plan().chains, stages=(1,), singles=0))
+    sampled = ((1e-24 * 100 / 99 + 4e-24 * 100 / 99) / 2) ** 0.5
+    prediction = {"sigma_s": {"rise": 1e-12 * 1.3, "fall": 2e-12 * 1.3}}
+    found = second_method.gate_agreement(prediction, data, plan)
+    assert found["sampled_ps"] == pytest.approx(sampled * 1e12)
+    assert found["error_pct"] == pytest.approx(100 * (1.3 * ((1 + 4) / 2) ** 0.5 * 1e-12 / sampled - 1))
+    assert found["misses"] is True
+    assert found["arc"] == "sg13g2_buf_8/gate"

@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import (arcs, bench, budget, compare, corners, corners_report, direct, fit_report, grids, inversion,
+from . import (arcs, bench, budget, chains, compare, corners, corners_report, direct, fit_report, grids, inversion,
                inversion_report, kit, libraries, mapping, mc, mc_report, path_report, path_stage, peer, peer_report,
                pending, playback, runner, second_method, statistical, sweep, threestate, worst)
 from .corners import BUILD
@@ -354,7 +354,7 @@ def mc_stage(set_name: str, jobs: int | None) -> tuple[dict, Path]:
     read = statistical.read_sections(corners.kit_file("models"), [plan.sections[name] for name in mc.VARIATIONS],
                                      plan.not_parsed, plan.least_relative_spread)
     parameters = {name: read[plan.sections[name]] for name in mc.VARIATIONS}
-    data = mc.run(cells, kit_data, arc_data, plan, jobs)
+    data = mc.run(cells, kit_data, arc_data, plan, jobs, set_name)
     second = second_method.decks(kit_data, arc_data, parameters, plan)
     variations = list(second["decks"])
     *results, draws = runner.run_all([second["decks"][name][1] for name in variations]
@@ -385,6 +385,12 @@ def command_mc(arguments) -> None:
     for name, entry in data["second_method"]["agreement"].items():
         print(f"mc: second method {name}: {entry['predicted_ps']:.3f} ps predicted, {entry['sampled_ps']:.3f} ps "
               f"sampled, {entry['error_pct']:+.1f} %")
+    layout = mc.chain_layout(mc.plan())
+    for name, entry in data["chains"].items():
+        law = chains.law(entry["crossings"], layout)
+        ratios = ", ".join(f"{count} stages {item['ratio']:.3f}" for count, item in law["lengths"].items() if count > 1)
+        print(f"mc: {name}: gate sigma {law['gate_sigma'] * 1e12:.3f} ps, path over the law's sigma {ratios}, "
+              f"rho {law['rho']:.3f}, {law['trend_violations']} trend violations")
     mc.check_listed(data, pending.read_rows())
     if arguments.report:
         command = f"impact-scan mc --set {arguments.set} --report {arguments.report}"
@@ -405,6 +411,11 @@ def command_figures(arguments) -> None:
         print(f"figures: worst class {found['worst_class']}, {found['classes'][found['worst_class']]['arc']}",
               file=sys.stderr)
         print(f"second_seed_worst_ps = {found['second_seed_worst_ps']:.6g}")
+        law = mc.law_figures(data, mc.plan())
+        print(f"figures: square-root law from {law['run']}, gate sigma {law['law']['gate_sigma'] * 1e12:.3f} ps",
+              file=sys.stderr)
+        for name, value in law["printed"].items():
+            print(f"{name} = {value:.6g}")
         return
     plan = sweep.study()
     sweep_file = sweep_stage(arguments.set, plan, arguments.jobs)

@@ -4,10 +4,12 @@
 import datetime
 import math
 import statistics
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import corners, distribution, grids, pending, runner
+import numpy as np
+
+from . import chains, corners, distribution, grids, pending, runner
 from .characterise import flat_states, ramp_per_slew, shares, units
 from .corners import BUILD, ROOT, kit_file, read_toml
 from .errors import ScanError
@@ -24,6 +26,42 @@ SECOND_CHECK = "mc-second"
 # ---------------------------------------------------------------------------
 # Plan
 # ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class ChainRun:
+    """Chains of one cell under one section at one supply, in decks of their own."""
+    name: str
+    cell: str
+    variation: str
+    vdd: float
+    samples: int
+    sets: tuple[str, ...]
+    judges: bool
+    window: float | None = None
+
+
+@dataclass(frozen=True)
+class ChainPlan:
+    cell: str
+    stages: tuple[int, ...]
+    singles: int
+    ramp: float
+    windows: dict[float, float]
+    steps: dict[float, float]
+    bootstrap_seed: int
+    bootstrap_draws: int
+    runs: tuple[ChainRun, ...]
+
+    def window(self, vdd: float) -> float:
+        if vdd not in self.windows:
+            raise ScanError(1310, f"no chain window at {vdd:g} V in {MC.name}")
+        return self.windows[vdd]
+
+    def max_step(self, vdd: float) -> float:
+        if vdd not in self.steps:
+            raise ScanError(1310, f"no chain time step at {vdd:g} V in {MC.name}")
+        return self.steps[vdd]
+
+
 @dataclass(frozen=True)
 class Plan:
     reference_corner: str
@@ -45,6 +83,8 @@ class Plan:
     second_pin: str
     second_bound_pct: float
     draw_bound: float
+    pair_tolerance: float
+    chains: ChainPlan
 
 
 def plan(path: Path = MC) -> Plan:
@@ -62,7 +102,9 @@ def plan(path: Path = MC) -> Plan:
             least_relative_spread=float(data["least_relative_spread"]),
             not_parsed={str(name): str(reason) for name, reason in data.get("not_parsed", {}).items()},
             second_cell=str(method["cell"]), second_pin=str(method["pin"]),
-            second_bound_pct=float(method["bound_pct"]), draw_bound=float(data["draw_bound"]))
+            second_bound_pct=float(method["bound_pct"]), draw_bound=float(data["draw_bound"]),
+            pair_tolerance=float(data["pair_tolerance"]),
+            chains=chain_plan(data["chains"], data.get("chain_runs", [])))
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ScanError(1310, f"{path}: missing or unreadable {error}") from None
     if found.samples < 2 or found.chunk < 1:
@@ -78,14 +120,33 @@ def plan(path: Path = MC) -> Plan:
     return found
 
 
+def chain_plan(data: dict, runs: list[dict]) -> ChainPlan:
+    found = ChainPlan(
+        cell=str(data["cell"]), stages=tuple(int(count) for count in data["stages"]), singles=int(data["singles"]),
+        ramp=float(data["ramp"]), windows={round(float(vdd), 6): float(value) for vdd, value in data["window"].items()},
+        steps={round(float(vdd), 6): float(value) for vdd, value in data["max_step"].items()},
+        bootstrap_seed=int(data["bootstrap_seed"]), bootstrap_draws=int(data["bootstrap_draws"]),
+        runs=tuple(ChainRun(str(run["name"]), str(run["cell"]), str(run["variation"]), float(run["vdd"]),
+                            int(run["samples"]), tuple(str(name) for name in run["sets"]), bool(run.get("judges")),
+                            float(run["window"]) if "window" in run else None)
+                   for run in runs))
+    if 1 not in found.stages or min(found.stages) < 1 or found.singles < 0:
+        raise ScanError(1310, f"chains of {list(found.stages)} stages and {found.singles} singles need one of 1 stage")
+    strangers = [run.name for run in found.runs if run.variation not in VARIATIONS]
+    if strangers:
+        raise ScanError(1310, f"chain runs {strangers} name no variation of {list(VARIATIONS)}")
+    return found
+
+
 def start_seed(plan: Plan, seed: int, sample: int) -> int:
     """The setseed value of sample j of seed S."""
     return plan.seed_stride * seed + sample
 
 
-def chunks(plan: Plan) -> list[tuple[int, int]]:
+def chunks(plan: Plan, samples: int | None = None) -> list[tuple[int, int]]:
     """First and last sample of each deck of one seed, counting from 1."""
-    return [(first, min(first + plan.chunk - 1, plan.samples)) for first in range(1, plan.samples + 1, plan.chunk)]
+    samples = samples or plan.samples
+    return [(first, min(first + plan.chunk - 1, samples)) for first in range(1, samples + 1, plan.chunk)]
 
 
 # ---------------------------------------------------------------------------
@@ -150,10 +211,12 @@ def left_out(cells: list[str], arc_data: dict) -> list[str]:
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-def times(plan: Plan) -> dict[str, float]:
+def times(plan: Plan, window: float | None = None) -> dict[str, float]:
+    """Each edge's start, the end of the second edge's window and of the run."""
+    window = window or plan.window
     t1 = plan.lead
-    t2 = t1 + plan.window
-    return {"t1": t1, "t2": t2, "tstop": t2 + plan.window, "tend": t2 + plan.window + plan.lead}
+    t2 = t1 + window
+    return {"t1": t1, "t2": t2, "tstop": t2 + window, "tend": t2 + window + plan.lead}
 
 
 def instance_lines(index: int, instance: Instance, output: str) -> list[str]:
@@ -170,10 +233,10 @@ def instance_lines(index: int, instance: Instance, output: str) -> list[str]:
             f"Czz_l{index:<4} zz_o{index:<5} 0   {instance.load:.6g}"]
 
 
-def measure_lines(index: int, instance: Instance, plan: Plan, share: dict) -> list[str]:
+def measure_lines(index: int, instance: Instance, plan: Plan, share: dict, at: dict | None = None) -> list[str]:
     """Each input edge's delay from the ramp's threshold to the output's, and
     the output at the start and end of each window."""
-    at = times(plan)
+    at = at or times(plan)
     lines = []
     for edge, start in ((1, at["t1"]), (2, at["t2"])):
         output = instance.output_edge(edge)
@@ -206,26 +269,43 @@ def refuse_both_sections(text: str, plan: Plan) -> None:
 
 
 def mc_deck(items: list[Instance], section: str, seed: int, first: int, last: int, plan: Plan,
-            kit_data: dict, arc_data: dict) -> Deck:
-    """Samples first to last of one seed, every instance in one transient a sample."""
+            kit_data: dict, arc_data: dict, chain_set: chains.ChainSet | None = None,
+            vdd: float | None = None) -> Deck:
+    """Samples first to last of one seed, every chain and then every arc
+    instance in one transient a sample. The chains come first, so that their
+    devices draw the same values whatever arcs follow them."""
+    vdd = vdd or plan.vdd
+    if items and vdd != plan.vdd:
+        raise ScanError(1312, f"arcs run at {plan.vdd:g} V only, not at {vdd:g} V")
     share = shares(kit_data["header"]["thresholds"])
-    at = times(plan)
+    window = max(plan.window if items else 0.0, chain_set.window if chain_set else 0.0)
+    step = min(plan.max_step if items else math.inf, chain_set.max_step if chain_set else math.inf)
+    at = times(plan, window)
     blocks, measures = [], []
+    if chain_set:
+        blocks += chains.chain_lines(chain_set) + [""]
+        measures += chains.measure_lines(chain_set, vdd, (at["t1"], at["t2"]))
     for index, instance in enumerate(items):
         output = next(arc["output"] for arc in arc_data[instance.cell]["arcs"])
         blocks += instance_lines(index, instance, output) + [""]
-        measures += measure_lines(index, instance, plan, share)
+        measures += measure_lines(index, instance, plan, share, at)
     values = {"models": kit_file("models"), "netlist": kit_file("netlist"), "section": section,
-              "temp": f"{plan.temp:g}", "vdd": f"{plan.vdd:g}", "t1": f"{at['t1']:g}", "t2": f"{at['t2']:g}",
-              "tend": f"{at['tend']:g}", "step": f"{plan.max_step / 2:g}", "max_step": f"{plan.max_step:g}",
+              "temp": f"{plan.temp:g}", "vdd": f"{vdd:g}", "t1": f"{at['t1']:g}", "t2": f"{at['t2']:g}",
+              "tend": f"{at['tend']:g}", "step": f"{step / 2:g}", "max_step": f"{step:g}",
               "stride": plan.seed_stride, "seed": seed, "first": first, "last": last,
               "instances": "\n".join(blocks).rstrip(), "measures": "\n".join(measures)}
     text = fill("mc.sp", values)
     refuse_both_sections(text, plan)
-    label = f"{section} seed {seed} samples {first} to {last}"
-    return Deck(name=f"Monte Carlo {label}", text=text,
-                check=lambda measured: reduce_samples(measured, items, first, last, plan, label),
-                weight=max(1, round((last - first + 1) * len(items) / 4)))
+    label = f"{section} seed {seed} samples {first} to {last}" + (f", {chain_set.cell} chains at {vdd:g} V"
+                                                                   if chain_set else "")
+
+    def check(measured: dict) -> dict:
+        return {"arcs": reduce_samples(measured, items, first, last, plan, label) if items else [],
+                "chains": chains.reduce_chains(measured, chain_set, first, last, window, label) if chain_set else []}
+
+    instances_count = len(items) + (sum(chain_set.lengths) + 2 * len(chain_set.lengths) if chain_set else 0)
+    return Deck(name=f"Monte Carlo {label}", text=text, check=check,
+                weight=max(1, round((last - first + 1) * instances_count * window / step / 1000)))
 
 
 # ---------------------------------------------------------------------------
@@ -285,34 +365,94 @@ def collect(items: list[Instance], rows: list[list[dict]]) -> dict[str, list[flo
     return found
 
 
-def run_decks(items: list[Instance], plan: Plan, kit_data: dict, arc_data: dict, workers: int | None) -> dict:
-    """Every seed of both variations and one run per corner process."""
+def chain_set(cell: str, plan: Plan, kit_data: dict, arc_data: dict, vdd: float) -> chains.ChainSet:
+    """The chains of one single-input cell at one supply."""
+    if cell not in kit_data["cells"] or cell not in arc_data or len(arc_data[cell]["inputs"]) != 1:
+        raise ScanError(1312, f"{cell} is not a single-input cell of the kit and arcs stages")
+    output = next(arc["output"] for arc in arc_data[cell]["arcs"])
+    return chains.ChainSet(cell, tuple(kit_data["cells"][cell]["ports"]), output, arc_data[cell]["inputs"][0],
+                           plan.chains.stages, plan.chains.singles, plan.chains.ramp, plan.chains.window(vdd),
+                           plan.chains.max_step(vdd))
+
+
+def primary_run(plan: Plan) -> ChainRun:
+    """The chains that lead the first seed's local decks."""
+    return ChainRun(f"{plan.chains.cell} local {plan.vdd:.2f} V", plan.chains.cell, "local", plan.vdd,
+                    plan.samples, (), False)
+
+
+def chain_runs(plan: Plan, set_name: str) -> list[ChainRun]:
+    return [primary_run(plan)] + [run for run in plan.chains.runs if set_name in run.sets]
+
+
+def run_decks(items: list[Instance], plan: Plan, kit_data: dict, arc_data: dict, set_name: str,
+              workers: int | None) -> dict:
+    """Every seed of both variations, the first seed's local decks led by the
+    chains, the chain runs of the set and one run per corner process."""
+    primary, *others = chain_runs(plan, set_name)
+    lead = chain_set(primary.cell, plan, kit_data, arc_data, primary.vdd)
     jobs = []
     for variation in VARIATIONS:
         for seed in plan.seeds:
+            led = lead if (variation, seed) == ("local", plan.seeds[0]) else None
             for first, last in chunks(plan):
                 jobs.append((variation, seed, mc_deck(items, plan.sections[variation], seed, first, last, plan,
-                                                      kit_data, arc_data)))
+                                                      kit_data, arc_data, led)))
+    for chain_run in others:
+        found = chain_set(chain_run.cell, plan, kit_data, arc_data, chain_run.vdd)
+        if chain_run.window:
+            found = replace(found, window=chain_run.window)
+        for first, last in chunks(plan, chain_run.samples):
+            jobs.append(("chains", chain_run.name, mc_deck([], plan.sections[chain_run.variation], plan.seeds[0],
+                                                           first, last, plan, kit_data, arc_data, found,
+                                                           chain_run.vdd)))
     sections = corners.kit_data()["sections"]
     for process in plan.corner_processes:
         jobs.append(("corner", process, mc_deck(items, sections[process], 1, 1, 1, plan, kit_data, arc_data)))
     results = runner.run_all([deck for _, _, deck in jobs], workers=workers)
 
     runs = {variation: {str(seed): [] for seed in plan.seeds} for variation in VARIATIONS}
+    crossings = {chain_run.name: [] for chain_run in [primary, *others]}
     found_corners = {}
-    for (kind, key, _), rows in zip(jobs, results):
+    for (kind, key, _), result in zip(jobs, results):
         if kind == "corner":
-            found_corners[key] = {arc: values[0] for arc, values in collect(items, rows).items()}
+            found_corners[key] = {arc: values[0] for arc, values in collect(items, result["arcs"]).items()}
+        elif kind == "chains":
+            crossings[key].extend(result["chains"])
         else:
-            runs[kind][str(key)].extend(rows)
+            runs[kind][str(key)].extend(result["arcs"])
+            if result["chains"]:
+                crossings[primary.name].extend(result["chains"])
+    check_pairs(primary, others, crossings, plan)
     return {"runs": {variation: {seed: collect(items, rows) for seed, rows in seeds.items()}
                      for variation, seeds in runs.items()},
-            "corners": found_corners}
+            "corners": found_corners,
+            "chains": {chain_run.name: {"cell": chain_run.cell, "variation": chain_run.variation,
+                                        "vdd": chain_run.vdd, "seed": plan.seeds[0], "samples": chain_run.samples,
+                                        "judges": chain_run.judges, "primary": chain_run is primary,
+                                        "crossings": crossings[chain_run.name]}
+                       for chain_run in [primary, *others]}}
 
 
-def run(cells: list[str], kit_data: dict, arc_data: dict, plan: Plan, workers: int | None = None) -> dict:
+def check_pairs(primary: ChainRun, others: list[ChainRun], crossings: dict, plan: Plan) -> None:
+    """A chain run of the primary's cell, section and supply draws the same
+    mismatch in every sample that both hold, whatever follows the chains."""
+    for chain_run in others:
+        if (chain_run.cell, chain_run.variation, chain_run.vdd) != (primary.cell, primary.variation, primary.vdd):
+            continue
+        for sample, (one, two) in enumerate(zip(crossings[primary.name], crossings[chain_run.name]), 1):
+            for name in one:
+                apart = float(np.max(np.abs(np.asarray(one[name]) - np.asarray(two[name]))))
+                if apart > plan.pair_tolerance:
+                    raise ScanError(1355, f"sample {sample} of chain {name}: {chain_run.name} is "
+                                          f"{apart * 1e12:.3f} ps off {primary.name}, whose decks hold the arcs "
+                                          "after the same chains")
+
+
+def run(cells: list[str], kit_data: dict, arc_data: dict, plan: Plan, workers: int | None = None,
+        set_name: str = "sample") -> dict:
     items = instances(cells, kit_data, arc_data, plan)
-    measured = run_decks(items, plan, kit_data, arc_data, workers)
+    measured = run_decks(items, plan, kit_data, arc_data, set_name, workers)
     points = {}
     for instance in items:
         points[instance.cell] = {"slew": instance.slew, "load_f": instance.load, "ramp_s": instance.ramp}
@@ -349,11 +489,30 @@ def read(path: Path) -> dict:
             absent = [arc for arc in arcs if not isinstance(delays.get(arc), float)]
             if absent:
                 raise ScanError(1317, f"{path}: the {process} run lacks {absent[:3]}")
+        for name, entry in data["chains"].items():
+            check_crossings(path, name, entry)
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ScanError(1317, f"{path}: missing or unreadable {error}") from None
     if not arcs:
         raise ScanError(1317, f"{path} holds no arc")
     return data
+
+
+def check_crossings(path: Path, name: str, entry: dict) -> None:
+    """Every sample of a chain run holds every chain with two crossings at
+    each stage."""
+    rows = entry["crossings"]
+    if len(rows) != int(entry["samples"]) or not rows:
+        raise ScanError(1317, f"{path}: {name} holds {len(rows)} samples of {entry['samples']}")
+    chains_of = rows[0].keys()
+    for sample, row in enumerate(rows, 1):
+        if row.keys() != chains_of:
+            raise ScanError(1317, f"{path}: {name} sample {sample} holds other chains than sample 1")
+        for chain, crossings in row.items():
+            if len(crossings) != len(rows[0][chain]) or not all(
+                    len(pair) == 2 and all(isinstance(value, float) and math.isfinite(value) for value in pair)
+                    for pair in crossings):
+                raise ScanError(1317, f"{path}: {name} sample {sample} chain {chain} is truncated or garbled")
 
 
 
@@ -405,6 +564,37 @@ def second_seed(data: dict) -> dict[str, dict]:
         for kind, (arc, difference) in distribution.worst_per_class(differences, classes).items():
             found[kind] = {"arc": arc, "difference_ps": difference, "expected_ps": expected[arc]}
     return found
+
+
+def chain_layout(plan: Plan) -> list[tuple[str, int]]:
+    return chains.layout(plan.chains.stages, plan.chains.singles)
+
+
+def judged_run(data: dict) -> str:
+    """The chain run that the law's figures come from: the one marked to
+    judge, or else the chains of the first seed's local decks."""
+    marked = [name for name, entry in data["chains"].items() if entry["judges"]]
+    primary = [name for name, entry in data["chains"].items() if entry["primary"]]
+    if len(marked) > 1 or len(primary) != 1:
+        raise ScanError(1318, f"chain runs {marked} judge and {primary} lead; one of each at most")
+    return (marked or primary)[0]
+
+
+def law_figures(data: dict, plan: Plan) -> dict:
+    """The square-root law of the judged run, with bootstrap intervals."""
+    name = judged_run(data)
+    layout = chain_layout(plan)
+    found = chains.law(data["chains"][name]["crossings"], layout)
+    intervals = chains.bootstrap(data["chains"][name]["crossings"], layout, plan.chains.bootstrap_seed,
+                                 plan.chains.bootstrap_draws)
+    printed = {}
+    for count, entry in found["lengths"].items():
+        if count > 1:
+            printed[f"sqrt_ratio_error_pct_{count}"] = entry["error_pct"]
+            printed[f"sqrt_ratio_{count}"] = entry["ratio"]
+            printed[f"sqrt_ratio_{count}_p5"], printed[f"sqrt_ratio_{count}_p95"] = intervals["ratio"][count]
+    printed["sigma_trend_violations"] = found["trend_violations"]
+    return {"run": name, "law": found, "intervals": intervals, "printed": printed}
 
 
 def figures(data: dict) -> dict:

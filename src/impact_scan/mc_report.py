@@ -1,14 +1,16 @@
 # ---------------------------------------------------------------------------
 # mc_report.py   Monte Carlo report and histograms
 # ---------------------------------------------------------------------------
+import math
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
+from matplotlib.ticker import NullFormatter  # noqa: E402
 
-from . import mc  # noqa: E402
+from . import chains, distribution, mc, second_method  # noqa: E402
 from .compare import project_commit  # noqa: E402
 from .errors import ScanError  # noqa: E402
 from .fit_report import save_figure  # noqa: E402
@@ -17,6 +19,10 @@ from .fit_report import save_figure  # noqa: E402
 PLOT_CELL, PLOT_PIN, PLOT_EDGE = "sg13g2_a21oi_1", "A1", "fall"
 CORNER_STYLES = {"ss": ("tab:red", "--"), "tt": ("black", "-"), "ff": ("tab:blue", ":")}
 SECOND_SEED_LIMIT_PS = 1.0
+SQRT_LAW_LIMIT_PCT = 25.0
+TREND_LIMIT = 0
+CHANGE_TARGET = 0.05
+CHAIN_FIGURE = "mc_chain_sigma.png"
 LARGEST_MOVES = 3
 COUNTS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five"}
 
@@ -193,12 +199,17 @@ def bound_lines(placements: dict[str, dict]) -> list[str]:
 
 
 def agreement_rows(method: dict) -> list[str]:
-    rows = ["| Variation | Edge | Typical (ps) | Predicted (ps) | Sampled (ps) | Error (%) | Result |",
-            "|---|---|---|---|---|---|---|"]
+    rows = ["| Arc | Variation | Edge | Typical (ps) | Predicted (ps) | Sampled (ps) | Error (%) | Result |",
+            "|---|---|---|---|---|---|---|---|"]
     for name, entry in method["agreement"].items():
         variation, edge = name.split("/")
-        typical = method["predictions"][variation]["typical_s"][edge]
-        rows.append(f"| {variation} | {edge} | {ps(typical)} | {entry['predicted_ps']:.3f} | "
+        if edge == second_method.GATE:
+            typical = sum(method["predictions"][edge]["typical_s"].values()) / len(mc.EDGES)
+            edge = "both, pooled"
+        else:
+            typical = method["predictions"][variation]["typical_s"][edge]
+        rows.append(f"| {without_edge(entry['arc'])} | {variation} | {edge} | {ps(typical)} | "
+                    f"{entry['predicted_ps']:.3f} | "
                     f"{entry['sampled_ps']:.3f} | {entry['error_pct']:+.1f} | "
                     f"{'MISS' if entry['misses'] else 'within'} |")
     return rows
@@ -226,10 +237,295 @@ def seed_rows(classes: dict[str, dict]) -> list[str]:
     return rows
 
 
-def against_limit(value: float) -> str:
-    if value < SECOND_SEED_LIMIT_PS:
+def against_limit(value: float, limit: float = SECOND_SEED_LIMIT_PS) -> str:
+    if value < limit:
         return "below"
-    return "above" if value > SECOND_SEED_LIMIT_PS else "equal to"
+    return "above" if value > limit else "equal to"
+
+
+# ---------------------------------------------------------------------------
+# Chains
+# ---------------------------------------------------------------------------
+def primary_name(data: dict) -> str:
+    # judged_run refuses data without exactly one primary
+    mc.judged_run(data)
+    return next(name for name, entry in data["chains"].items() if entry["primary"])
+
+
+def pooled_gate(samples: list[dict], layout: list[tuple[str, int]]) -> dict[str, dict]:
+    """Mean, sigma and skew of each edge over the 1-stage chains, sigma as
+    the root of their mean variance and skew as their mean."""
+    singles = [chains.path_delays(chains.crossings_array(samples, name)) for name in chains.one_stage(layout)]
+    found = {}
+    for index, edge in enumerate(chains.EDGE_NAMES):
+        moments = [distribution.moments(list(delays[:, index])) for delays in singles]
+        found[edge] = {"mean": sum(item["mean"] for item in moments) / len(moments),
+                       "sigma": math.sqrt(sum(item["sigma"] ** 2 for item in moments) / len(moments)),
+                       "skew": sum(item["skew"] for item in moments) / len(moments)}
+    return found
+
+
+def chain_study(entry: dict, plan) -> dict:
+    """The law, its bootstrap intervals and the pooled gate of one chain run."""
+    layout = mc.chain_layout(plan)
+    samples = entry["crossings"]
+    return {"law": chains.law(samples, layout),
+            "intervals": chains.bootstrap(samples, layout, plan.chains.bootstrap_seed, plan.chains.bootstrap_draws),
+            "gate": pooled_gate(samples, layout)}
+
+
+def reduced_runs(data: dict) -> list[str]:
+    """Local runs of the primary's cell below its supply, highest supply first."""
+    primary = data["chains"][primary_name(data)]
+    found = [name for name, entry in data["chains"].items()
+             if entry["variation"] == "local" and entry["cell"] == primary["cell"] and entry["vdd"] < primary["vdd"]]
+    return sorted(found, key=lambda name: -data["chains"][name]["vdd"])
+
+
+def paired_changes(data: dict, plan) -> dict[str, dict]:
+    base = data["chains"][primary_name(data)]["crossings"]
+    return {name: chains.paired_change(base, data["chains"][name]["crossings"], mc.chain_layout(plan),
+                                       plan.chains.bootstrap_seed, plan.chains.bootstrap_draws)
+            for name in reduced_runs(data)}
+
+
+def longest(found: dict) -> int:
+    return max(found["lengths"])
+
+
+def span(bounds: tuple[float, float], digits: int = 3) -> str:
+    low, high = bounds
+    return f"{low:+.{digits}f} to {high:+.{digits}f}"
+
+
+def half_width(bounds: tuple[float, float]) -> float:
+    return (bounds[1] - bounds[0]) / 2
+
+
+def samples_needed(width: float, count: int) -> int:
+    return 100 * math.ceil(count * (width / CHANGE_TARGET) ** 2 / 100)
+
+
+def volts(entry: dict) -> str:
+    return f"{entry['vdd']:.2f} V"
+
+
+# ---------------------------------------------------------------------------
+# Chain tables
+# ---------------------------------------------------------------------------
+def limit_rows(found: dict) -> list[str]:
+    rows = ["| Row | Figure | Value | Bound | Result |", "|---|---|---|---|---|"]
+    for count, entry in found["lengths"].items():
+        if count > 1:
+            error = entry["error_pct"]
+            rows.append(f"| sqrt_law_{count} | path sigma of {count} stages off the law, magnitude | {error:.1f} % | "
+                        f"{SQRT_LAW_LIMIT_PCT:g} % | {'within' if error <= SQRT_LAW_LIMIT_PCT else 'over'} |")
+    violations = found["trend_violations"]
+    rows.append(f"| sigma_trend | steps where relative sigma does not fall or absolute sigma does not rise | "
+                f"{violations} | {TREND_LIMIT} | {'within' if violations <= TREND_LIMIT else 'over'} |")
+    return rows
+
+
+def length_cells(count: int, edges: dict, path: float, expected: float, ratio: str, bounds: str, relative: float,
+                 correlated: float) -> str:
+    cells = [str(count)]
+    cells += [f"{ps(edges[edge]['mean'])} | {ps(edges[edge]['sigma'], 3)}" for edge in chains.EDGE_NAMES]
+    cells += [ps(path, 3), ps(expected, 3), ratio, bounds, f"{100 * relative:.2f}", f"{correlated:.3f}"]
+    cells += [signed(edges[edge]["skew"]) for edge in chains.EDGE_NAMES]
+    return "| " + " | ".join(cells) + " |"
+
+
+def length_rows(study: dict) -> list[str]:
+    found, intervals = study["law"], study["intervals"]
+    gate = found["gate_sigma"]
+    rows = ["| Stages | Rise mean (ps) | Rise sigma (ps) | Fall mean (ps) | Fall sigma (ps) | Path sigma (ps) | "
+            "Law (ps) | Ratio | 90 % interval | Relative sigma (%) | Correlated | Rise skew | Fall skew |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+            length_cells(1, study["gate"], gate, gate, "1", "", gate / found["gate_mean"], 1.0)]
+    for count, entry in found["lengths"].items():
+        if count > 1:
+            rows.append(length_cells(count, entry["edges"], entry["path_sigma"], entry["expected_sigma"],
+                                     f"{entry['ratio']:.3f}", span(intervals["ratio"][count]), entry["relative"],
+                                     found["correlated"][count]))
+    return rows
+
+
+def least_stage(stage_sigmas: list[float]) -> tuple[int, float]:
+    index = min(range(len(stage_sigmas)), key=lambda stage: (stage_sigmas[stage], stage))
+    return index + 1, stage_sigmas[index]
+
+
+def run_notes(study: dict) -> list[str]:
+    found = study["law"]
+    count = longest(found)
+    worst, worst_sigma = chains.worst_stage(found["stage_sigmas"])
+    least, least_sigma = least_stage(found["stage_sigmas"])
+    steps = len(found["lengths"]) - 1
+    return [f"Adjacent stages of the {count}-stage chain correlate by rho {found['rho']:+.3f}, with a 90 % "
+            f"interval of {span(study['intervals']['rho'])}.",
+            f"The trend breaks at {found['trend_violations']} of the {steps} steps between lengths.",
+            f"Stage {worst} of the {count}-stage chain varies most, at {ps(worst_sigma, 3)} ps, and stage {least} "
+            f"least, at {ps(least_sigma, 3)} ps."]
+
+
+def change_rows(data: dict, studies: dict, changes: dict) -> list[str]:
+    primary = primary_name(data)
+    base = studies[primary]["law"]
+    counts = [count for count in base["lengths"] if count > 1]
+    heads = ["Run", "Gate sigma (ps)", f"Over the gate sigma at {volts(data['chains'][primary])}"]
+    for count in counts:
+        heads += [f"Ratio change, {count} stages", "90 % interval"]
+    heads += ["Rho change", "90 % interval"]
+    rows = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    for name, change in changes.items():
+        found = studies[name]["law"]
+        cells = [name, ps(found["gate_sigma"], 3), f"{found['gate_sigma'] / base['gate_sigma']:.2f}"]
+        for count in counts:
+            moved = found["lengths"][count]["ratio"] - base["lengths"][count]["ratio"]
+            cells += [f"{moved:+.3f}", span(change["ratio"][count])]
+        cells += [f"{found['rho'] - base['rho']:+.3f}", span(change["rho"])]
+        rows.append("| " + " | ".join(cells) + " |")
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# Chain sections
+# ---------------------------------------------------------------------------
+def law_lines(data: dict, plan, studies: dict) -> list[str]:
+    layout = mc.chain_layout(plan)
+    singles = chains.one_stage(layout)
+    judged = mc.judged_run(data)
+    how = "it leads the first seed's local decks"
+    if data["chains"][judged]["judges"]:
+        how = "the plan marks it to judge the law"
+    lengths = listed(str(count) for count in plan.chains.stages)
+    return ["## 6. Square-root law", "",
+            f"Chains of {plan.chains.cell} of {lengths} measured stages, then {plan.chains.singles} more chains of",
+            "one stage, lead the first seed's local decks, and the other chain runs hold the same chains in decks",
+            "of their own. Each chain is driven through one unmeasured stage of its cell and loaded by one more,",
+            "so every measured stage sees the slope and load of a stage inside a path. The chain input rises and",
+            "then falls in one transient, and both edges travel every chain. The edge sigma of a path is",
+            "sqrt((sigma_rise^2 + sigma_fall^2)/2). The gate sigma is that of one stage, pooled over the",
+            f"{len(singles)} chains of one stage ({listed(singles)}) as the mean of their variances. The law",
+            "expects the path sigma of n stages to be the quadrature sum of n gate sigmas, and each length's",
+            "figure is the measured path sigma against that, as a magnitude in per cent.", "",
+            f"The figures come from {judged}, since {how}. They are set against the rows of the study limits",
+            "below.", "", *limit_rows(studies[judged]["law"]), "",
+            "Relative sigma must fall and absolute sigma rise from each length to the next, and every step that",
+            "does not counts in sigma_trend. Signoff judges the figures from its own run of the mc bench.", ""]
+
+
+def run_lines(data: dict, plan, studies: dict) -> list[str]:
+    text = ["## 7. Chain runs", "",
+            "Each chain run is summarised below over its samples. The row of one stage is the pooled gate, whose",
+            "mean is the mean of the chains of one stage, whose sigma is the root of their mean variance and",
+            "whose skew is the mean of theirs, so its ratio is 1. The path runs from the driver's output to the",
+            "last measured output. The ratio is the path sigma over the law's, which equals the path-to-gate",
+            f"ratio over sqrt(n). Its 90 % interval comes from {plan.chains.bootstrap_draws} bootstrap draws of the",
+            f"samples, seed {plan.chains.bootstrap_seed}. Relative sigma is the path sigma over the mean of both",
+            "edges. The correlated column is sqrt(n + 2 (n - 1) rho)/sqrt(n), the ratio that adjacent stages",
+            "correlated by the rho of the longest chain would give.", ""]
+    for index, (name, entry) in enumerate(data["chains"].items(), 1):
+        text += [f"### 7.{index} {name}", "",
+                 f"The {entry['samples']} samples of seed {entry['seed']} of {entry['cell']} under "
+                 f"{entry['variation']} variation at {volts(entry)} give the figures below.", "",
+                 *length_rows(studies[name]), "", *run_notes(studies[name]), ""]
+    return text
+
+
+def supply_lines(data: dict, studies: dict, changes: dict) -> list[str]:
+    primary = primary_name(data)
+    text = ["## 8. Reduced supply", "", "### 8.1 Paired change", ""]
+    if changes:
+        text += ["Sample j of each local run draws the same mismatch at every supply, so the change from",
+                 f"{primary} is resampled over the same sample numbers at both supplies. The change of each",
+                 "ratio and of rho follows, with the gate sigma of each run.", "",
+                 *change_rows(data, studies, changes), ""]
+    else:
+        text += [f"No local run below {volts(data['chains'][primary])} is in this build, so no change is given.", ""]
+    return text + resolve_lines(data, studies, changes)
+
+
+def resolve_lines(data: dict, studies: dict, changes: dict) -> list[str]:
+    primary = primary_name(data)
+    count = data["chains"][primary]["samples"]
+    stages = longest(studies[primary]["law"])
+    own = half_width(studies[primary]["intervals"]["ratio"][stages])
+    text = [f"### 8.2 What {count} samples resolve", "",
+            f"The 90 % interval of the {stages}-stage ratio of {primary} has a half-width of {own:.3f}."]
+    widths = {(name, length): half_width(bounds) for name, change in changes.items()
+              for length, bounds in change["ratio"].items()}
+    if widths:
+        (name, length), width = max(widths.items(), key=lambda item: item[1])
+        text.append(f"The widest interval of a ratio change, {length} stages at {volts(data['chains'][name])}, "
+                    f"has a half-width of {width:.3f}.")
+    else:
+        width = own
+    if width <= CHANGE_TARGET:
+        return text + [f"That is within {CHANGE_TARGET:g} either side already.", ""]
+    return text + [f"If that half-width shrinks as 1/sqrt(N), about {samples_needed(width, count)} samples would "
+                   f"narrow it to {CHANGE_TARGET:g} either side.", ""]
+
+
+# ---------------------------------------------------------------------------
+# Chain figure
+# ---------------------------------------------------------------------------
+def plotted_runs(data: dict) -> list[str]:
+    """One local run of the primary's cell per supply, the primary first,
+    then its global runs."""
+    primary = primary_name(data)
+    cell = data["chains"][primary]["cell"]
+    ordered = [primary] + [name for name in data["chains"] if name != primary]
+    local, supplies = [], set()
+    for name in ordered:
+        entry = data["chains"][name]
+        if entry["cell"] == cell and entry["variation"] == "local" and entry["vdd"] not in supplies:
+            local.append(name)
+            supplies.add(entry["vdd"])
+    return local + [name for name in ordered if data["chains"][name]["cell"] == cell
+                    and data["chains"][name]["variation"] == "global"]
+
+
+def sigma_by_length(samples: list[dict], plan) -> dict[int, float]:
+    found = chains.law(samples, mc.chain_layout(plan))
+    return {1: found["gate_sigma"], **{count: entry["path_sigma"] for count, entry in found["lengths"].items()
+                                       if count > 1}}
+
+
+def chain_curves(data: dict, plan) -> dict[str, dict[int, float]]:
+    try:
+        return {name: sigma_by_length(data["chains"][name]["crossings"], plan) for name in plotted_runs(data)}
+    except (KeyError, IndexError) as error:
+        raise ScanError(1341, f"the Monte Carlo data lacks {error} for the chain figure") from None
+
+
+def chain_figure(path: Path, data: dict, plan) -> Path:
+    curves = chain_curves(data, plan)
+    figure, axes = pyplot.subplots(figsize=(5, 3.5), dpi=100)
+    for index, (name, sigmas) in enumerate(curves.items()):
+        color = f"C{index}"
+        counts = sorted(sigmas)
+        entry = data["chains"][name]
+        axes.plot(counts, [sigmas[count] * 1e12 for count in counts], color=color, marker="o",
+                  label=f"{entry['variation']} {volts(entry)}")
+        reach = list(range(1, max(counts) + 1))
+        first = sigmas[1] * 1e12
+        axes.plot(reach, [first * math.sqrt(value) for value in reach], color=color, linestyle="--", linewidth=0.8)
+        axes.plot(reach, [first * value for value in reach], color=color, linestyle=":", linewidth=0.8)
+
+    # one legend entry per reference style
+    axes.plot([], [], color="gray", linestyle="--", linewidth=0.8, label="sigma_1 sqrt(n)")
+    axes.plot([], [], color="gray", linestyle=":", linewidth=0.8, label="sigma_1 n")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xticks(list(plan.chains.stages), [str(count) for count in plan.chains.stages])
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.set_xlabel("stages n")
+    axes.set_ylabel("path sigma (ps)")
+    axes.set_title(f"{data['chains'][primary_name(data)]['cell']} chains, edge sigma", fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    return save_figure(figure, path)
 
 
 # ---------------------------------------------------------------------------
@@ -316,11 +612,14 @@ def report_lines(data: dict, plan, command: str, figures: dict[str, str]) -> lis
     # second method
     misses = [name for name, entry in mc.second_method_items(data).items() if entry["misses"]]
     text += ["## 4. Second method", "",
-             f"The second method runs {', '.join(tested)} at tt once with every varying parameter at its nominal,",
+             f"The second method runs {plan.second_cell} {plan.second_pin} at tt once with every varying parameter "
+             "at its nominal,",
              "then twice more for each parameter, moved one sigma up and one sigma down. Half the difference of",
              "the two is the parameter's change of delay per sigma, and the changes are summed in quadrature. The",
              f"predicted sigma is set against the sampled sigma of seed {seed} below, with a bound of "
-             f"{method['bound_pct']:g} %.", "",
+             f"{method['bound_pct']:g} %. The gate row moves every device of a 1-stage {plan.chains.cell} chain,",
+             "its driver, its stage and its load, under local variation only, and pools both edges as the gate",
+             "sigma of the chains does.", "",
              *agreement_rows(method), ""]
     if misses:
         text += ["Each miss stands on the pending list, as " + listed(
@@ -343,22 +642,44 @@ def report_lines(data: dict, plan, command: str, figures: dict[str, str]) -> lis
              "the row second_seed of the study limits. Signoff judges the figure from its own run of the mc bench.",
              ""]
 
+    # chains
+    studies = {name: chain_study(entry, plan) for name, entry in data["chains"].items()}
+    text += law_lines(data, plan, studies)
+    text += run_lines(data, plan, studies)
+    text += supply_lines(data, studies, paired_changes(data, plan))
+
     # figures
-    text += ["## 6. Figures", "",
-             f"Each figure is a histogram of the {count} samples of seed {seed} of {without_edge(plotted)} on its",
+    text += ["## 9. Figures", "",
+             f"Each histogram holds the {count} samples of seed {seed} of {without_edge(plotted)} on its",
              f"rising input, whose output {PLOT_EDGE}s, in one variation. The vertical lines are the ss, tt and ff "
              "runs.", ""]
     for variation in mc.VARIATIONS:
         text += [f"![{Path(figures[variation]).stem}]({figures[variation]})", ""]
+    text += [f"The chain figure sets the path sigma of each length against n on log-log axes for "
+             f"{listed(plotted_runs(data))}, the gate sigma standing at n = 1. Through each run's point at n = 1",
+             "the dashed line grows as sqrt(n), as the law has it, and the dotted line as n, as stages that move",
+             "together would.", "",
+             f"![{Path(figures['chains']).stem}]({figures['chains']})", ""]
 
     # not run
-    text += ["## 7. Not run", ""]
+    text += ["## 10. Not run", ""]
     if data["left_out"]:
         text += ["The decks hold combinational arcs only, so the three-state enable and disable arcs below are "
                  "not run.", "", *[f"- {arc}" for arc in data["left_out"]], ""]
     else:
         text += ["Every arc of the cells is in the decks.", ""]
-    text += [f"The second method runs on one arc only, {', '.join(tested)}, and not on the other arcs."]
+    text += [f"The second method runs on {listed(tested)} only, and not on the other arcs."]
+    return text + absent_chain_lines(data, plan)
+
+
+def absent_chain_lines(data: dict, plan) -> list[str]:
+    if len(data["chains"]) > 1:
+        return []
+    text = ["", "Only the primary chain run is in this sample build. The reduced-supply, global, sg13g2_inv_1 and",
+            "400-sample chain runs run only in the full build."]
+    absent = [run.name for run in plan.chains.runs if run.name not in data["chains"]]
+    if absent:
+        text += ["", "The full build adds the chain runs below.", "", *[f"- {name}" for name in absent]]
     return text
 
 
@@ -369,5 +690,7 @@ def write_report(path: Path, data: dict, plan, command: str) -> Path:
         name = figure_name(arc, variation)
         histogram(path.parent / name, data, variation, arc)
         figures[variation] = name
+    chain_figure(path.parent / CHAIN_FIGURE, data, plan)
+    figures["chains"] = CHAIN_FIGURE
     path.write_text(report_text(data, plan, command, figures))
     return path

@@ -1,17 +1,20 @@
 # ---------------------------------------------------------------------------
 # second_method.py   Sigma from one-sigma moves summed in quadrature
 # ---------------------------------------------------------------------------
+import dataclasses
 import math
 import re
 
-from . import corners, statistical
+from . import chains, corners, statistical
 from .characterise import shares
 from .corners import kit_file
 from .distribution import moments
 from .errors import ScanError
-from .mc import EDGES, Instance, Plan, arc_key, instance_lines, instances, measure_lines, reduce_samples, times
+from .mc import (EDGES, Instance, Plan, arc_key, chain_layout, chain_set, instance_lines, instances, measure_lines,
+                 reduce_samples, times)
 from .spice import Deck, fill
 
+GATE = "gate"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
@@ -74,11 +77,12 @@ def global_moves(parameters: list) -> list[dict]:
     return found
 
 
-def local_moves(parameters: list, devices: list[dict]) -> list[dict]:
-    """Each device's own varying parameters one sigma either side of their nominal."""
+def local_moves(parameters: list, devices: list[dict], instance: str = "xzz_a0") -> list[dict]:
+    """Each device's own varying parameters one sigma either side of their
+    nominal, in one cell instance of the deck."""
     found = []
     for device in devices:
-        target = f"@n.xzz_a0.{device['name'].lower()}.n{device['model'].lower()}"
+        target = f"@n.{instance}.{device['name'].lower()}.n{device['model'].lower()}"
         own = {"w": device["w"], "l": device["l"], "m": device["m"]}
         for item in parameters:
             if item.kind != "agauss" or not item.varies or item.device != device["model"]:
@@ -86,19 +90,19 @@ def local_moves(parameters: list, devices: list[dict]) -> list[dict]:
             nominal = own[item.sets] if item.sets in own else item.nominal_value
             if nominal is None:
                 raise ScanError(1331, f"{item.name} has no nominal for {device['name']}")
-            found += both_ways(f"{device['name']}.{item.sets}", f"alter {target}[{item.sets}] = {{value}}", False,
-                               nominal, item.sigma(own))
+            name = f"{device['name']}.{item.sets}" if instance == "xzz_a0" else f"{instance}.{device['name']}.{item.sets}"
+            found += both_ways(name, f"alter {target}[{item.sets}] = {{value}}", False, nominal, item.sigma(own))
     if not found:
         raise ScanError(1331, "no device parameter of the cell varies")
     return found
 
 
-def move_lines(index: int, move: dict, measures: list[str], plan: Plan) -> list[str]:
-    at = times(plan)
-    lines = [f"* move {index}: {move['name']} {'up' if move['sign'] > 0 else 'down'}", move["set"].format(value=f"{move['value']:.9g}")]
+def move_lines(index: int, move: dict, measures: list[str], at: dict, step: float) -> list[str]:
+    lines = [f"* move {index}: {move['name']} {'up' if move['sign'] > 0 else 'down'}",
+             move["set"].format(value=f"{move['value']:.9g}")]
     if move["reset"]:
         lines.append("reset")
-    lines += [f"let sample = {index}", f"tran {plan.max_step / 2:g} {at['tend']:g} 0 {plan.max_step:g}"]
+    lines += [f"let sample = {index}", f"tran {step / 2:g} {at['tend']:g} 0 {step:g}"]
     lines += [line.strip() for line in measures]
     lines += ["destroy all", move["set"].format(value=f"{move['nominal']:.9g}")]
     if move["reset"]:
@@ -106,24 +110,46 @@ def move_lines(index: int, move: dict, measures: list[str], plan: Plan) -> list[
     return lines + [""]
 
 
-def moves_deck(instance: Instance, moves: list[dict], section: str, plan: Plan, kit_data: dict,
-               output: str, label: str) -> Deck:
-    share = shares(kit_data["header"]["thresholds"])
-    at = times(plan)
-    measures = measure_lines(0, instance, plan, share)
+def moves_text(title: str, instances: list[str], measures: list[str], moves: list[dict], section: str,
+               plan: Plan, at: dict, step: float) -> str:
     body = []
     for index, move in enumerate(moves, 1):
-        body += move_lines(index, move, measures, plan)
-    values = {"models": kit_file("models"), "netlist": kit_file("netlist"), "section": section,
-              "cell": instance.cell, "pin": instance.pin, "temp": f"{plan.temp:g}", "vdd": f"{plan.vdd:g}",
-              "t1": f"{at['t1']:g}", "t2": f"{at['t2']:g}", "tend": f"{at['tend']:g}",
-              "step": f"{plan.max_step / 2:g}", "max_step": f"{plan.max_step:g}",
-              "instances": "\n".join(instance_lines(0, instance, output)),
-              "measures": "\n".join(line.strip() for line in measures), "moves": "\n".join(body).rstrip()}
-    text = fill("mc_moves.sp", values)
+        body += move_lines(index, move, measures, at, step)
+    values = {"models": kit_file("models"), "netlist": kit_file("netlist"), "section": section, "title": title,
+              "temp": f"{plan.temp:g}", "vdd": f"{plan.vdd:g}", "t1": f"{at['t1']:g}", "t2": f"{at['t2']:g}",
+              "tend": f"{at['tend']:g}", "step": f"{step / 2:g}", "max_step": f"{step:g}",
+              "instances": "\n".join(instances), "measures": "\n".join(line.strip() for line in measures),
+              "moves": "\n".join(body).rstrip()}
+    return fill("mc_moves.sp", values)
+
+
+def moves_deck(instance: Instance, moves: list[dict], section: str, plan: Plan, kit_data: dict,
+               output: str, label: str) -> Deck:
+    """The moves on one arc instance."""
+    share = shares(kit_data["header"]["thresholds"])
+    at = times(plan)
+    text = moves_text(f"{instance.cell} {instance.pin}", instance_lines(0, instance, output),
+                      measure_lines(0, instance, plan, share), moves, section, plan, at, plan.max_step)
     name = f"{label} moves of {instance.name}"
     return Deck(name=name, text=text, weight=len(moves) + 1,
                 check=lambda measured: reduce_samples(measured, [instance], 0, len(moves), plan, name))
+
+
+def chain_moves_deck(chain_set: chains.ChainSet, moves: list[dict], section: str, plan: Plan, label: str) -> Deck:
+    """The moves on a chain of one measured stage, whose stage delay per
+    input edge is the gate delay."""
+    at = times(plan, chain_set.window)
+    text = moves_text(f"{chain_set.cell} 1-stage chain", chains.chain_lines(chain_set),
+                      chains.measure_lines(chain_set, plan.vdd, (at["t1"], at["t2"])), moves, section, plan, at,
+                      chain_set.max_step)
+    name = f"{label} moves of the {chain_set.cell} gate"
+
+    def check(measured: dict) -> list[list[dict]]:
+        rows = chains.reduce_chains(measured, chain_set, 0, len(moves), chain_set.window, name)
+        return [[dict(zip(chains.EDGE_NAMES, (row["n1"][1][edge] - row["n1"][0][edge] for edge in (0, 1))))]
+                for row in rows]
+
+    return Deck(name=name, text=text, weight=len(moves) + 1, check=check)
 
 
 # ---------------------------------------------------------------------------
@@ -172,14 +198,31 @@ def decks(kit_data: dict, arc_data: dict, parameters: dict[str, list], plan: Pla
                              ("local", local_moves(parameters["local"], devices))):
         found[variation] = (moves, moves_deck(instance, moves, typical, plan, kit_data, output,
                                               f"second method, {variation}"))
+    found[GATE] = gate_deck(kit_data, arc_data, parameters["local"], plan, typical)
     return {"instance": instance, "devices": devices, "decks": found}
 
 
+def gate_deck(kit_data: dict, arc_data: dict, parameters: list, plan: Plan, section: str) -> tuple:
+    """The local moves of every device of a 1-stage chain of the chain cell:
+    the driver, whose slew the stage sees, the stage and its load."""
+    lead = chain_set(plan.chains.cell, dataclasses.replace(plan, chains=dataclasses.replace(
+        plan.chains, stages=(1,), singles=0)), kit_data, arc_data, plan.vdd)
+    devices = cell_devices(kit_file("netlist").read_text(), lead.cell)
+    moves = []
+    for stage in ("xzz_c0_d", "xzz_c0_1", "xzz_c0_l"):
+        moves += local_moves(parameters, devices, stage)
+    return moves, chain_moves_deck(lead, moves, section, plan, "second method, local")
+
+
 def compare(predictions: dict, data: dict, instance: Instance, plan: Plan) -> dict:
-    """Each variation's predicted sigma per edge against the first seed's."""
+    """Each variation's predicted sigma per edge against the first seed's,
+    and the predicted gate sigma of the chain cell against the chains'."""
     first = str(data["seeds"][0])
     found = {}
     for variation, prediction in predictions.items():
+        if variation == GATE:
+            found[f"local/{GATE}"] = gate_agreement(prediction, data, plan)
+            continue
         for edge in EDGES:
             arc = arc_key(instance, edge)
             sampled = moments(data["runs"][variation][first][arc])["sigma"]
@@ -189,6 +232,17 @@ def compare(predictions: dict, data: dict, instance: Instance, plan: Plan) -> di
                                             "sampled_ps": sampled * 1e12, "error_pct": error,
                                             "misses": abs(error) > plan.second_bound_pct}
     return found
+
+
+def gate_agreement(prediction: dict, data: dict, plan: Plan) -> dict:
+    """sqrt((sigma_rise^2 + sigma_fall^2) / 2) predicted against the gate
+    sigma of the first seed's local chains."""
+    predicted = math.sqrt(sum(prediction["sigma_s"][edge] ** 2 for edge in EDGES) / 2)
+    lead = next(entry for entry in data["chains"].values() if entry["primary"])
+    sampled = chains.law(lead["crossings"], chain_layout(plan))["gate_sigma"]
+    error = agreement(predicted, sampled)
+    return {"arc": f"{lead['cell']}/{GATE}", "predicted_ps": predicted * 1e12, "sampled_ps": sampled * 1e12,
+            "error_pct": error, "misses": abs(error) > plan.second_bound_pct}
 
 
 def parameter_records(parameters: dict[str, list], devices: list[dict]) -> dict[str, list[dict]]:

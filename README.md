@@ -741,8 +741,42 @@ ss lies 1.7 to 5.4 sigma above the global mean and ff 1.5 to 4.5 sigma below it.
 arcs a corner is not a bound of the 100 samples, and every one of them is a falling output. The
 widest are the series-nmos arcs of sg13g2_a21oi_1 A1 and A2, with 3 to 4 samples slower than ss and
 3 faster than ff, and the same holds for xor2_1 and nor3_2 A. In CI the four cells' worst
-difference is 0.406 ps (a21oi_1 A2 fall, global). The chains of the square-root law are not built
-yet, so the rows `sqrt_law_4`, `sqrt_law_16` and `sigma_trend` stand on the pending list.
+difference is 0.406 ps (a21oi_1 A2 fall, global).
+
+### 12.1 Square-root law
+
+The first seed's local decks begin with chains of sg13g2_buf_8 of 1, 4 and 16 measured stages and
+eight more chains of one measured stage, each driven through one unmeasured stage of the same cell
+and loaded by one more, so that every measured stage sees a realistic slew and load. The arcs follow
+the chains, so a chain's devices draw the same mismatch in sample j whatever arcs a set holds. One
+ramp drives every chain, and its rising and falling edges travel each chain in one transient, a
+window apart (`[chains]` of `data/mc.toml`, 1.2 ns at 1.20 V). A crossing of half the supply is
+measured at the driver's output and at every measured stage's output. A missing crossing, or a wave
+still in its chain when the next edge starts, fails the stage (IS-1351, IS-1352).
+
+The gate sigma is sqrt((sigma_rise^2 + sigma_fall^2) / 2) pooled over the nine 1-stage chains (the
+mean of their variances). The law's expected path sigma of n stages is the quadrature sum of n gate
+sigmas, and `impact-scan figures mc` prints the magnitude of the measured path sigma against it as
+`sqrt_ratio_error_pct_4` and `sqrt_ratio_error_pct_16`, each with the ratio and its bootstrap 90 %
+interval (10,000 draws, seed 7) on lines of their own, and `sigma_trend_violations`, the steps from
+1 to 4 and from 4 to 16 stages where relative sigma does not fall or absolute sigma does not rise.
+The locked rows `sqrt_law_4`, `sqrt_law_16` and `sigma_trend` judge them from the `mc` bench. The
+planted fault `tests/faults/linear_sigma_sum.patch` sums the gate sigmas linearly, and signoff runs
+it twice, once for each square-root row, to show that the row then fails.
+
+The second method predicts the buf_8 gate sigma as well: a 1-stage chain runs at tt with every
+device of the driver, the stage and its load moved one sigma up and one down in turn, and the
+quadrature sum is set against the chains' gate sigma within 25 %.
+
+`make all` runs, with the same seed and the chains first, so that sample j of every local run draws
+the same mismatch, the buf_8 chains at 0.70 V and 0.60 V (windows and steps follow the supply),
+the buf_8 chains under global variation at 1.20 V, an sg13g2_inv_1 chain at 1.20 V, and the buf_8
+chains on 400 samples at 1.20 V, which judge the law in `signoff/impact_scan_full.toml`. The stage
+fails when the first 100 of those 400 samples are more than 0.1 ps off the first seed's local decks
+(IS-1355). `reports/mc.md` gives each run's table, the changes at reduced supply against 1.20 V
+bootstrapped pairwise, and a plot of sigma against n.
+
+CHAIN_FIGURES
 
 ## 13. Packages
 
