@@ -397,7 +397,7 @@ def law_lines(data: dict, plan, studies: dict) -> list[str]:
     judged = mc.judged_run(data)
     how = "it leads the first seed's local decks"
     if data["chains"][judged]["judges"]:
-        how = "the plan marks it to judge the law"
+        how = "data/mc.toml marks it to judge the law"
     lengths = listed(str(count) for count in plan.chains.stages)
     return ["## 6. Square-root law", "",
             f"Chains of {plan.chains.cell} of {lengths} measured stages, then {plan.chains.singles} more chains of",
