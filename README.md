@@ -726,16 +726,17 @@ on the pending list as `study:mc-second:ARC/VARIATION`, and `impact-scan mc` and
 worst arc class (global or local, combinational rise or fall). It is the `mc` bench of both
 configurations, judged by the locked row `second_seed`. `make mc-report` runs the full build's
 cells and writes `reports/mc.md` with a histogram of sg13g2_a21oi_1 A1 on its rising input under
-each variation. Its run at commit e196dc0 gave the figures below.
+each variation. Its run at commit ef68f6c gave the figures below.
 
 | Figure | Global | Local |
 |---|---|---|
 | arcs (output edges) | 46 of 8 cells | 46 |
-| sigma at the point | 0.70 to 6.33 ps on delays of 18.2 to 133.7 ps | 0.27 to 2.42 ps |
-| sigma over mean | 3.6 to 9.2 % | 1.3 to 2.6 % |
-| skew | +0.10 to +0.58 | -0.33 to +0.50 |
-| worst second-seed difference | 0.900 ps (mux2_1 S rise, expected spread 0.586 ps) | 0.429 ps (mux2_1 A1 fall, expected spread 0.176 ps) |
-| second method, sg13g2_inv_1 A rise and fall | -1.7 % and +14.2 % | -2.3 % and +0.7 % |
+| sigma at the point | 0.70 to 6.33 ps on delays of 18.2 to 133.7 ps | 0.29 to 2.48 ps |
+| sigma over mean | 3.6 to 9.2 % | 1.3 to 2.5 % |
+| skew | +0.10 to +0.58 | -0.36 to +0.71 |
+| worst second-seed difference | 0.900 ps (mux2_1 S rise, expected spread 0.586 ps) | 0.529 ps (mux2_1 A1 fall, expected spread 0.182 ps) |
+| second method, sg13g2_inv_1 A rise and fall | -1.7 % and +14.2 % | +2.3 % and -2.3 % |
+| second method, sg13g2_buf_8 gate | | -0.3 % |
 
 ss lies 1.7 to 5.4 sigma above the global mean and ff 1.5 to 4.5 sigma below it. On 13 of the 46
 arcs a corner is not a bound of the 100 samples, and every one of them is a falling output. The
@@ -776,7 +777,27 @@ fails when the first 100 of those 400 samples are more than 0.1 ps off the first
 (IS-1355). `reports/mc.md` gives each run's table, the changes at reduced supply against 1.20 V
 bootstrapped pairwise, and a plot of sigma against n.
 
-CHAIN_FIGURES
+The run of `make mc-report` at commit ef68f6c gave the chain figures below (100 samples of seed 1
+but where noted). The ratio is the measured path sigma over the law's, with its 90 % interval.
+
+| Run | Gate sigma (ps) | Ratio, 4 stages | Ratio, 16 stages | rho | Trend violations |
+|---|---|---|---|---|---|
+| buf_8 local 1.20 V (CI) | 0.902 | 1.120 (1.004 to 1.232) | 1.157 (1.042 to 1.270) | 0.124 | 0 |
+| buf_8 local 1.20 V, 400 samples | 0.891 | 1.127 (1.071 to 1.183) | 1.150 (1.098 to 1.202) | 0.128 | 0 |
+| buf_8 local 0.70 V | 8.276 | 1.181 (1.070 to 1.289) | 1.236 (1.119 to 1.356) | 0.141 | 0 |
+| buf_8 local 0.60 V | 25.190 | 1.202 (1.082 to 1.322) | 1.261 (1.131 to 1.395) | 0.164 | 0 |
+| buf_8 global 1.20 V | 2.791 | 2.059 | 4.148 | 1.000 | 2 |
+| inv_1 local 1.20 V | 0.703 | 1.163 (1.065 to 1.260) | 1.293 (1.165 to 1.423) | 0.313 | 0 |
+
+The law holds for buf_8 at 1.20 V within the 25 % bound on both the CI seed and 400 samples. The
+gate sigma is 9.2 times the 1.20 V value at 0.70 V and 27.9 times at 0.60 V, and the 16-stage ratio
+rises to 1.236 and 1.261, the latter just past the 25 % bound that the rows apply at 1.20 V only.
+The changes, +0.079 (-0.038 to +0.197) and +0.105 (-0.039 to +0.249) bootstrapped pairwise, are
+ones that 100 samples cannot separate from none. Only rho rises clearly at
+0.60 V (+0.041, +0.015 to +0.065). Under global variation the stages move together (rho 1.000), the
+ratio is n / sqrt(n), and relative sigma no longer falls with n, so one relative sigma serves a gate
+and a path alike only there. The inv_1 chain, whose stages hand each other their slew (rho 0.313),
+lies at 1.293 at 16 stages, outside the bound, as the correlated prediction 1.260 expects.
 
 ## 13. Packages
 
