@@ -95,7 +95,7 @@ def test_a_sampled_sigma_of_zero_is_an_error():
 
 def test_each_stage_of_the_gate_chain_moves_its_own_devices(parameters):
     devices = second_method.cell_devices(kit_file("netlist").read_text(), "sg13g2_buf_8")
-    moves = second_method.local_moves(parameters["local"], devices, "xzz_c0_1")
+    moves = second_method.local_moves(parameters["local"], devices, "xzz_c0_1", "xzz_c0_1.")
     assert len(moves) == 4 * 4 * 2
     delvto = [move for move in moves if move["name"] == "xzz_c0_1.XN1.delvto"]
     assert delvto[0]["set"] == "alter @n.xzz_c0_1.xn1.nsg13_lv_nmos[delvto] = {value}"

@@ -213,8 +213,9 @@ def law(samples: list[dict], chains: list[tuple[str, int]]) -> dict:
     points = [(1, gate, gate / single_mean)] + [(count, entry["path_sigma"], entry["relative"])
                                                for count, entry in lengths.items() if count > 1]
     longest = max(lengths)
-    rho = adjacent_rho(stage_delays(arrays[lengths[longest]["chain"]])) if longest > 1 else float("nan")
-    stage_sigmas = stage_delays(arrays[lengths[longest]["chain"]]).std(axis=0, ddof=1)
+    stages = stage_delays(arrays[lengths[longest]["chain"]])
+    rho = adjacent_rho(stages) if longest > 1 else float("nan")
+    stage_sigmas = stages.std(axis=0, ddof=1)
     found = {"gate_sigma": gate, "gate_mean": single_mean, "lengths": lengths,
              "trend_violations": trend_violations(points), "rho": rho,
              "correlated": {count: correlated_ratio(count, rho) for count in lengths if count > 1},
@@ -233,15 +234,23 @@ def worst_stage(stage_sigmas: list[float]) -> tuple[int, float]:
 # ---------------------------------------------------------------------------
 # Bootstrap
 # ---------------------------------------------------------------------------
-def resampled_ratio(arrays: dict[str, np.ndarray], chains: list[tuple[str, int]], count: int,
-                    draws: np.ndarray) -> np.ndarray:
-    """The path-to-expected ratio of one length in each bootstrap draw."""
-    def variance(delays: np.ndarray) -> np.ndarray:
-        picked = delays[draws]                      # [draw, sample, edge]
-        return picked.var(axis=1, ddof=1).mean(axis=1)
+def resampled_variance(delays: np.ndarray, draws: np.ndarray) -> np.ndarray:
+    """The edge variance of [sample, edge] delays in each bootstrap draw."""
+    picked = delays[draws]                          # [draw, sample, edge]
+    return picked.var(axis=1, ddof=1).mean(axis=1)
 
-    gate = np.sqrt(np.mean([variance(path_delays(arrays[name])) for name in one_stage(chains)], axis=0))
-    path = np.sqrt(variance(path_delays(arrays[measured(chains)[count]])))
+
+def resampled_gate(arrays: dict[str, np.ndarray], chains: list[tuple[str, int]], draws: np.ndarray) -> np.ndarray:
+    """The gate sigma pooled over the 1-stage chains in each bootstrap draw."""
+    return np.sqrt(np.mean([resampled_variance(path_delays(arrays[name]), draws) for name in one_stage(chains)],
+                           axis=0))
+
+
+def resampled_ratio(arrays: dict[str, np.ndarray], chains: list[tuple[str, int]], count: int,
+                    draws: np.ndarray, gate: np.ndarray) -> np.ndarray:
+    """The path-to-expected ratio of one length in each bootstrap draw, on
+    that draw's gate sigma."""
+    path = np.sqrt(resampled_variance(path_delays(arrays[measured(chains)[count]]), draws))
     expected = np.array([expected_path_sigma(value, count) for value in gate])
     return path / expected
 
@@ -265,7 +274,8 @@ def bootstrap(samples: list[dict], chains: list[tuple[str, int]], seed: int, rep
     """90 % intervals of each length's ratio and of rho, over resampled samples."""
     arrays = {name: crossings_array(samples, name) for name, _ in chains}
     draws = draws_of(len(samples), seed, repeats)
-    found = {"ratio": {count: interval(resampled_ratio(arrays, chains, count, draws))
+    gate = resampled_gate(arrays, chains, draws)
+    found = {"ratio": {count: interval(resampled_ratio(arrays, chains, count, draws, gate))
                        for count in measured(chains) if count > 1}}
     found["rho"] = interval(resampled_rho(arrays, chains, draws))
     return found
@@ -281,10 +291,12 @@ def paired_change(base: list[dict], other: list[dict], chains: list[tuple[str, i
     first = {name: crossings_array(base, name) for name, _ in chains}
     second = {name: crossings_array(other, name) for name, _ in chains}
     draws = draws_of(len(base), seed, repeats)
+    gates = resampled_gate(first, chains, draws), resampled_gate(second, chains, draws)
     found = {"ratio": {}}
     for count in measured(chains):
         if count > 1:
-            change = (resampled_ratio(second, chains, count, draws) - resampled_ratio(first, chains, count, draws))
+            change = (resampled_ratio(second, chains, count, draws, gates[1])
+                      - resampled_ratio(first, chains, count, draws, gates[0]))
             found["ratio"][count] = interval(change)
     found["rho"] = interval(resampled_rho(second, chains, draws) - resampled_rho(first, chains, draws))
     return found

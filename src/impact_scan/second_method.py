@@ -77,9 +77,9 @@ def global_moves(parameters: list) -> list[dict]:
     return found
 
 
-def local_moves(parameters: list, devices: list[dict], instance: str = "xzz_a0") -> list[dict]:
+def local_moves(parameters: list, devices: list[dict], instance: str = "xzz_a0", prefix: str = "") -> list[dict]:
     """Each device's own varying parameters one sigma either side of their
-    nominal, in one cell instance of the deck."""
+    nominal, in one cell instance of the deck, named with the prefix."""
     found = []
     for device in devices:
         target = f"@n.{instance}.{device['name'].lower()}.n{device['model'].lower()}"
@@ -90,8 +90,8 @@ def local_moves(parameters: list, devices: list[dict], instance: str = "xzz_a0")
             nominal = own[item.sets] if item.sets in own else item.nominal_value
             if nominal is None:
                 raise ScanError(1331, f"{item.name} has no nominal for {device['name']}")
-            name = f"{device['name']}.{item.sets}" if instance == "xzz_a0" else f"{instance}.{device['name']}.{item.sets}"
-            found += both_ways(name, f"alter {target}[{item.sets}] = {{value}}", False, nominal, item.sigma(own))
+            found += both_ways(f"{prefix}{device['name']}.{item.sets}", f"alter {target}[{item.sets}] = {{value}}",
+                               False, nominal, item.sigma(own))
     if not found:
         raise ScanError(1331, "no device parameter of the cell varies")
     return found
@@ -210,7 +210,7 @@ def gate_deck(kit_data: dict, arc_data: dict, parameters: list, plan: Plan, sect
     devices = cell_devices(kit_file("netlist").read_text(), lead.cell)
     moves = []
     for stage in ("xzz_c0_d", "xzz_c0_1", "xzz_c0_l"):
-        moves += local_moves(parameters, devices, stage)
+        moves += local_moves(parameters, devices, stage, f"{stage}.")
     return moves, chain_moves_deck(lead, moves, section, plan, "second method, local")
 
 
