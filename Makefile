@@ -96,9 +96,11 @@ sweep: arcs
 fit: sweep
 	$(SCAN) fit --set sample
 
+# make fit-report also chooses m on the full build's fitted points and writes
+# data/fit_m.toml, which every other fit reads
 fit-report: arcs
 	$(SCAN) sweep --set full $(WORKERS)
-	$(SCAN) fit --set full --report reports/fit.md
+	$(SCAN) fit --set full --choose-m --report reports/fit.md $(WORKERS)
 
 inversion: fit
 	$(SCAN) inversion --set sample $(WORKERS)

@@ -6,8 +6,9 @@ The findings below are kept with their failing case, severity, the fix or the re
 and the test or run that covers them. Findings O, L, B and P come from the review of the plan.
 Findings S come from a second review of the plan, findings C from the review of the changes
 after the first landing, findings D were found while building release 1 and repairing it, and
-findings E come from the review of the release 2 plan, and findings F from the review of the
-release 3 plan. A part that is not built yet is named, and it stands on ``signoff/pending``.
+findings E come from the review of the release 2 plan, findings F from the review of the
+release 3 plan, and findings G from the review of the stored fit's form and the release 4 plan.
+A part that is not built yet is named, and it stands on ``signoff/pending``.
 
 1. Ordinary operation
 =====================
@@ -626,7 +627,7 @@ The eighth table holds the findings of the review of the release 2 plan that are
        when an arc is in both.
      - ``tests/faults/fit_a_b_swap.patch`` in ``signoff run``;
        ``test_figures_fail_unless_stored_and_listed_arcs_make_up_the_swept_ones``,
-       ``test_exchanged_a_and_b_in_the_stored_file_show_as_misses``,
+       ``test_exchanged_a_and_b_of_the_first_term_in_the_stored_file_show_as_misses``,
        ``test_an_arc_whose_held_out_points_miss_is_left_out_before_storing``; for the inversion
        figure ``test_figure_fails_unless_results_and_listed_arcs_make_up_the_swept_ones`` and
        ``test_figure_solves_the_prediction_again_from_the_stored_fit``
@@ -738,3 +739,44 @@ The last table holds the findings of the review of the release 3 plan that are b
        the excess kurtosis k.
      - ``test_expected_spread_of_a_normal_sample_is_sigma_over_root_n_less_one``,
        ``test_kurtosis_widens_the_expected_spread_by_hand``
+
+10. Stored fit's form
+=====================
+
+The last table holds the findings of the review of the stored fit's form that are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G2
+     - A wrong-sign or exchanged stored fit misses on every arc. If the listing were decided
+       in the same run, every arc would leave the figure, which would then be taken over no
+       arc and pass.
+     - high
+     - The figures of ``fit_held_out`` and ``inversion_supply`` are taken over every arc that
+       the stored file holds, which must make up the swept arcs together with the committed
+       pending list, so a fault copy shows its misses. A figure over no stored arc fails
+       (IS-1223), and so does an inversion figure over no crossing (IS-1235).
+       ``ageing_held_out`` is not built yet and stands on the pending list as
+       ``study:ageing:derates``.
+     - ``test_a_figure_over_no_stored_arc_fails_its_row``,
+       ``test_a_figure_over_no_crossing_fails_its_row``; the fault ``fit_a_b_swap`` (a and
+       ln b of the first term exchanged where the fit is stored) in ``signoff run``
+   * - G4
+     - m taken as the least fitted-point residual over whatever arcs were swept differs
+       between the CI sample and the full build, so every stored a, b and Vt differs and CI
+       judges a fit that is never released.
+     - medium
+     - m is chosen once per process by ``make fit-report`` on the full build's fitted points
+       alone (``impact-scan fit --choose-m``) and committed as ``data/fit_m.toml`` with its
+       generator and its search. Every fit reads it, and each arc is fitted on its own, so an
+       arc's stored fit does not depend on the other arcs swept beside it.
+     - ``test_m_does_not_change_when_a_held_out_delay_changes``,
+       ``test_a_ci_arcs_stored_fit_equals_that_of_a_larger_set``,
+       ``test_the_committed_m_file_holds_both_processes``; ``reports/fit.md`` section 5

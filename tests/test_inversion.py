@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from impact_scan import fit, inversion, pending, sweep
+from impact_scan import fit, inversion, pending, stage_fit, sweep
 from impact_scan.errors import ScanError
 
 PLAN = sweep.study()
@@ -88,6 +88,23 @@ def test_prediction_solves_the_stored_coefficients_by_hand():
     assert predicted == pytest.approx(by_hand, abs=1e-6) and predicted == pytest.approx(1.1, abs=1e-6)
 
 
+def stored_model(vt_cold=VT_COLD, m=1.5):
+    """The stored form with a = 1 and the same b and Vt at both ends. With
+    m = 1.5 the smooth overdrive equals VDD - Vt within 1e-6 at the crossing."""
+    fits = {"-40": {"a": 1.0, "ln_b": [math.log(B_COLD)], "vt": [vt_cold]},
+            "25": {"a": 1.0, "ln_b": [math.log((B_COLD + B_HOT) / 2)], "vt": [(vt_cold + VT_HOT) / 2]},
+            "125": {"a": 1.0, "ln_b": [math.log(B_HOT)], "vt": [VT_HOT]}}
+    return stage_fit.Model({"terms": 1, "fits": fits}, PLAN.domain, m, "arc")
+
+
+def test_prediction_from_the_stored_form_by_hand():
+    (predicted,) = inversion.predicted(stored_model(), 0.60, 1.50)
+    assert predicted == pytest.approx(CROSSING, abs=1e-4)
+    (moved,) = inversion.predicted(stored_model(vt_cold=VT_COLD + 0.03), 0.60, 1.50)
+    exact = (B_COLD * (VT_COLD + 0.03) - B_HOT * VT_HOT) / (B_COLD - B_HOT)
+    assert moved == pytest.approx(exact, abs=1e-4) and moved - predicted > 0.05
+
+
 def test_prediction_of_a_fit_that_never_crosses_is_empty():
     found, _ = model(b_hot=B_COLD * 0.2)
     assert inversion.predicted(found, 0.60, 1.50) == []
@@ -114,6 +131,33 @@ def test_a_difference_misses_past_fifty_millivolts_in_either_sense(difference, m
 def test_worst_difference_is_the_greatest_magnitude_in_either_order(order):
     items = [{"arc": "a", "mv": 30.0}, {"arc": "b", "mv": -45.0}, {"arc": "c", "mv": 44.0}]
     assert inversion.greatest_magnitude([items[index] for index in order])["arc"] == "b"
+
+
+# ---------------------------------------------------------------------------
+# The fit that carries a miss
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("cold, hot, carried", [(0.03, -0.01, "-40 C"), (-0.01, 0.03, "125 C"),
+                                                (-0.03, 0.01, "-40 C"), (0.01, -0.03, "125 C")])
+def test_the_carrier_is_the_temperature_whose_fit_errs_more_in_either_order(cold, hot, carried):
+    assert inversion.carrier(cold, hot) == carried
+
+
+def test_the_errors_at_the_crossing_by_hand():
+    found = stored_model()
+    cold, hot = found.delay(1.2, -40.0), found.delay(1.2, 125.0)
+    asked = []
+
+    def delays(requests):
+        asked.extend(requests)
+        return {(name, vdd): (cold * 1.02, hot * 0.99) for name, vdd in requests}
+    missed = {"arc": {"bisected_v": [1.2004], "predicted_v": [1.26]},
+              "gone": {"bisected_v": [1.1], "predicted_v": None}}
+    inversion.carriers(missed, {"arc": found}, delays)
+    entry = missed["arc"]["at_crossing"]
+    assert asked == [("arc", 1.2)]
+    assert entry["cold_pct"] == pytest.approx((1 / 1.02 - 1) * 100, rel=1e-9)
+    assert entry["hot_pct"] == pytest.approx((1 / 0.99 - 1) * 100, rel=1e-9)
+    assert entry["carried_by"] == "-40 C" and "at_crossing" not in missed["gone"]
 
 
 # ---------------------------------------------------------------------------
@@ -153,6 +197,17 @@ def test_figure_fails_unless_results_and_listed_arcs_make_up_the_swept_ones(tmp_
     path, stored, sweep_data, rows = stored_case(tmp_path, listed=listed)
     with pytest.raises(ScanError, match=f"IS-1233(.|\\n)*{says}"):
         inversion.figures(path, stored, sweep_data, PLAN, rows)
+
+
+def test_a_figure_over_no_crossing_fails_its_row(tmp_path):
+    path = inversion.write(tmp_path / "inversion.json", {NAME: {"bisected_v": []}},
+                           {OTHER: {"bisected_v": [1.2], "predicted_v": None, "reason": "left out"}},
+                           tmp_path / "sweep.json", tmp_path / "fit.json")
+    found, _ = model(b_hot=B_COLD * 0.2)
+    sweep_data = {"cells": ["sg13g2_inv_1"], "arcs": {NAME: {}, OTHER: {}}}
+    rows = [pending.Row(f"study:inversion:{OTHER}", "bisected", 1)]
+    with pytest.raises(ScanError, match="IS-1235"):
+        inversion.figures(path, {"models": {NAME: found}}, sweep_data, PLAN, rows)
 
 
 @pytest.mark.parametrize("text", ["", "{", json.dumps({"arcs": {}}), json.dumps({"arcs": {"x": {"bisected_v": "1.1"}},

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import (arcs, bench, budget, chains, compare, corners, corners_report, direct, fit_report, grids, inversion,
                inversion_report, kit, libraries, mapping, mc, mc_report, path_report, path_stage, peer, peer_report,
-               pending, playback, runner, second_method, statistical, sweep, threestate, worst)
+               pending, playback, runner, second_method, stages, statistical, sweep, threestate, worst)
 from .corners import BUILD
 from .errors import ScanError
 from .files import read_json, write_json
@@ -232,12 +232,22 @@ def sweep_stage(set_name: str, plan: sweep.Study, jobs: int | None) -> Path:
     return path
 
 
-def fit_stage(set_name: str, plan: sweep.Study) -> tuple[dict, dict, Path]:
-    """Fit every swept arc, leave out those whose held-out points miss, and store the rest."""
+def fit_stage(set_name: str, plan: sweep.Study, choose_m: bool = False,
+              jobs: int | None = None) -> tuple[dict, dict, Path]:
+    """Fit every swept arc, leave out those whose held-out points miss, and
+    store the rest. With choose_m, m is searched first and written to its file."""
     sweep_file = sweep.sweep_path(set_name)
     data = sweep.read(sweep_file)
-    kept, missed = playback.fit_all(data, plan)
-    path = playback.write_fit(playback.fit_path(set_name), kept, sweep_file, data, plan)
+    counts = stages.arc_stages(data["arcs"])
+    if choose_m:
+        command = f"impact-scan fit --set {set_name} --choose-m"
+        chosen = playback.choose_m(data, counts, plan, jobs)
+        playback.write_m(playback.M_FILE, chosen, sweep_file, data, plan, command)
+        print("fit: m " + ", ".join(f"{process} {entry['m']:g}" for process, entry in chosen.items())
+              + f" -> {playback.M_FILE}", file=sys.stderr)
+    m = playback.read_m(playback.M_FILE, data["processes"])
+    kept, missed = playback.fit_all(data, plan, counts, m)
+    path = playback.write_fit(playback.fit_path(set_name), kept, missed, sweep_file, data, plan, m)
     print(f"fit: {len(kept)} of {len(data['arcs'])} arcs stored -> {path}", file=sys.stderr)
     for name, entry in missed.items():
         worst = entry["held_out"]["worst_pct"]
@@ -252,13 +262,16 @@ def inversion_stage(set_name: str, plan: sweep.Study, jobs: int | None) -> tuple
     stored fit, leave out the arcs that miss, and store the rest."""
     sweep_file, fit_file = sweep.sweep_path(set_name), playback.fit_path(set_name)
     data, stored = sweep.read(sweep_file), playback.read_fit(fit_file)
-    measure = inversion.direct_measure(data, kit.load_kit(plan.reference_corner), arcs.load_arcs(), plan, jobs)
-    results, missed = inversion.run(data, stored, measure, plan)
+    delays = inversion.direct_delays(data, kit.load_kit(plan.reference_corner), arcs.load_arcs(), plan, jobs)
+    results, missed = inversion.run(data, stored, delays, plan)
     path = inversion.write(inversion.inversion_path(set_name), results, missed, sweep_file, fit_file)
     print(f"inversion: {len(results)} of {len(data['arcs'])} arcs stored -> {path}", file=sys.stderr)
     for name, entry in missed.items():
+        carried = entry.get("at_crossing")
+        carried = (f"; at {carried['vdd']:.3f} V the -40 C fit is {carried['cold_pct']:+.2f} % and the 125 C fit "
+                   f"{carried['hot_pct']:+.2f} % off, carried by {carried['carried_by']}") if carried else ""
         print(f"inversion: MISS {name}: bisected {inversion_supplies(entry['bisected_v'])}, predicted "
-              f"{inversion_supplies(entry['predicted_v'])}, {entry['reason'] or 'off by more than 50 mV'}; "
+              f"{inversion_supplies(entry['predicted_v'])}, {entry['reason'] or 'off by more than 50 mV'}{carried}; "
               f"it must stand on {pending.PENDING.name} as study:inversion:{name}", file=sys.stderr)
     return results, missed, path
 
@@ -275,10 +288,11 @@ def command_sweep(arguments) -> None:
 
 def command_fit(arguments) -> None:
     plan = sweep.study()
-    kept, missed, path = fit_stage(arguments.set, plan)
+    kept, missed, path = fit_stage(arguments.set, plan, arguments.choose_m, arguments.jobs)
     if arguments.report:
         data = sweep.read(sweep.sweep_path(arguments.set))
-        command = f"impact-scan fit --set {arguments.set} --report {arguments.report}"
+        command = (f"impact-scan fit --set {arguments.set}{' --choose-m' if arguments.choose_m else ''} "
+                   f"--report {arguments.report}")
         fit_report.write_report(Path(arguments.report), data, playback.read_fit(path), missed, plan, command)
         print(f"fit: report -> {arguments.report}", file=sys.stderr)
 
@@ -513,9 +527,12 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     command.set_defaults(run=command_sweep)
 
-    command = commands.add_parser("fit", help="fit the chapter's delay form per arc and play back held-out points")
+    command = commands.add_parser("fit", help="fit the stored and the chapter's delay form per arc, play back held-out points")
     command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
     command.add_argument("--report", default=None, help="write the Markdown report here")
+    command.add_argument("--choose-m", action="store_true",
+                         help="search m on the fitted points first and write data/fit_m.toml")
+    command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     command.set_defaults(run=command_fit)
 
     command = commands.add_parser("inversion", help="bisect and predict each arc's temperature-inversion supply")

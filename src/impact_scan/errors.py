@@ -9,6 +9,11 @@ class ScanError(Exception):
     def __init__(self, number: int, message: str):
         super().__init__(f"IS-{number:03d} {message}")
         self.number = number
+        self.message = message
+
+    # a worker process hands its error back pickled
+    def __reduce__(self):
+        return ScanError, (self.number, self.message)
 
 
 # Numbers in use

@@ -6,7 +6,7 @@ import datetime
 import math
 from pathlib import Path
 
-from . import fit, pending, runner, sweep
+from . import pending, runner, sweep
 from .corners import BUILD
 from .errors import ScanError
 from .files import read_json, write_json
@@ -104,11 +104,11 @@ def one_state(cell_arcs: dict, pin: str, side: dict) -> dict:
     raise ScanError(1231, f"{pin} under {side} is not an arc of the arcs stage; rerun it")
 
 
-def direct_measure(sweep_data: dict, kit_data: dict, arc_data: dict, plan: Study, workers: int | None):
-    """A measure for bisect: each (arc, supply) as two sweep decks of its one
-    state, at -40 C and 125 C. Rising and falling edges of one state at one
+def direct_delays(sweep_data: dict, kit_data: dict, arc_data: dict, plan: Study, workers: int | None):
+    """Each (arc, supply) as two sweep decks of its one state, at -40 C and
+    125 C, and the two delays. Rising and falling edges of one state at one
     supply share their decks."""
-    def measure(requests: list[tuple[str, float]]) -> dict:
+    def delays(requests: list[tuple[str, float]]) -> dict:
         decks, keys = {}, {}
         for name, vdd in requests:
             arc = sweep_data["arcs"][name]
@@ -125,16 +125,47 @@ def direct_measure(sweep_data: dict, kit_data: dict, arc_data: dict, plan: Study
         found = {}
         for name, vdd in requests:
             edge = sweep_data["arcs"][name]["edge"]
-            cold, hot = (results[keys[(name, vdd, temp)]][0]["delays"][edge][0] for temp in (COLD, HOT))
-            found[(name, vdd)] = log_ratio(cold, hot)
+            found[(name, vdd)] = tuple(results[keys[(name, vdd, temp)]][0]["delays"][edge][0] for temp in (COLD, HOT))
         return found
+    return delays
+
+
+def ratios(delays):
+    """A measure for bisect from a function that gives the cold and hot delays."""
+    def measure(requests: list[tuple[str, float]]) -> dict:
+        return {key: log_ratio(cold, hot) for key, (cold, hot) in delays(requests).items()}
     return measure
+
+
+# ---------------------------------------------------------------------------
+# The fit that carries a miss
+# ---------------------------------------------------------------------------
+def carriers(missed: dict, models: dict, delays) -> None:
+    """For each miss with a stored fit, the error of the -40 C and the 125 C
+    fit against direct runs at the crossing (the bisected one, or else the
+    predicted one), and the temperature whose fit errs more."""
+    wanted = {}
+    for name, entry in missed.items():
+        supplies = entry["bisected_v"] or entry.get("predicted_v") or []
+        if name in models and len(supplies) == 1:
+            wanted[name] = round(supplies[0], 3)
+    found = delays(list(wanted.items())) if wanted else {}
+    for name, vdd in wanted.items():
+        cold, hot = found[(name, vdd)]
+        errors = [models[name].delay(vdd, temp) / direct - 1 for temp, direct in ((COLD, cold), (HOT, hot))]
+        missed[name]["at_crossing"] = {"vdd": vdd, "cold_pct": errors[0] * 100, "hot_pct": errors[1] * 100,
+                                       "carried_by": carrier(*errors)}
+
+
+def carrier(cold_error: float, hot_error: float) -> str:
+    """The temperature whose fit errs more at the crossing; the cold one of equals."""
+    return f"{HOT:g} C" if abs(math.log1p(hot_error)) > abs(math.log1p(cold_error)) else f"{COLD:g} C"
 
 
 # ---------------------------------------------------------------------------
 # Prediction
 # ---------------------------------------------------------------------------
-def predicted(model: fit.Model, low: float, high: float, step: float = PREDICTION_STEP_V) -> list[float]:
+def predicted(model, low: float, high: float, step: float = PREDICTION_STEP_V) -> list[float]:
     """Supplies where the fitted delays at -40 C and 125 C are equal."""
     def ratio(vdd):
         return math.log(model.delay(vdd, COLD) / model.delay(vdd, HOT))
@@ -177,7 +208,7 @@ def misses(difference_mv: float | None, reason: str | None, bound: float = BOUND
 # ---------------------------------------------------------------------------
 # Error budget
 # ---------------------------------------------------------------------------
-def budget_mv(model: fit.Model, arc: dict, supplies: list[float], crossing: float, slope_per_v: float | None,
+def budget_mv(model, arc: dict, supplies: list[float], crossing: float, slope_per_v: float | None,
               plan: Study) -> float | None:
     """Crossing shift that the fit's errors at -40 C and 125 C at the held-out
     supply nearest the crossing would cause: the difference of the two
@@ -201,16 +232,17 @@ def sweep_points(arc: dict, supplies: list[float]) -> list[tuple[float, float]]:
     return sorted((vdd, log_ratio(cold[vdd], hot[vdd])) for vdd in supplies)
 
 
-def run(sweep_data: dict, stored_fit: dict, measure, plan: Study) -> tuple[dict, dict]:
+def run(sweep_data: dict, stored_fit: dict, delays, plan: Study) -> tuple[dict, dict]:
     """Every swept arc's bisected and predicted crossings, split into the
-    results and the misses. The split is taken here, before storing."""
+    results and the misses. The split is taken here, before storing. delays
+    takes a list of (arc, supply) and gives the cold and hot delay of each."""
     starts, found = {}, {}
     for name, arc in sweep_data["arcs"].items():
         points = sweep_points(arc, sweep_data["supplies"])
         found[name] = {"points": points, "brackets": brackets(points)}
         for index, bracket in enumerate(found[name]["brackets"]):
             starts[(name, index)] = bracket
-    bisected = bisect_many(starts, measure)
+    bisected = bisect_many(starts, ratios(delays))
     results, missed = {}, {}
     low, high = plan.domain["vdd"]
     for name, arc in sweep_data["arcs"].items():
@@ -231,6 +263,7 @@ def run(sweep_data: dict, stored_fit: dict, measure, plan: Study) -> tuple[dict,
             if len(supplies) == 1 else None
         entry.update(predicted_v=prediction, difference_mv=difference, reason=reason, budget_mv=budget)
         (missed if misses(difference, reason) else results)[name] = entry
+    carriers(missed, stored_fit["models"], delays)
     return results, missed
 
 

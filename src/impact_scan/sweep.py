@@ -35,6 +35,7 @@ class Study:
     window_growth: float
     window_extensions: int
     steps_per_edge: int
+    m_search: tuple[float, float, int]
 
     @property
     def domain(self) -> dict:
@@ -64,7 +65,8 @@ def study(path: Path = STUDY) -> Study:
             fit_temperatures=tuple(sorted(float(value) for value in data["fit_temperatures"])),
             held_out_pct=float(data["held_out_pct"]), held_out_ps=float(data["held_out_ps"]),
             window_growth=float(data["window_growth"]), window_extensions=int(data["window_extensions"]),
-            steps_per_edge=int(data["steps_per_edge"]))
+            steps_per_edge=int(data["steps_per_edge"]),
+            m_search=(float(data["m_first"]), float(data["m_step"]), int(data["m_count"])))
     except (KeyError, TypeError, ValueError) as error:
         raise ScanError(1210, f"{path}: missing or unreadable {error}") from None
     if not set(found.fit_temperatures) <= set(found.temperatures):

@@ -60,7 +60,7 @@ sets the corners of the full build (default `shipped`).
 | compare | `impact-scan compare --corners C ... --config F` | `reports/reference_C.md` and a histogram per arc class from signoff's output of configuration F |
 | budget | `impact-scan budget [--before F]` | `build/ci/ci_budget.md`: wall time of each stage of `.ci/run` against `data/budget.toml`, beside an earlier run's stage times F, and the core seconds of each corner |
 | sweep | `impact-scan sweep --set S` | `build/sweep/S/sweep.json`: every arc's delay over supply, temperature and process (section 11) |
-| fit | `impact-scan fit --set S [--report F]` | `build/fit/S/fit.json`: the delay fit of every arc whose held-out points pass (`make fit-report` writes `reports/fit.md`) |
+| fit | `impact-scan fit --set S [--choose-m] [--report F]` | `build/fit/S/fit.json`: the stored delay fit of every arc whose held-out points pass, and the chapter's form of every arc; with `--choose-m`, m first (`data/fit_m.toml`, committed; `make fit-report` writes it and `reports/fit.md`) |
 | inversion | `impact-scan inversion --set S [--report F]` | `build/inversion/S/inversion.json`: each arc's bisected and predicted inversion supply (`make inversion-report` writes `reports/inversion.md`) |
 | corners | `impact-scan corners --set S [--report F]` | the slower reduced-supply corner per arc from the written libraries against the sweep (`make corners-report` writes `reports/corners.md`) |
 | mc | `impact-scan mc --set S [--report F]` | `build/mc/S/mc.json`: every arc's delay over two seeds of samples under the kit's global and local sections, the ss, tt and ff runs and the second method (`make mc-report` writes `reports/mc.md`, section 12) |
