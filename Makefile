@@ -105,7 +105,11 @@ fit-report: arcs
 inversion: fit
 	$(SCAN) inversion --set sample $(WORKERS)
 
-inversion-report: fit-report
+# The fit is stored again from the committed m without writing its report,
+# so that this report's run leaves the fit's report as committed
+inversion-report: arcs
+	$(SCAN) sweep --set full $(WORKERS)
+	$(SCAN) fit --set full
 	$(SCAN) inversion --set full --report reports/inversion.md $(WORKERS)
 
 # The worst reduced-supply corner per arc of the full build, and each arc's

@@ -219,11 +219,12 @@ def test_m_does_not_change_when_a_held_out_delay_changes():
 
 def test_m_file_round_trip_and_a_missing_process_is_an_error(tmp_path):
     data = swept(**{GOOD: swept_arc("ss")})
-    sweep_file = tmp_path / "sweep.json"
-    sweep_file.write_text(json.dumps(data))
     chosen = playback.choose_m(data, counts(data), SMALL_SEARCH, workers=1)
-    path = playback.write_m(tmp_path / "fit_m.toml", chosen, sweep_file, data, SMALL_SEARCH, "test")
+    path = playback.write_m(tmp_path / "fit_m.toml", chosen, data, SMALL_SEARCH, "test")
     assert playback.read_m(path, ["ss"]) == {"ss": 2.6}
+    # a rerun of the same decks writes the same file, whatever its run time
+    again = playback.write_m(tmp_path / "again.toml", chosen, {**data, "run": "later"}, SMALL_SEARCH, "test")
+    assert again.read_text() == path.read_text()
     with pytest.raises(ScanError, match="IS-1224.*tt"):
         playback.read_m(path, ["ss", "tt"])
 
@@ -414,7 +415,7 @@ def report_case(tmp_path, monkeypatch, arcs):
     monkeypatch.setattr(fit_report, "project_commit", lambda: "abc1234")
     data, sweep_file, path, missed = stored_case(tmp_path, arcs)
     chosen = playback.choose_m(data, counts(data), dataclasses.replace(PLAN, m_search=(2.6, 0.2, 3)), workers=1)
-    m_file = playback.write_m(tmp_path / "fit_m.toml", chosen, sweep_file, data, PLAN, "test")
+    m_file = playback.write_m(tmp_path / "fit_m.toml", chosen, data, PLAN, "test")
     stored = playback.read_fit(path)
     results = {name: missed[name]["held_out"] if name in missed else
                playback.play_back(stored["models"][name], data["arcs"][name], SUPPLIES, PLAN) for name in data["arcs"]}

@@ -242,7 +242,7 @@ def fit_stage(set_name: str, plan: sweep.Study, choose_m: bool = False,
     if choose_m:
         command = f"impact-scan fit --set {set_name} --choose-m"
         chosen = playback.choose_m(data, counts, plan, jobs)
-        playback.write_m(playback.M_FILE, chosen, sweep_file, data, plan, command)
+        playback.write_m(playback.M_FILE, chosen, data, plan, command)
         print("fit: m " + ", ".join(f"{process} {entry['m']:g}" for process, entry in chosen.items())
               + f" -> {playback.M_FILE}", file=sys.stderr)
     m = playback.read_m(playback.M_FILE, data["processes"])
