@@ -411,8 +411,7 @@ def test_straight_line_between_two_supplies_by_hand():
 # ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
-def report_case(tmp_path, monkeypatch, arcs):
-    monkeypatch.setattr(fit_report, "project_commit", lambda: "abc1234")
+def report_case(tmp_path, arcs):
     data, sweep_file, path, missed = stored_case(tmp_path, arcs)
     chosen = playback.choose_m(data, counts(data), dataclasses.replace(PLAN, m_search=(2.6, 0.2, 3)), workers=1)
     m_file = playback.write_m(tmp_path / "fit_m.toml", chosen, data, PLAN, "test")
@@ -421,13 +420,13 @@ def report_case(tmp_path, monkeypatch, arcs):
                playback.play_back(stored["models"][name], data["arcs"][name], SUPPLIES, PLAN) for name in data["arcs"]}
     models = playback.chapter_models(stored, PLAN)
     chapter = {name: playback.play_back(models[name], data["arcs"][name], SUPPLIES, PLAN) for name in data["arcs"]}
-    text = fit_report.report_text(data, stored, results, missed, chapter, PLAN, "test", [], m_file)
+    text = fit_report.report_text(data, stored, results, missed, chapter, PLAN, "test", [], m_file, "abc1234")
     return data, stored, text
 
 
-def test_report_gives_the_held_out_error_of_a_hand_calculation(tmp_path, monkeypatch):
+def test_report_gives_the_held_out_error_of_a_hand_calculation(tmp_path):
     bent = swept_arc(scale=lambda vdd, temp: 1.03 if (vdd, temp) == (0.75, 85.0) else 1.0)
-    data, stored, text = report_case(tmp_path, monkeypatch, {GOOD: bent})
+    data, stored, text = report_case(tmp_path, {GOOD: bent})
     fits = json.loads((tmp_path / "fit.json").read_text())["arcs"][GOOD]["fits"]
     direct = true_delay(0.75, 85.0) * 1.03
     expected = abs(by_hand(fits, M["tt"], 0.75, 85.0) - direct) / direct * 100
@@ -436,8 +435,8 @@ def test_report_gives_the_held_out_error_of_a_hand_calculation(tmp_path, monkeyp
     assert 2.5 < expected < 3.5
 
 
-def test_report_gives_the_chapters_form_error_beside_the_stored_one(tmp_path, monkeypatch):
-    data, stored, text = report_case(tmp_path, monkeypatch, {GOOD: swept_arc()})
+def test_report_gives_the_chapters_form_error_beside_the_stored_one(tmp_path):
+    data, stored, text = report_case(tmp_path, {GOOD: swept_arc()})
     model = playback.chapter_models(stored, PLAN)[GOOD]
     worst = max(abs(model.delay(vdd, temp) / true_delay(vdd, temp) - 1) * 100
                 for vdd, temp in playback.held_out_points(PLAN))

@@ -230,3 +230,13 @@ def test_one_state_of_a_cell_is_cut_out(arcs_typ):
         [("B1", [{"A1": 0, "A2": 1}])]
     with pytest.raises(ScanError, match="IS-1231"):
         inversion.one_state(arcs_typ["sg13g2_a21oi_1"], "B1", {"A1": 1, "A2": 1})
+
+
+def test_report_row_of_a_miss_names_the_fit_that_carries_it():
+    from impact_scan import inversion_report
+    missed = {NAME: {"bisected_v": [1.172], "predicted_v": [1.224], "reason": None, "difference_mv": 52.0,
+                     "at_crossing": {"vdd": 1.172, "cold_pct": 1.78, "hot_pct": -0.12, "carried_by": "-40 C"}},
+              OTHER: {"bisected_v": [], "predicted_v": None, "reason": "left out of the stored fit"}}
+    rows = inversion_report.missed_rows(missed)
+    assert rows[2] == f"| {NAME} | 1.172 | 1.224 | off by 52.0 mV | 1.172 | +1.78 | -0.12 | -40 C |"
+    assert rows[3].startswith(f"| {OTHER} | none | none, left out of the fit | left out of the stored fit |")
