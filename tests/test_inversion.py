@@ -239,4 +239,4 @@ def test_report_row_of_a_miss_names_the_fit_that_carries_it():
               OTHER: {"bisected_v": [], "predicted_v": None, "reason": "left out of the stored fit"}}
     rows = inversion_report.missed_rows(missed)
     assert rows[2] == f"| {NAME} | 1.172 | 1.224 | off by 52.0 mV | 1.172 | +1.78 | -0.12 | -40 C |"
-    assert rows[3].startswith(f"| {OTHER} | none | none, left out of the fit | left out of the stored fit |")
+    assert rows[3] == f"| {OTHER} | none | none, left out of the fit | left out of the stored fit |  |  |  |  |"

@@ -48,10 +48,10 @@ def missed_rows(missed: dict) -> list[str]:
     for name, entry in missed.items():
         reason = entry["reason"] or f"off by {abs(entry['difference_mv']):.1f} mV"
         carried = entry.get("at_crossing")
-        errors = (f"{carried['vdd']:.3f} | {carried['cold_pct']:+.2f} | {carried['hot_pct']:+.2f} | "
-                  f"{carried['carried_by']}") if carried else " | | | "
-        rows.append(f"| {name} | {supplies_text(entry['bisected_v'])} | {supplies_text(entry['predicted_v'])} | "
-                    f"{reason} | {errors} |")
+        errors = [f"{carried['vdd']:.3f}", f"{carried['cold_pct']:+.2f}", f"{carried['hot_pct']:+.2f}",
+                  carried["carried_by"]] if carried else [""] * 4
+        cells = [name, supplies_text(entry["bisected_v"]), supplies_text(entry["predicted_v"]), reason, *errors]
+        rows.append("| " + " | ".join(cells) + " |")
     return rows
 
 
