@@ -590,38 +590,68 @@ times while the output has not settled. A point that does not settle fails (IS-4
 enable and disable arcs of sg13g2_ebufn_2 are not built, and they stand on the pending list.
 `probes/sweep_step` sets the sweep's step against one four times finer (0.32 % at most).
 
-`impact-scan fit --set S` fits t = VDD / (b (VDD - Vt)^a) per arc and process by least squares on
-relative error, at 0.60, 0.70 ... 1.50 V and at -40, 25 and 125 C, and makes a, ln b and Vt
-quadratic in temperature through those three fits. The model refuses a supply or temperature
-outside 0.60 to 1.50 V and -40 to 125 C (IS-1206). Every other supply and temperature of the
-sweep is held out (75 points an arc), and a point misses when the fit is off its direct run by
-more than 5 % and more than 2 ps. An arc that misses is left out before the fit is stored in
-`build/fit/S/fit.json`, and it must stand on the pending list as `study:fit:ARC` with its error.
+`impact-scan fit --set S` fits, per arc and process, a stored form that sums one term of the
+chapter's form for each stage of the arc,
+
+    t = sum over k of VDD / (b_k Vov_k^a),   Vov_k = m phi_t ln(1 + exp((VDD - Vt_k) / (m phi_t)))
+
+with phi_t = kT/q at the fitted temperature. Vov equals VDD - Vt within 1e-6 of itself once VDD - Vt
+passes 12 m phi_t, and it stays finite below Vt, where the chapter's (VDD - Vt)^-a diverges. The
+terms share a. An arc has one term when its path from the input pin to the output crosses one
+channel-connected stage of the kit's netlist under its side state, and two otherwise; the count is
+read by switch-level evaluation of the cell's transistors (`stages.py`): sg13g2_inv_1, nand2_1,
+a21oi_1 and nor3_2 have one stage, sg13g2_buf_8 and the A arc of sg13g2_ebufn_2 two, sg13g2_mux2_1
+two (S three), and sg13g2_xor2_1 two where the other input is 0 and one where it is 1. Each of
+-40, 25 and 125 C gets a fit of its own by least squares on relative error at 0.60, 0.70 ... 1.50 V
+(Levenberg-Marquardt from fixed starts, each Vt held between -1 V and the highest supply), and ln t
+at each supply is the quadratic through the three fitted temperatures. ln t is interpolated rather
+than each coefficient because the split of a two-term delay between its stages is not unique at
+one temperature. The model refuses a supply or temperature outside 0.60 to 1.50 V and -40 to
+125 C (IS-1206).
+
+m is one value per process. `impact-scan fit --set full --choose-m`, which `make fit-report` runs,
+fits every arc of the full build afresh at each m from 1.5 in 31 steps of 0.1 (`data/study.toml`)
+and keeps the m of least RMS relative residual over the fitted points alone; a least value at an
+end of the search is an error (IS-1209). It writes `data/fit_m.toml`, a generated file that is
+committed with the search and names the swept delays by their digest, and every other fit reads m
+from it (IS-1224 when it is missing), so the CI sample's stored fit of an arc equals the full
+build's. The same run fits the chapter's form t = VDD / (b (VDD - Vt)^a), with a, ln b and Vt
+quadratic in temperature, to every arc and reports its held-out error beside the stored form's; it
+decides nothing that is stored.
+
+Every other supply and temperature of the sweep is held out (75 points an arc), and a point misses
+when the fit is off its direct run by more than 5 % and more than 2 ps. An arc whose stored form
+misses is left out before the fit is stored in `build/fit/S/fit.json` (with each arc's stage and
+term count and m), and it must stand on the pending list as `study:fit:ARC` with its error.
 `impact-scan figures fit --set S` reruns the sweep and the fit through the deck cache, reads the
 stored fit back from its file and plays back every arc it holds. It prints `held_out_misses`,
 `held_out_worst_pct` and `held_out_worst_ps`, and it fails when the stored and the listed arcs of
-the swept cells do not make up every swept arc, or when an arc is in both. It is the `fit` bench
-of `signoff/impact_scan.toml` (the CI sample) and `signoff/impact_scan_full.toml`, judged by the
-locked row `fit_held_out`. The planted fault `tests/faults/fit_a_b_swap.patch` exchanges a and ln b
-where the fit is stored, and signoff runs it to show that the row then fails.
+the swept cells do not make up every swept arc, when an arc is in both, or when the file holds no
+arc (IS-1223). It is the `fit` bench of `signoff/impact_scan.toml` (the CI sample) and
+`signoff/impact_scan_full.toml`, judged by the locked row `fit_held_out`. The planted fault
+`tests/faults/fit_a_b_swap.patch` exchanges a and ln b of the first term where the fit is stored,
+and signoff runs it to show that the row then fails.
 
 `make fit-report` sweeps and fits the full build and writes `reports/fit.md` with its plots. Its
-run at commit f3ca380 gave the figures below.
+run at commit 49b4fed gave the figures below.
 
 | Figure | Value |
 |---|---|
-| arcs swept | 92 (8 cells, tt and ss) |
-| arcs stored | 51, the other 41 on the pending list |
-| worst held-out error of a stored arc | 4.85 % |
-| misses of the left-out arcs | 150 points, 112 of them at 0.75 V or below, the worst at 0.65 V and -40 C for 38 arcs |
+| arcs swept | 92 (8 cells, tt and ss), 52 of one term and 40 of two |
+| m | 3.0 at tt, 2.7 at ss (RMS fitted-point residual 1.06 % and 1.04 %) |
+| arcs stored | 89; sg13g2_nor3_2 B and C falling at tt and C falling at ss on the pending list, 5.0 to 5.3 % (7.3 to 8.6 ps) off at 1.5 V and 0 C |
+| worst held-out error of a stored arc | 4.94 % (8.4 ps) at 1.5 V and 0 C |
+| chapter's form | 51 of 92 arcs without a held-out miss; 150 missed points on 41 arcs, 112 of them at 0.75 V or below, worst 11.4 % at 0.65 V and -40 C, where 38 of the 41 miss worst |
 | straight line between the shipped supplies, at 0.90 V | 14.2 to 33.3 % below the direct run at tt and 25 C, 8.8 to 21.8 % at ss and 125 C |
 | the same at 1.08 V, tt and 25 C | 3.8 to 11.0 % below |
-| the fit at the same points | -4.1 to +2.8 % |
+| the stored form at the same points | -3.9 to +1.1 % |
 
 The second assumption, that delay scales linearly with supply between corners, therefore
-underestimates the delay at 0.90 V by 9 to 33 %, where the fit is within 4.1 %. The fit misses at
-150 held-out points of 41 arcs, most of them at 0.75 V or below and at cold, where the delay grows
-toward threshold faster than the form follows.
+underestimates the delay at 0.90 V by 9 to 33 %, where the stored form is within 3.9 %. The
+chapter's form holds above about 0.8 V but breaks near threshold: at 0.65 V and -40 C the measured
+delay grows more slowly than (VDD - Vt)^-a diverges. The three nor3_2 arcs that the stored form
+misses have one stage and already leave 5.3 to 5.7 % at their own fitted points at -40 C, and they
+stand on the pending list with the chapter's form (`study:chapter_form:held_out`).
 
 ### 11.1 Temperature inversion
 
@@ -641,18 +671,21 @@ bisection through the cache, solves each prediction again from the stored fit, a
 row `inversion_supply`, and it fails like the fit's figures when the results and the listed arcs do
 not make up every swept arc.
 
-`make inversion-report` runs the full build and writes `reports/inversion.md` with the slower
-temperature of every arc at every supply and a plot of sg13g2_a21oi_1 at ss. Its run at commit
-e90d941 gave the figures below.
+`make inversion-report` stores the full build's fit again from the committed m and writes
+`reports/inversion.md` with the slower temperature of every arc at every supply and a plot of
+sg13g2_a21oi_1 at ss. For each miss that the stored fit holds, the -40 C and the 125 C fit are set
+against direct runs at the crossing, and the one whose error is the greater is named. Its run at
+commit 39a14a8 gave the figures below.
 
 | Figure | Value |
 |---|---|
 | arcs with a bisected crossing | 42 of 46 at tt (1.099 to 1.482 V), 41 of 46 at ss (1.082 to 1.459 V) |
 | arcs without one | sg13g2_nor3_2's falling output at both processes, sg13g2_ebufn_2 A rising at tt and both edges at ss, all -40 C slower throughout |
-| arcs in the results | 40 of 92, 38 of them with a crossing |
-| worst difference, predicted against bisected | 45.3 mV |
-| arcs left out | 41 left out of the fit, 11 more off by more than 50 mV or crossing in the runs only (sg13g2_mux2_1, sg13g2_buf_8 A rising at ss) |
-| slope of the log ratio at the crossing | -0.12 to -0.53 per volt |
+| arcs in the results | 82 of 92, 76 of them with a crossing |
+| worst difference, predicted against bisected | 46.1 mV (sg13g2_a21oi_1 A1 falling at tt) |
+| arcs left out | 3 left out of the fit (sg13g2_nor3_2), 6 falling arcs at ss 52 to 64 mV off (nand2_1 A, a21oi_1 A1 and B1 in three states, xor2_1 B), and inv_1 A falling at tt, which crosses at 1.457 V where the fit does not |
+| fit that carries a miss | the -40 C fit in all 7, +1.7 to +3.0 % at the crossing against -0.6 to +0.2 % for the 125 C fit (inv_1 A falling at tt: +1.96 % against +1.44 %) |
+| slope of the log ratio at the crossing | -0.12 to -0.52 per volt over the arcs in the results |
 | slower temperature at 1.08 V and ss | -40 C for every arc |
 
 The first assumption, that the slow corner is the hot one, does not hold at the kit's slow
