@@ -29,4 +29,6 @@ class ScanError(Exception):
 #   10xx path stage (100x-102x OpenSTA, 103x-106x logic and transistor-level paths, 107x-109x stage and report)
 #   11xx CharLib peer (110x launcher, 112x-114x configuration, reader and batch decks, 115x paired timing),
 #        116x CI budget
+#   12xx supply and temperature (120x fits, 121x sweep, 122x fit file and m, 123x inversion, 124x worst
+#        corner, 125x stages read from the netlist)
 #   13xx Monte Carlo (130x statistical sections)

@@ -111,8 +111,18 @@ def fit_arc(delays: dict[float, dict[float, float]], supplies: list[float], labe
     return {**model, "fits": {f"{temp:g}": fits[temp] for temp in temperatures}}
 
 
+def inside_domain(label: str, supplies: tuple[float, float], temperatures: tuple[float, float], vdd: float,
+                  temp: float) -> None:
+    """Refuse a supply or temperature outside a fit's domain."""
+    if not supplies[0] - 1e-9 <= vdd <= supplies[1] + 1e-9:
+        raise ScanError(1206, f"{label}: {vdd:g} V lies outside the fit's domain {supplies[0]:g} to {supplies[1]:g} V")
+    if not temperatures[0] - 1e-9 <= temp <= temperatures[1] + 1e-9:
+        raise ScanError(1206, f"{label}: {temp:g} C lies outside the fit's domain "
+                              f"{temperatures[0]:g} to {temperatures[1]:g} C")
+
+
 class Model:
-    """One arc's stored fit, which refuses a point outside its domain."""
+    """One arc's fit of the chapter's form, which refuses a point outside its domain."""
 
     def __init__(self, entry: dict, domain: dict, label: str):
         try:
@@ -129,12 +139,7 @@ class Model:
         return tuple(at_temperature(self.coefficients[name], temp) for name in PARAMETERS)
 
     def delay(self, vdd: float, temp: float) -> float:
-        if not self.vdd[0] - 1e-9 <= vdd <= self.vdd[1] + 1e-9:
-            raise ScanError(1206, f"{self.label}: {vdd:g} V lies outside the fit's domain "
-                                  f"{self.vdd[0]:g} to {self.vdd[1]:g} V")
-        if not self.temp[0] - 1e-9 <= temp <= self.temp[1] + 1e-9:
-            raise ScanError(1206, f"{self.label}: {temp:g} C lies outside the fit's domain "
-                                  f"{self.temp[0]:g} to {self.temp[1]:g} C")
+        inside_domain(self.label, self.vdd, self.temp, vdd, temp)
         a, ln_b, vt = self.parameters(temp)
         if vdd <= vt:
             raise ScanError(1207, f"{self.label}: {vdd:g} V lies at or below the fitted Vt {vt:.4g} V at {temp:g} C")

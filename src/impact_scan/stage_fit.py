@@ -282,12 +282,7 @@ class Model:
         return float(form_delay(vdd, self.fits[temp], self.m, temp))
 
     def delay(self, vdd: float, temp: float) -> float:
-        if not self.vdd[0] - 1e-9 <= vdd <= self.vdd[1] + 1e-9:
-            raise ScanError(1206, f"{self.label}: {vdd:g} V lies outside the fit's domain "
-                                  f"{self.vdd[0]:g} to {self.vdd[1]:g} V")
-        if not self.temp[0] - 1e-9 <= temp <= self.temp[1] + 1e-9:
-            raise ScanError(1206, f"{self.label}: {temp:g} C lies outside the fit's domain "
-                                  f"{self.temp[0]:g} to {self.temp[1]:g} C")
+        fit.inside_domain(self.label, self.vdd, self.temp, vdd, temp)
         temperatures = sorted(self.fits)
         weights = lagrange(temperatures, temp)
         found = math.exp(sum(weight * math.log(self.at_fitted(vdd, fitted))
