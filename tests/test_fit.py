@@ -458,3 +458,13 @@ def test_garbled_or_truncated_fit_file_is_an_error(tmp_path, text):
 def test_missing_fit_file_is_an_error(tmp_path):
     with pytest.raises(ScanError, match="IS-1220"):
         playback.read_fit(tmp_path / "fit.json")
+
+
+def test_two_term_arcs_with_a_vt_below_zero_or_at_the_highest_supply_are_counted():
+    def model(vt_pair, terms=2):
+        fits = {temp: {"a": 1.5, "ln_b": [23.0, 24.0][:terms], "vt": list(vt_pair)[:terms]}
+                for temp in ("-40", "25", "125")}
+        return stage_fit.Model({"terms": terms, "fits": fits}, PLAN.domain, 2.7, "arc")
+    models = {"one": model((-0.2, 0.4), terms=1), "below": model((-0.3, 0.4)), "top": model((0.3, 1.5)),
+              "inside": model((0.2, 0.45))}
+    assert fit_report.two_term_bounds(models) == (3, 1, 1)

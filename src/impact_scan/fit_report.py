@@ -87,6 +87,15 @@ def parameter_rows(models: dict[str, stage_fit.Model], left_out: set[str]) -> li
     return rows
 
 
+def two_term_bounds(models: dict[str, stage_fit.Model]) -> tuple[int, int, int]:
+    """Two-term arcs, and those with a Vt below zero or at the highest supply at some temperature."""
+    two = [model for model in models.values() if model.terms == 2]
+    below = sum(1 for model in two if any(vt < 0 for params in model.fits.values() for vt in params[2::2]))
+    top = sum(1 for model in two if any(vt >= model.vdd[1] - 1e-6 for params in model.fits.values()
+                                        for vt in params[2::2]))
+    return len(two), below, top
+
+
 def linear_rows(sweep: dict, models: dict, left_out: set[str]) -> list[str]:
     rows = ["| Arc | T (C) | VDD (V) | Direct (ps) | Straight line (%) | Fit (%) |", "|---|---|---|---|---|---|"]
     for name, arc in sweep["arcs"].items():
@@ -245,7 +254,12 @@ def report_text(sweep: dict, stored: dict, results: dict, missed: dict, chapter:
              "property of the arc itself. Every fit runs on fitted points alone.", "",
              "## 7. Coefficients", "",
              "a, b and Vt of each arc at the fitted temperatures follow, those of a left-out arc from its fit",
-             "in memory. b1 and Vt1 belong to the stage of the lower Vt.", "",
+             "in memory. b1 and Vt1 belong to the stage of the lower Vt. With two terms the coefficients",
+             "describe the curve rather than a device: of the {} two-term arcs, {} carry a Vt below zero at"
+             .format(*two_term_bounds(models)[:2]),
+             "some fitted temperature and {} one at the highest supply, a stage that stays subthreshold"
+             .format(two_term_bounds(models)[2]),
+             "over the domain.", "",
              *parameter_rows(models, set(missed)), "",
              "## 8. Straight-line scaling in supply", "",
              "The delay at 0.90 V and 1.08 V predicted by a straight line between the process's two shipped",

@@ -648,8 +648,10 @@ run at commit 49b4fed gave the figures below.
 
 The second assumption, that delay scales linearly with supply between corners, therefore
 underestimates the delay at 0.90 V by 9 to 33 %, where the stored form is within 3.9 %. The
-chapter's form holds above about 0.8 V but breaks near threshold: at 0.65 V and -40 C the measured
-delay grows more slowly than (VDD - Vt)^-a diverges. The three nor3_2 arcs that the stored form
+chapter's form breaks first near threshold: at 0.65 V and -40 C the measured delay grows more
+slowly than (VDD - Vt)^-a diverges. Its misses above 0.75 V lie on nine arcs, the A arc of
+sg13g2_ebufn_2 at ss (two stages, missed from 0.95 to 1.50 V) and falling arcs of nand2_1,
+a21oi_1, xor2_1 and nor3_2, most of them at 0.95 to 1.08 V and -40 C. The three nor3_2 arcs that the stored form
 misses have one stage and already leave 5.3 to 5.7 % at their own fitted points at -40 C, and they
 stand on the pending list with the chapter's form (`study:chapter_form:held_out`).
 
