@@ -633,7 +633,7 @@ arc (IS-1223). It is the `fit` bench of `signoff/impact_scan.toml` (the CI sampl
 and signoff runs it to show that the row then fails.
 
 `make fit-report` sweeps and fits the full build and writes `reports/fit.md` with its plots. Its
-run at commit 49b4fed gave the figures below.
+run at commit 2a6207f gave the figures below.
 
 | Figure | Value |
 |---|---|
