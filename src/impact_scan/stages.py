@@ -58,10 +58,10 @@ def device(words: list[str], label: str) -> Device:
     return Device(words[0], drain, gate, source, device_kind(model, label))
 
 
-def cell_devices(cell: str, path: Path | None = None) -> dict:
-    """Ports and transistors of one cell."""
+def cell_devices(cell: str, path: Path | None = None, cells: dict | None = None) -> dict:
+    """Ports and transistors of one cell, from the netlist or its cells already read."""
     path = path or kit_file("netlist")
-    cells = read_cells(path)
+    cells = read_cells(path) if cells is None else cells
     if cell not in cells:
         raise ScanError(1251, f"cell {cell} has no .subckt in the netlist")
     missing = [supply for supply in SUPPLIES if supply not in cells[cell]["ports"]]
@@ -173,15 +173,17 @@ def terms(stages: int) -> int:
 
 def arc_stages(arcs: dict, path: Path | None = None) -> dict[str, int]:
     """Stage count of each swept arc (cell/pin/side), read from the netlist."""
-    found, cells = {}, {}
+    path = path or kit_file("netlist")
+    netlist = read_cells(path)
+    found, counted = {}, {}
     for name, arc in arcs.items():
         key = (arc["cell"], arc["pin"], tuple(sorted(arc["side"].items())))
-        if key not in cells:
-            cell = cell_devices(arc["cell"], path)
+        if key not in counted:
+            cell = cell_devices(arc["cell"], path, netlist)
             output = [port for port in cell["ports"] if port not in SUPPLIES and port != arc["pin"]
                       and port not in arc["side"]]
             if len(output) != 1:
                 raise ScanError(1253, f"{arc['cell']}: ports {output} leave no single output")
-            cells[key] = stage_count(cell, arc["pin"], arc["side"], output[0], name)
-        found[name] = cells[key]
+            counted[key] = stage_count(cell, arc["pin"], arc["side"], output[0], name)
+        found[name] = counted[key]
     return found
