@@ -527,7 +527,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     command.set_defaults(run=command_sweep)
 
-    command = commands.add_parser("fit", help="fit the stored and the chapter's delay form per arc, play back held-out points")
+    command = commands.add_parser("fit", help="fit the stored and the chapter's delay form per arc and play back "
+                                              "held-out points")
     command.add_argument("--set", default="sample", help="cell set of data/library.toml (default: sample)")
     command.add_argument("--report", default=None, help="write the Markdown report here")
     command.add_argument("--choose-m", action="store_true",
