@@ -54,15 +54,13 @@ direct: $(STAMP)
 direct-full: $(STAMP)
 	$(SCAN) direct --set full --corners $(CORNERS) $(WORKERS)
 
-# OpenSTA's worst path of a small design against a transistor-level run, with
-# the SDF round trip. CI times one design on the CI sample at typ_1p20V_25C
-# and at low_power_cold; the reports cover every design on the CI sample and
-# the full build, and rank the input capacitance definitions.
-PATH_DESIGN ?= designs/add4sel.v
-
+# OpenSTA's worst path of each small design against a transistor-level run,
+# with the SDF round trip. CI times the designs on the CI sample at
+# typ_1p20V_25C and at low_power_cold; the reports cover the CI sample and the
+# full build, and rank the input capacitance definitions.
 path: $(STAMP)
-	$(SCAN) path --corner typ_1p20V_25C --sets sample --designs $(PATH_DESIGN) $(WORKERS)
-	$(SCAN) path --corner low_power_cold --sets sample --designs $(PATH_DESIGN) $(WORKERS)
+	$(SCAN) path --corner typ_1p20V_25C --sets sample $(WORKERS)
+	$(SCAN) path --corner low_power_cold --sets sample $(WORKERS)
 
 path-cold-report: all lib
 	$(SCAN) path --corner low_power_cold --sets sample full --report reports/path_low_power_cold.md $(WORKERS)

@@ -597,7 +597,8 @@ The last table holds the findings made while release 1 was built.
      - medium
      - None yet. The row passes on the CI sample (4.4 %), and on the full build it fails in
        ``signoff run`` and stays open with this cause; the bound, the design and the load
-       stay.
+       stay. The path stands on ``signoff/pending`` for the row ``timed_paths`` at
+       low_power_cold and at typ_1p20V_25C (+14.8 %).
      - ``make path-cold-report`` (``reports/path_low_power_cold.md``, section 5);
        ``signoff run signoff/impact_scan_full.toml --only spec``
 

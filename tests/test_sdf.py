@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from impact_scan import path_stage, sta
+from impact_scan import path_stage, pending, sta
 from impact_scan.errors import ScanError
 
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -72,3 +72,68 @@ def test_a_path_misses_just_past_ten_per_cent_on_either_side(error, missed):
 
 def test_bound_of_the_timed_path_is_the_locked_ten_per_cent():
     assert path_stage.timed_path_bound() == 10.0
+
+
+# ---------------------------------------------------------------------------
+# Every timed path
+# ---------------------------------------------------------------------------
+def stage_of(corner, errors):
+    """One corner's stage whose written paths have the errors given per
+    (design, edge), beside a case-analysis row that is never judged."""
+    found = [{"library": "switch", "mode": "default", "set": "sample", "design": f"{design}.v", "edge": edge,
+              "error_pct": error, "timed_ps": 100.0 + error, "transistor_ps": 100.0}
+             for (design, edge), error in errors.items()]
+    found.append({"library": "switch", "mode": "case", "set": "sample", "design": "eq4.v", "edge": "rise",
+                  "error_pct": 50.0, "timed_ps": 150.0, "transistor_ps": 100.0})
+    return {"corner": corner, "definition": "switch", "rows": found}
+
+
+def pending_rows(*items):
+    return [pending.Row(f"study:path:{item}", "miss", number) for number, item in enumerate(items, 1)]
+
+
+@pytest.mark.parametrize("first, second", [(-10.3, 6.5), (6.5, -10.3)])
+def test_every_path_figure_is_the_greatest_magnitude_at_any_corner(first, second):
+    stages = [stage_of("typ_1p20V_25C", {("eq4", "rise"): first}),
+              stage_of("low_power_cold", {("eq4", "rise"): second, ("add4sel", "fall"): 3.4})]
+    judged = path_stage.judge_paths(stages, set(), 10.0)
+    assert judged["worst_pct"] == pytest.approx(10.3)
+    assert judged["worst"] == ("eq4/sample/typ_1p20V_25C/rise" if first == -10.3 else "eq4/sample/low_power_cold/rise")
+    assert judged["misses"] == [judged["worst"]]
+    assert len(judged["judged"]) == 3
+
+
+def test_a_listed_miss_leaves_the_figure_and_still_shows():
+    stages = [stage_of("low_power_cold", {("eq4", "rise"): -10.3, ("eq4", "fall"): -9.8})]
+    judged = path_stage.judge_paths(stages, {"eq4/sample/low_power_cold/rise"}, 10.0)
+    assert judged["worst_pct"] == pytest.approx(9.8)
+    assert judged["listed"] == ["eq4/sample/low_power_cold/rise"] and judged["misses"] == []
+
+
+@pytest.mark.parametrize("listed, message", [("eq4/sample/low_power_cold/fall", "lies within 10 % \\(-9.8 %\\)"),
+                                             ("parity4/sample/low_power_cold/rise", "listed but was not timed")])
+def test_a_listed_path_that_passes_or_was_not_timed_is_an_error(listed, message):
+    stages = [stage_of("low_power_cold", {("eq4", "rise"): -10.3, ("eq4", "fall"): -9.8})]
+    with pytest.raises(ScanError, match=f"(?s)IS-1079 .*{message}"):
+        path_stage.judge_paths(stages, {listed}, 10.0)
+
+
+def test_a_figure_over_no_unlisted_path_is_an_error():
+    stages = [stage_of("low_power_cold", {("eq4", "rise"): -10.3})]
+    with pytest.raises(ScanError, match="IS-1079 every timed path is listed"):
+        path_stage.judge_paths(stages, {"eq4/sample/low_power_cold/rise"}, 10.0)
+
+
+def test_listed_paths_are_those_of_the_set_and_a_garbled_row_fails():
+    rows = pending_rows("eq4/sample/low_power_cold/rise", "add4sel/full/typ_1p20V_25C/fall")
+    rows.append(pending.Row("study:fit:sg13g2_inv_1/A/-/fall/tt", "held out", 9))
+    assert path_stage.listed_paths(rows, "sample") == {"eq4/sample/low_power_cold/rise"}
+    for garbled in ("eq4/sample/low_power_cold", "eq4/sample/low_power_cold/up", "eq4/*/low_power_cold/rise"):
+        with pytest.raises(ScanError, match="IS-1079 pending row"):
+            path_stage.listed_paths(pending_rows(garbled), "sample")
+
+
+def test_timed_paths_hold_the_locked_row_and_every_mapped_design():
+    names, designs = path_stage.timed_paths()
+    assert names == ["typ_1p20V_25C", "low_power_cold"]
+    assert [design.name for design in designs] == ["eq4.v", "parity4.v", "add4sel.v"]

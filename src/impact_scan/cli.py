@@ -158,7 +158,7 @@ def command_map(arguments) -> None:
 
 def command_path(arguments) -> None:
     started = time.time()
-    designs = [Path(name) for name in arguments.designs] if arguments.designs else mapping.designs()
+    designs = [Path(name) for name in arguments.designs] if arguments.designs else path_stage.timed_paths()[1]
     stage = path_stage.run(arguments.corner, arguments.sets, designs, arguments.jobs)
     seconds = time.time() - started
     path = write_json(BUILD / "paths" / stage["corner"] / f"path.{'.'.join(arguments.sets)}.json", stage)
@@ -170,6 +170,11 @@ def command_path(arguments) -> None:
                                and row["library"] in (stage["definition"], path_stage.KIT))
             print(f"path: {design['design']} on the {design['set']} library, {design['start']} {edge} to "
                   f"{design['end']}: transistor level {transistor:.1f} ps; OpenSTA {errors}")
+    bound = path_stage.timed_path_bound()
+    for row in path_stage.written_rows(stage):
+        if path_stage.path_misses(row["error_pct"], bound):
+            print(f"path: {path_stage.path_key(row, stage['corner'])} misses the {bound:g} % bound of every timed "
+                  f"path ({row['error_pct']:+.1f} %)")
     best = stage["ranking"][0]
     for design in stage["designs"]:
         sdf = design["sdf"]
@@ -340,23 +345,35 @@ def command_corners(arguments) -> None:
 
 
 def figures_path(set_name: str, jobs: int | None) -> None:
-    """Rerun the path stage through the deck cache at the timed path's corner
-    and print OpenSTA's worst path error against the transistor level."""
+    """Rerun the path stage through the deck cache at every corner it times and
+    print OpenSTA's worst path error against the transistor level, for the
+    locked row's design and corner and over every timed path not listed."""
+    names, designs = path_stage.timed_paths()
     entry = corners.library_data()["timed_path"]
-    stage = path_stage.run(entry["corner"], [set_name], [Path(name) for name in entry["designs"]], jobs)
-    worst = path_stage.worst_path_error(stage)
-    print(f"figures: {worst['design']} {worst['edge']} start on {worst['library']} at {stage['corner']}: OpenSTA "
+    stages = {name: path_stage.run(name, [set_name], designs, jobs) for name in names}
+    bound = path_stage.timed_path_bound()
+    worst = path_stage.worst_path_error(stages[entry["corner"]], [Path(name).name for name in entry["designs"]])
+    print(f"figures: {worst['design']} {worst['edge']} start on {worst['library']} at {entry['corner']}: OpenSTA "
           f"{worst['timed_ps']:.1f} ps, transistor level {worst['transistor_ps']:.1f} ps", file=sys.stderr)
     for item in worst["stages"]:
         print(f"figures:   {item['instance']} {item['cell']} {item['arc']} {item['edges']}: OpenSTA "
               f"{item['timed_ps']:.1f} ps, transistor level {item['transistor_ps']:.1f} ps", file=sys.stderr)
-    if path_stage.path_misses(worst["error_pct"], path_stage.timed_path_bound()):
+    if path_stage.path_misses(worst["error_pct"], bound):
         print(f"figures: the path misses its bound; stages off by more than {path_stage.STAGE_MISS:.0%}: "
               + (", ".join(f"{item['instance']} {item['error_pct']:+.1f} %" for item in worst["misses"]) or "none"),
               file=sys.stderr)
+    judged = path_stage.judge_paths(list(stages.values()), path_stage.listed_paths(pending.read_rows(), set_name),
+                                    bound)
+    for key, row in judged["paths"].items():
+        verdict = ("listed miss" if key in judged["listed"] else
+                   "miss" if key in judged["misses"] else "within bound")
+        print(f"figures: path {key}: OpenSTA {row['timed_ps']:.1f} ps, transistor level {row['transistor_ps']:.1f} ps, "
+              f"{row['error_pct']:+.1f} %, {verdict}", file=sys.stderr)
     print(f"worst_path_error_pct = {abs(worst['error_pct']):.6g}")
     print(f"worst_path_sta_ps = {worst['timed_ps']:.6g}")
     print(f"worst_path_transistor_ps = {worst['transistor_ps']:.6g}")
+    print(f"every_path_error_pct = {judged['worst_pct']:.6g}")
+    print(f"every_path_judged = {len(judged['judged'])}")
 
 
 def mc_stage(set_name: str, jobs: int | None) -> tuple[dict, Path]:

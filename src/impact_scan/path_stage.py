@@ -273,10 +273,16 @@ def run(corner_name: str, set_names: list[str], designs: list[Path], workers: in
 # ---------------------------------------------------------------------------
 # Figure
 # ---------------------------------------------------------------------------
-def worst_path_error(stage: dict) -> dict:
+def written_rows(stage: dict) -> list[dict]:
+    """Paths of the written library with its default groups."""
+    return [row for row in stage["rows"] if row["library"] == stage["definition"] and row["mode"] == "default"]
+
+
+def worst_path_error(stage: dict, designs: list[str] | None = None) -> dict:
     """OpenSTA's worst path on the written library, with its default groups,
-    against the transistor-level path: the row of greatest error magnitude."""
-    rows = [row for row in stage["rows"] if row["library"] == stage["definition"] and row["mode"] == "default"]
+    against the transistor-level path: the row of greatest error magnitude,
+    over the designs named or over every design."""
+    rows = [row for row in written_rows(stage) if designs is None or row["design"] in designs]
     if not rows:
         raise ScanError(1077, "no path was timed on the written library")
     worst = rows[0]
@@ -288,6 +294,68 @@ def worst_path_error(stage: dict) -> dict:
 
 def path_misses(error_pct_value: float, bound_pct: float) -> bool:
     return abs(error_pct_value) > bound_pct
+
+
+def path_key(row: dict, corner: str) -> str:
+    """A path's item on the pending list: DESIGN/SET/CORNER/EDGE."""
+    return f"{Path(row['design']).stem}/{row['set']}/{corner}/{row['edge']}"
+
+
+def judge_paths(stages: list[dict], listed: set[str], bound_pct: float) -> dict:
+    """Every path of the written libraries with their default groups against
+    the bound. A listed path must still miss, and the figure is the greatest
+    error magnitude over the paths that are not listed."""
+    paths = {}
+    for stage in stages:
+        for row in written_rows(stage):
+            paths[path_key(row, stage["corner"])] = row
+    problems = [f"{key} is listed but was not timed" for key in sorted(listed - set(paths))]
+    problems += [f"{key} is listed but lies within {bound_pct:g} % ({paths[key]['error_pct']:+.1f} %)"
+                 for key in sorted(listed & set(paths)) if not path_misses(paths[key]["error_pct"], bound_pct)]
+    if problems:
+        raise ScanError(1079, "the timed paths and the pending list disagree:\n  " + "\n  ".join(problems))
+    judged = [key for key in paths if key not in listed]
+    if not judged:
+        raise ScanError(1079, "every timed path is listed, so the figure would be taken over none")
+    worst = judged[0]
+    for key in judged[1:]:
+        if abs(paths[key]["error_pct"]) > abs(paths[worst]["error_pct"]):
+            worst = key
+    return {"paths": paths, "judged": judged, "listed": sorted(listed), "worst": worst,
+            "worst_pct": abs(paths[worst]["error_pct"]),
+            "misses": [key for key in judged if path_misses(paths[key]["error_pct"], bound_pct)]}
+
+
+def listed_paths(rows: list, set_name: str) -> set[str]:
+    """Items of the pending list's path rows for one cell set."""
+    found = set()
+    for row in rows:
+        configuration, check, item = row.parts
+        fields = item.split("/")
+        if (configuration, check) != ("study", "path"):
+            continue
+        if len(fields) != 4 or fields[3] not in EDGES or "*" in item:
+            raise ScanError(1079, f"pending row {row.key} names no DESIGN/SET/CORNER/EDGE of a timed path")
+        if fields[1] == set_name:
+            found.add(item)
+    return found
+
+
+def timed_paths() -> tuple[list[str], list[Path]]:
+    """Corners and designs that the path stage times, with the locked row's
+    corner and designs among them."""
+    data = corners.library_data()
+    try:
+        entry, locked = data["timed_paths"], data["timed_path"]
+        names, designs = list(entry["corners"]), [Path(name) for name in entry["designs"]]
+        locked_corner, locked_designs = locked["corner"], [Path(name) for name in locked["designs"]]
+    except (KeyError, TypeError) as error:
+        raise ScanError(1078, f"data/library.toml gives no corners and designs of the timed paths ({error})") from None
+    for name in names:
+        corners.corner(name)
+    if locked_corner not in names or not set(locked_designs) <= set(designs):
+        raise ScanError(1078, f"the locked row's path ({locked_corner}) is not among the timed paths")
+    return names, designs
 
 
 def timed_path_bound(limits: Path = STUDY_LIMITS) -> float:

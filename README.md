@@ -289,8 +289,8 @@ The locked files are copied from the shared lock with `rsync -rl --exclude pendi
 `.ci/run` checks that ngspice, sta and yosys are on the path, installs the environment, runs the
 test command above, and builds both CI samples with `make lib`, whose sessions of every corner and
 cell run in one pool. It then maps the small designs onto every library it wrote, checks the
-three-state tables against direct runs (`make direct`), times one small design's worst path against a
-transistor-level run (`make path`, section 9), sweeps the four-cell sample's arcs, fits them and
+three-state tables against direct runs (`make direct`), times the worst path of each small design
+against a transistor-level run (`make path`, section 9), sweeps the four-cell sample's arcs, fits them and
 bisects their inversion supplies (`make inversion`, section 11), runs the Monte Carlo of the
 four-cell sample's arcs (`make mc`, section 12), runs `signoff run` on both configurations, whose
 study benches rerun those stages through the cache, writes
@@ -493,15 +493,17 @@ with the switch definition, 106.2 ps with the kit's library). On the comparator 
 mapped onto the CI sample, whose paths hold only inv_1 and nand2_1 stages, the window definition
 reads within 0.7 % and the switch definition 4.3 to 5.9 % fast, close to the kit's 3.6 to 4.6 %.
 
-CI runs `make path`, the path stage on add4sel mapped onto the CI sample, and prints its errors.
+CI runs `make path`, the path stage on the three small designs mapped onto the CI sample, and prints
+their errors.
 
 ### 9.1 The timed path at low_power_cold and the SDF
 
-The path stage runs the same way at low_power_cold (`make path` times add4sel on the CI sample at
-typ_1p20V_25C and at low_power_cold). The kit ships no library at 0.90 V, so nothing stands beside
-the written one there. For every design and corner it times, OpenSTA writes the SDF of the mapped
-design on the written library (`tcl/sdf_write.tcl`), and a fresh OpenSTA reads the library, the
-netlist and the SDF back (`tcl/sdf_read.tcl`). A warning or error from either run fails the stage.
+The path stage runs the same way at low_power_cold (`make path` times every design of
+`[timed_paths]` in `data/library.toml` on the CI sample at typ_1p20V_25C and at low_power_cold).
+The kit ships no library at 0.90 V, so nothing stands beside the written one there. For every
+design and corner it times, OpenSTA writes the SDF of the mapped design on the written library
+(`tcl/sdf_write.tcl`), and a fresh OpenSTA reads the library, the netlist and the SDF back
+(`tcl/sdf_read.tcl`). A warning or error from either run fails the stage.
 The SDF's delay of the worst path's first stage is then set against OpenSTA's report of it. The
 SDF holds one delay per arc, taken at the worst slew that reaches the arc's input, so only a stage
 driven by an input port, whose slew is the port's own, can be compared exactly.
@@ -510,8 +512,14 @@ driven by an input port, whose slew is the port's own, can be compared exactly.
 corner of `[timed_path]` in `data/library.toml` (add4sel at low_power_cold) and prints
 `worst_path_error_pct`, the greatest magnitude over both start edges of OpenSTA's worst path with
 the default groups against the transistor-level path, with both values and the stage delays on
-stderr. It is the `path` bench of both configurations, judged by the locked row `timed_path` (at
-most 10 %). `make path-cold-report` writes `reports/path_low_power_cold.md`. Its run at commit
+stderr. It reruns the stage at both corners of `[timed_paths]` as well and prints
+`every_path_error_pct`, the greatest magnitude over every design and start edge at both corners
+that `signoff/pending` does not list, and `every_path_judged`, the number of those paths. It is the
+`path` bench of both configurations, where the locked row `timed_path` judges the first figure and
+the project's row `timed_paths` the second, both at most 10 %. A path that misses stands on the
+pending list as `study:path:DESIGN/SET/CORNER/EDGE` with its error and is still timed and printed.
+The bench fails when a listed path was not timed or lies within the bound, and when every path is
+listed. `make path-cold-report` writes `reports/path_low_power_cold.md`. Its run at commit
 e98172b gave these figures for add4sel, with the switch definition that is written.
 
 | Library | Start | Transistor level (ps) | OpenSTA, default groups | OpenSTA, case analysis |
@@ -526,7 +534,9 @@ B1 (`_31_`), reads 272.8 ps under case analysis against 184.0 ps at transistor l
 because its side input A2 is moved by the start edge through a reconvergent branch (the report's
 section 5). OpenSTA times the stage under one static side state, which the transistor-level path
 never holds. `signoff run signoff/impact_scan_full.toml --only spec` fails `timed_path` with
-13.6 %, and the miss stays open with this cause.
+13.6 %, and the miss stays open with this cause. The same path at typ_1p20V_25C reads +14.8 %, and
+both stand on the pending list for `timed_paths`. On the CI sample at low_power_cold, eq4's rising
+start reads -10.3 % (890.4 ps against 993.0 ps), and it stands there as well.
 
 ## 10. CharLib as a peer
 
