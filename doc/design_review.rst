@@ -601,6 +601,12 @@ The last table holds the findings made while release 1 was built.
        low_power_cold and at typ_1p20V_25C (+14.8 %).
      - ``make path-cold-report`` (``reports/path_low_power_cold.md``, section 5);
        ``signoff run signoff/impact_scan_full.toml --only spec``
+   * - D32
+     - eq4 on the CI sample at low_power_cold reads -10.3 % against transistor level.
+     - low
+     - None. Tables from a measured input edge meet it but take add4sel's falling start past
+       10 % (D31).
+     - row ``timed_paths``; ``signoff/pending``
 
 8. Release 2 plan
 =================

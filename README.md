@@ -536,7 +536,11 @@ section 5). OpenSTA times the stage under one static side state, which the trans
 never holds. `signoff run signoff/impact_scan_full.toml --only spec` fails `timed_path` with
 13.6 %, and the miss stays open with this cause. The same path at typ_1p20V_25C reads +14.8 %, and
 both stand on the pending list for `timed_paths`. On the CI sample at low_power_cold, eq4's rising
-start reads -10.3 % (890.4 ps against 993.0 ps), and it stands there as well.
+start reads -10.3 % (890.4 ps against 993.0 ps), and it stands there as well. Every stage after its
+ramp-driven first reads 3.5 to 17.5 % fast, because a real output edge at 0.90 V and -40 C has a
+long tail that the tables' straight ramp lacks. The tables keep the ramp, because tables from a
+measured input edge take add4sel's falling start past 10 % on the CI sample, where the ramp's
+shortfall offsets the excess of the reconvergent stage (design review D32).
 
 ## 10. CharLib as a peer
 
