@@ -137,3 +137,24 @@ def test_timed_paths_hold_the_locked_row_and_every_mapped_design():
     names, designs = path_stage.timed_paths()
     assert names == ["typ_1p20V_25C", "low_power_cold"]
     assert [design.name for design in designs] == ["eq4.v", "parity4.v", "add4sel.v"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("timed_paths"), "gives no corners and designs"),
+    (lambda data: data["timed_paths"].update(corners=["typ_1p20V_25C"]), "is not among the timed paths"),
+    (lambda data: data["timed_paths"].update(designs=["designs/eq4.v"]), "is not among the timed paths"),
+])
+def test_timed_paths_without_the_locked_path_or_missing_are_an_error(monkeypatch, change, message):
+    data = {"timed_path": {"corner": "low_power_cold", "designs": ["designs/add4sel.v"]},
+            "timed_paths": {"corners": ["typ_1p20V_25C", "low_power_cold"],
+                            "designs": ["designs/eq4.v", "designs/add4sel.v"]}}
+    change(data)
+    monkeypatch.setattr(path_stage.corners, "library_data", lambda: data)
+    with pytest.raises(ScanError, match=f"IS-1078 .*{message}"):
+        path_stage.timed_paths()
+
+
+def test_the_locked_figure_leaves_out_designs_it_does_not_name():
+    stage = stage_of("low_power_cold", {("eq4", "rise"): -10.3, ("add4sel", "fall"): 3.4, ("add4sel", "rise"): -4.4})
+    assert path_stage.worst_path_error(stage, ["add4sel.v"])["error_pct"] == -4.4
+    assert path_stage.worst_path_error(stage)["error_pct"] == -10.3
