@@ -7,10 +7,10 @@ stage of that run against the budget of `data/budget.toml`.
 
 | Figure | Value |
 |---|---|
-| run | 2026-12-20 16:23 UTC |
-| project commit | 762d8ab |
+| run | 2026-12-21 11:36 UTC |
+| project commit | 1a4aeba |
 | processors available | 2 |
-| whole run | 30.6 min of timed stages, limit 60 min |
+| whole run | 47.6 min of timed stages, limit 60 min |
 
 The earlier run in the column headed Before is this one.
 
@@ -23,13 +23,13 @@ Each budget line follows with the stages that it covers.
 
 | Line | Wall (min) | Budget (min) | Within | Before (min) |
 |---|---|---|---|---|
-| install and unit tests | 2.6 | 2.0 | NO | 2.2 |
-| CI samples at the six shipped and the two reduced-supply corners | 11.3 | 19.0 | yes | 8.8 |
-| mapping, direct-run check and timed path | 0.7 | 3.0 | yes | 0.5 |
-| sweep, fit and inversion of the four-cell sample's arcs at tt and ss | 3.0 | 6.0 | yes | not run |
-| signoff of both configurations with their fault copies | 3.7 | 8.0 | yes | 1.6 |
-| Monte Carlo of the four-cell sample's arcs, two seeds, global and local, with the buf_8 chains | 9.2 | 10.0 | yes | not run |
-| all lines | 30.6 | 48.0 | yes | 13.2 |
+| install and unit tests | 3.4 | 2.0 | NO | 2.2 |
+| CI samples at the six shipped and the two reduced-supply corners | 17.6 | 19.0 | yes | 8.8 |
+| mapping, direct-run check and timed path | 1.5 | 3.0 | yes | 0.5 |
+| sweep, fit and inversion of the four-cell sample's arcs at tt and ss | 4.4 | 6.0 | yes | not run |
+| signoff of both configurations with their fault copies | 5.6 | 8.0 | yes | 1.6 |
+| Monte Carlo of the four-cell sample's arcs, two seeds, global and local, with the buf_8 chains | 15.2 | 10.0 | NO | not run |
+| all lines | 47.6 | 48.0 | yes | 13.2 |
 
 ## 3. Stages
 
@@ -37,31 +37,31 @@ The wall time of each stage follows.
 
 | Stage | Wall (s) | Before (s) |
 |---|---|---|
-| install | 35 | 38 |
-| tests | 122 | 96 |
-| lib | 681 | 531 |
-| map | 8 | 6 |
-| direct | 7 | 7 |
-| path | 28 | 15 |
-| sweep | 179 | not run |
-| mc | 553 | not run |
-| signoff impact_scan | 158 | 51 |
-| signoff impact_scan_threestate | 48 | 30 |
-| compare | 15 | 15 |
+| install | 46 | 38 |
+| tests | 160 | 96 |
+| lib | 1055 | 531 |
+| map | 11 | 6 |
+| direct | 12 | 7 |
+| path | 66 | 15 |
+| sweep | 262 | not run |
+| mc | 910 | not run |
+| signoff impact_scan | 242 | 51 |
+| signoff impact_scan_threestate | 67 | 30 |
+| compare | 28 | 15 |
 
 ## 4. Corners
 
-The CI samples' sessions ran in one pool of 2 workers, whose wall time was 665 s,
+The CI samples' sessions ran in one pool of 2 workers, whose wall time was 1034 s,
 so a corner has no wall time of its own. Its core seconds are the CPU seconds of its ngspice
 processes. Its session wall seconds add up each session's wall time.
 
 | Corner | Core seconds | Session wall seconds |
 |---|---|---|
-| typ_1p20V_25C | 349 | 350 |
-| typ_1p50V_25C | 131 | 131 |
-| slow_1p08V_125C | 105 | 105 |
-| slow_1p35V_125C | 120 | 120 |
-| fast_1p32V_m40C | 143 | 143 |
-| fast_1p65V_m40C | 195 | 196 |
-| low_power_cold | 137 | 137 |
-| low_power_hot | 147 | 147 |
+| typ_1p20V_25C | 478 | 478 |
+| typ_1p50V_25C | 231 | 231 |
+| slow_1p08V_125C | 172 | 172 |
+| slow_1p35V_125C | 217 | 217 |
+| fast_1p32V_m40C | 215 | 216 |
+| fast_1p65V_m40C | 278 | 278 |
+| low_power_cold | 208 | 209 |
+| low_power_hot | 259 | 259 |
