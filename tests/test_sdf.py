@@ -134,9 +134,10 @@ def test_listed_paths_are_those_of_the_set_and_a_garbled_row_fails():
 
 
 def test_timed_paths_hold_the_locked_row_and_every_mapped_design():
-    names, designs = path_stage.timed_paths()
+    names, designs, locked = path_stage.timed_paths()
     assert names == ["typ_1p20V_25C", "low_power_cold"]
     assert [design.name for design in designs] == ["eq4.v", "parity4.v", "add4sel.v"]
+    assert locked == {"corner": "low_power_cold", "designs": ["add4sel.v"]}
 
 
 @pytest.mark.parametrize("change, message", [

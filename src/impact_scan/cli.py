@@ -348,12 +348,11 @@ def figures_path(set_name: str, jobs: int | None) -> None:
     """Rerun the path stage through the deck cache at every corner it times and
     print OpenSTA's worst path error against the transistor level, for the
     locked row's design and corner and over every timed path not listed."""
-    names, designs = path_stage.timed_paths()
-    entry = corners.library_data()["timed_path"]
+    names, designs, locked = path_stage.timed_paths()
     stages = {name: path_stage.run(name, [set_name], designs, jobs) for name in names}
     bound = path_stage.timed_path_bound()
-    worst = path_stage.worst_path_error(stages[entry["corner"]], [Path(name).name for name in entry["designs"]])
-    print(f"figures: {worst['design']} {worst['edge']} start on {worst['library']} at {entry['corner']}: OpenSTA "
+    worst = path_stage.worst_path_error(stages[locked["corner"]], locked["designs"])
+    print(f"figures: {worst['design']} {worst['edge']} start on {worst['library']} at {locked['corner']}: OpenSTA "
           f"{worst['timed_ps']:.1f} ps, transistor level {worst['transistor_ps']:.1f} ps", file=sys.stderr)
     for item in worst["stages"]:
         print(f"figures:   {item['instance']} {item['cell']} {item['arc']} {item['edges']}: OpenSTA "

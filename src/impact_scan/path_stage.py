@@ -285,11 +285,7 @@ def worst_path_error(stage: dict, designs: list[str] | None = None) -> dict:
     rows = [row for row in written_rows(stage) if designs is None or row["design"] in designs]
     if not rows:
         raise ScanError(1077, "no path was timed on the written library")
-    worst = rows[0]
-    for row in rows[1:]:
-        if abs(row["error_pct"]) > abs(worst["error_pct"]):
-            worst = row
-    return worst
+    return max(rows, key=lambda row: abs(row["error_pct"]))
 
 
 def path_misses(error_pct_value: float, bound_pct: float) -> bool:
@@ -317,10 +313,7 @@ def judge_paths(stages: list[dict], listed: set[str], bound_pct: float) -> dict:
     judged = [key for key in paths if key not in listed]
     if not judged:
         raise ScanError(1079, "every timed path is listed, so the figure would be taken over none")
-    worst = judged[0]
-    for key in judged[1:]:
-        if abs(paths[key]["error_pct"]) > abs(paths[worst]["error_pct"]):
-            worst = key
+    worst = max(judged, key=lambda key: abs(paths[key]["error_pct"]))
     return {"paths": paths, "judged": judged, "listed": sorted(listed), "worst": worst,
             "worst_pct": abs(paths[worst]["error_pct"]),
             "misses": [key for key in judged if path_misses(paths[key]["error_pct"], bound_pct)]}
@@ -341,9 +334,9 @@ def listed_paths(rows: list, set_name: str) -> set[str]:
     return found
 
 
-def timed_paths() -> tuple[list[str], list[Path]]:
-    """Corners and designs that the path stage times, with the locked row's
-    corner and designs among them."""
+def timed_paths() -> tuple[list[str], list[Path], dict]:
+    """Corners and designs that the path stage times, and the locked row's
+    corner and design names, which lie among them."""
     data = corners.library_data()
     try:
         entry, locked = data["timed_paths"], data["timed_path"]
@@ -355,7 +348,7 @@ def timed_paths() -> tuple[list[str], list[Path]]:
         corners.corner(name)
     if locked_corner not in names or not set(locked_designs) <= set(designs):
         raise ScanError(1078, f"the locked row's path ({locked_corner}) is not among the timed paths")
-    return names, designs
+    return names, designs, {"corner": locked_corner, "designs": [design.name for design in locked_designs]}
 
 
 def timed_path_bound(limits: Path = STUDY_LIMITS) -> float:
