@@ -4,8 +4,9 @@ impact-scan characterises sg13g2 standard cells of the ihp-sg13g2 kit with ngspi
 Liberty (NLDM) files that OpenSTA and Yosys read, one per corner. It is the measurement base of a
 study that sets the variation methods of the chapter *Sources of Variation* side by side on the
 same cells: kit corners, supply and temperature sweeps, and global against local Monte Carlo.
-Every number in its output comes from its own ngspice runs on the kit's transistor netlists. No
-table is copied from a shipped library.
+Every number in its output comes from its own ngspice runs on the kit's schematic cell netlists,
+which carry no layout parasitics, so the tables hold none. No table is copied from a shipped
+library.
 
 ## 1. Set-up
 
